@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of sitcrl was reviewed before design work by reading it against the specification,
+the limits and the reference paper, working concrete cases by hand. A second reading of the
+plan and the specification added cases C1 to C3. Nothing in either reading was simulated. The
+table keeps each finding, its severity, the fix taken into the design, and the test or run
+that covers it. Where that test or run is not built yet, the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A drawn column judged only in the models configuration gets no DRC or LVS.
+     - Breaks the drawn-block check
+     - The column gets a configuration of kind analog with one row of its own, and its layout
+       key in the macro configuration.
+     - Not built: the column is not drawn yet (pending).
+   * - R2
+     - A masked write whose pin data equals the stored bit passes even if the mask does nothing.
+     - A binding row can pass untested
+     - Every masked test drives D = X, opposite to the stored bit.
+     - ``crl_mc.wbl_opposite_words`` (row crl_wbl_opposite, 16 in each polarity pass). The
+       planted mask-select fault is not built yet (pending).
+   * - R3
+     - Q driven from VDDP floats in power-down and during wake-up.
+     - Breaks a mode
+     - Q = NOR(SO_N, READY_N) on VDD in sitcrl_colper.
+     - ``wake.q_max_ready_low_frac`` (row wake_q_low).
+   * - R4
+     - The model's access interval and currents differ from the measured interval.
+     - Breaks model_access
+     - The model spans RWL 50% to Q 50% and uses the measured trip point and net read current.
+     - Not built: the model is pending.
+   * - R5
+     - The loop-back window between LBE and WRE is 2.0 ns, not the 8 ns first assumed.
+     - Costs margin
+     - Phase table and budget use the 2.0 ns window.
+     - ``pattern.lbe_settle_ns`` at every corner (row loopback_settle).
+   * - R6
+     - VDDP keeps its charge for microseconds after the header turns off, so wake and standby
+       runs judge a periphery that never lost power, and a VDD dip forward-biases VDDP sources.
+     - Breaks wake, standby and retention rows
+     - Break-before-make VDDP pull-down in sitcrl_header; slow header turn-on.
+     - ``wake.vddp_e0_frac``, ``wake.vddp_e3_frac``, ``wake.header_peak_ma``,
+       ``standby.vddp_window_frac`` (rows wake_vddp_e0, wake_vddp_e3, standby_vddp).
+   * - R7
+     - The CI budget counted 5 whole-macro runs where the rows need 16, plus 20 column samples
+       and the fault reruns.
+     - Breaks CI
+     - KLU, gear and rshunt for whole-macro transients; only pattern writes through the pins;
+       other decks start from ``.ic`` and run only their cycles.
+     - CPU time of each whole-macro bench and the wall time of the whole run in the design
+       notes; the default-solver cross-check of one pattern corner.
+   * - R8
+     - A one-cycle PD pulse made the header turn off on the edge that is also E0.
+     - Breaks wake_time
+     - Every state other than UP counts an edge with PD = 0 toward the settle; the header turns
+       off only on a PD = 1 edge after ISO.
+     - ``wake.t_ready_ns`` at slow, -40 C and 125 C. The seq_bench cases are pending.
+   * - R9
+     - crl_mc reports zero flips even if the far cell's loop never opens.
+     - A binding row can pass untested
+     - crl_mc reports the shortest full-open time of the far cell's loop and adds one unmasked
+       control write with D = X; word lines come through sitcrl_wldrv and sitcrl_wlclamp.
+     - ``crl_mc.open_ns`` and ``crl_mc.control_flips`` (rows crl_loop_open,
+       crl_control_write). The deck copy with WWLB held high is pending.
+   * - R10
+     - Inner nets probed by the benches are labelled only inside sitcrl_cell, so a layout fault
+       voids its run.
+     - Breaks CI
+     - Every probed net is labelled in the column's top cell under its schematic name.
+     - Not built: the column is not drawn yet (pending).
+   * - R11
+     - The long-L keeper is strongest cold, so its ratio to the cell's read current rises at fs,
+       -40 C.
+     - Costs margin
+     - Keeper sized at sf and fs, each at -40 C and 125 C.
+     - The keeper bench at the crossings is pending; the first-cut ratios are in the design
+       notes.
+   * - R12
+     - At power-down READY reaches its pin before READY_N reaches the Q gates.
+     - Breaks the plan's own Q figure
+     - Q is judged from 1 ns after READY falls; READY_N is buffered ahead of the READY pin.
+     - ``wake.q_low_settle_ns`` beside ``wake.q_max_ready_low_frac``.
+   * - C1
+     - A decoder that ignores A[3:1], two same-parity rows that open together, or swapped mask
+       bits all pass the checkerboard, whose even and odd words are alike.
+     - A binding row can pass untested
+     - A run with a word of its own at each address and each mask bit set alone, with every
+       word line checked in every access.
+     - decode bench at typical (rows decode_errors, decode_wordlines).
+   * - C2
+     - With every word seeded at one value, a cell too weak to drive RBL passes crl_mc, since
+       the keeper already holds the right level.
+     - A binding row can pass untested
+     - X alternates from word to word, both polarities of that pattern are run, and RBL must be
+       opposite X before RWL opens on all 16 words.
+     - ``crl_mc.rbl_opposite_words`` (row crl_rbl_opposite).
+   * - C3
+     - A user who stops the clock as soon as READY falls leaves the macro in ISO with VDDP up.
+     - Breaks a mode
+     - The pin description requires two rising CLK edges with PD high before the clock stops.
+     - The standby bench stops CLK after exactly two such edges.

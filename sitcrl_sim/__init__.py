@@ -1,0 +1,1 @@
+"""sitcrl testbench stimulus and measurements."""
