@@ -13,7 +13,7 @@ SEQUENCES := pattern access standby wake retention decode
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq))
 STIMULI := $(addprefix build/stim/,$(addsuffix _expect.json,$(SEQUENCES) crl_mc))
 
-.PHONY: all netlists stim generated check test signoff clean $(BENCHES)
+.PHONY: all netlists stim generated check test signoff clean fault-wwlb $(BENCHES)
 
 all: netlists stim
 
@@ -66,3 +66,7 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# planted faults run outside CI, results recorded in doc/design_notes.md
+fault-wwlb:
+	tests/faults/run_fault.sh tests/faults/wwlb_high.patch crl_mc slow crl_loop_open

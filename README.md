@@ -1,0 +1,92 @@
+# sitcrl
+
+sitcrl is a 16-word by 16-bit SRAM hard macro with a per-bit write mask on IHP SG13G2, for an
+automotive sensor-interface chip. It runs from 1.08 to 1.32 V and -40 to 125 C on sg13_lv MOS
+only. Each bit is a ratio-less 12T cell that holds its bit in an inverter and a tri-state
+inverter, is written through a transmission gate while its loop is open, and is read through a
+tri-state inverter onto a static read bit line. A masked column rewrites its cell with the
+cell's own value through a static column retention loop, so no device ever has to overpower
+another. A header gates the periphery rail in standby while isolation clamps on the array rail
+hold every word line off.
+
+Only `signoff` decides whether the macro is signed off: it is a tool that this project needs
+(installed on the build machine, see `signoff help`), and only a run whose last line is
+SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has met every row except those listed
+in `signoff/pending`.
+
+```
+             VDD ────────────────┬───────────────────────────────┬──────────┐
+                                 │                               │          │
+  CLK RST_N PD ──► sitcrl_seq ── HDR_N ──► sitcrl_header ── VDDP  │          │
+                    │  CLAMP, CLAMP_N, READY_N, READY            │          │
+                    ▼                                             ▼          ▼
+  A D M RDE LBE WRE ──► sitcrl_ctrl ──► sitcrl_rowdec ──► 16 x sitcrl_wldrv (VDDP)
+        (VDDP)            │ DB MB LBEG                         │ RE WE (and complements)
+                          │                                     ▼
+                          │                           16 x sitcrl_wlclamp (VDD)
+                          │                                     │ WWL WWLB RWL RWLB
+                          ▼                                     ▼
+                 16 x sitcrl_col: 16 x sitcrl_cell on WBL, RBL + sitcrl_colper ──► Q[15:0]
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from the benches named,
+through `signoff sim` on this machine. The rows and their limits are those of the
+specification; `signoff/pending` lists every row not yet met or not yet built.
+
+RESULTS_TABLE
+
+## Set-up
+
+Run the masked checkerboard pattern at the typical corner:
+
+    make pattern CORNER=typical
+
+Run the tests, then the whole sign-off of every configuration in `signoff/`:
+
+    make check
+
+`make check` is the test command that CI runs. It needs the IHP SG13G2 kit under `$PDK_ROOT`,
+xschem, ngspice, Yosys with `read_slang`, Python 3 with numpy and pytest, and `signoff`.
+`.ci/run` installs the Python packages and runs it from a clean build.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| A[3:0] | input | word address, stable while RDE, LBE or WRE is high |
+| D[15:0] | input | write data |
+| M[15:0] | input | write mask, 1 keeps bit i during a write |
+| RDE | input | read phase, opens the read word lines of row A |
+| LBE | input | loop-back phase of a write, masked columns feed their own read data to the write driver |
+| WRE | input | write phase, opens the write word lines of row A |
+| Q[15:0] | output | read data, valid from the access time after RDE until RDE falls, 0 while READY is 0 |
+| CLK | input | sequencer clock, 50 MHz |
+| RST_N | input | asynchronous reset of the sequencer into the powered-down state |
+| PD | input | power-down request, sampled on the rising edge of CLK |
+| READY | output | 1 when the periphery is up, the clamps are released and accesses are allowed |
+| VDD, VSS | supply | array rail and ground |
+
+Each 20 ns cycle starts on a rising CLK edge. A, D and M change 0.3 ns after it, RDE is high
+from 1.0 to 19.0 ns, and a write also raises LBE from 7.0 to 17.5 ns and WRE from 9.0 to
+16.0 ns. Every write starts as a read. RDE, LBE and WRE are ignored while READY is 0.
+
+To enter standby, hold PD high for two rising CLK edges: the first closes the clamps and drops
+READY, the second turns the header off. Only then may CLK stop (held low). If the clock stops
+after the first edge, the macro stays in its isolated state with the periphery powered. After
+PD falls, READY rises on the fourth rising edge that samples PD low; accesses may start in the
+cycle after the one in which READY rose.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `xschem/` | schematics of the blocks; `generate.py` types out the regular periphery schematics |
+| `spice/` | `sitcrl_col.spice` (the column, hand-written) and `sitcrl.spice` (the top level, typed out by `generate_top.py`) |
+| `rtl/`, `syn/` | the sequencer in SystemVerilog, its Yosys script and the converter to a kit-cell SPICE netlist |
+| `benches/` | plain ngspice decks of every bench; `generate_decks.py` types out the whole-macro ones |
+| `sitcrl_sim/` | stimulus writer, waveform reader, measurements and each bench's figures |
+| `tests/` | pytest tests of the measurements and the stimulus writer, inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `doc/` | design review table and design notes |
