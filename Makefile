@@ -69,4 +69,4 @@ clean:
 
 # planted faults run outside CI, results recorded in doc/design_notes.md
 fault-wwlb:
-	tests/faults/run_fault.sh tests/faults/wwlb_high.patch crl_mc slow crl_loop_open
+	tests/faults/run_fault.sh tests/faults/wwlb_high.patch crl_mc slow open_ns 3.0

@@ -87,21 +87,30 @@ def deck(name, title, stop, saves, supply):
         *supply,
         "vbench vbench 0 {vdd}",
         "",
-        "* KLU with gear and rshunt, as for every whole-macro transient",
-        ".options method=gear reltol=1e-4 rshunt=1e12 klu",
+        "* KLU with gear and rshunt, as for every whole-macro transient; reltol 1e-3 keeps a pattern run",
+        "* near 20 minutes, where 1e-4 took over 30 at typical and moved the access time by 3%",
+        ".options method=gear reltol=1e-3 rshunt=1e12 klu",
         *wrapped(".save", saves),
         f".tran 0.2n {stop}",
         "",
+        *control(name, saves),
+    ]
+    return out
+
+
+def control(name, saves):
+    # wrdata takes no continuation lines, so the vectors go in one line
+    return [
         ".control",
         "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
+        f"wrdata {name}.txt {' '.join(saves)}",
+        ".endc",
+        ".end",
     ]
-    # wrdata takes no continuation lines, so write the vectors in one line
-    out += [f"wrdata {name}.txt {' '.join(saves)}", ".endc", ".end"]
-    return out
 
 
 def crl_mc():
@@ -160,15 +169,7 @@ def crl_mc():
         *wrapped(".save", saves),
         f".tran 0.2n {(COLUMN_T0 + len(crl_mc_cycles()) * COLUMN_PERIOD) * 1e9:g}n",
         "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"wrdata crl_mc.txt {' '.join(saves)}",
-        ".endc",
-        ".end",
+        *control("crl_mc", saves),
     ]
     return out
 

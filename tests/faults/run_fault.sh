@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Planted-fault run outside CI
-# usage: tests/faults/run_fault.sh PATCH BENCH CORNER ROW
+# usage: tests/faults/run_fault.sh PATCH BENCH CORNER FIGURE LEAST
 set -euo pipefail
-patch_file=$1 bench=$2 corner=$3 row=$4
+patch_file=$1 bench=$2 corner=$3 figure=$4 least=$5
 root=$(git rev-parse --show-toplevel)
 copy="$root/build/faults/$(basename "$patch_file" .patch)"
 
@@ -17,10 +17,13 @@ rm -rf "$copy" && mkdir -p "$copy"
 log="$copy/fault.log"
 (cd "$copy" && signoff sim signoff/sitcrl.toml "$bench" --corner "$corner" --samples 0) | tee "$log"
 
-# the fault is caught when its row is missed or cannot be measured
-if grep -Eq "^row $row, (missed|not measured)" "$log"; then
-  echo "fault: caught, row $row fails"
+# The nominal sample prints its figures but judges no row, so compare the figure here.
+value=$(grep -Eo "(^|[ ,])$figure=[-0-9.e+]+" "$log" | head -n 1 | cut -d= -f2)
+if [ -z "$value" ]; then
+  echo "fault: caught, $figure was not measured"
+elif python3 -c "import sys; sys.exit(0 if float('$value') < $least else 1)"; then
+  echo "fault: caught, $figure = $value, below $least"
 else
-  echo "fault: NOT caught, row $row still passes"
+  echo "fault: NOT caught, $figure = $value, at least $least"
   exit 1
 fi
