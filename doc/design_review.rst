@@ -70,7 +70,8 @@ that covers it. Where that test or run is not built yet, the item stands in ``si
      - crl_mc reports the shortest full-open time of the far cell's loop and adds one unmasked
        control write with D = X; word lines come through sitcrl_wldrv and sitcrl_wlclamp.
      - ``crl_mc.open_ns`` and ``crl_mc.control_flips`` (rows crl_loop_open,
-       crl_control_write). The deck copy with WWLB held high is pending.
+       crl_control_write). The deck copy with WWLB held high is ``make fault-wwlb``, run outside
+       CI, and its result is in the design notes.
    * - R10
      - Inner nets probed by the benches are labelled only inside sitcrl_cell, so a layout fault
        voids its run.
@@ -106,5 +107,6 @@ that covers it. Where that test or run is not built yet, the item stands in ``si
    * - C3
      - A user who stops the clock as soon as READY falls leaves the macro in ISO with VDDP up.
      - Breaks a mode
-     - The pin description requires two rising CLK edges with PD high before the clock stops.
+     - The pin description in the README requires two rising CLK edges with PD high before the
+       clock stops; the datasheet, when written, must say the same.
      - The standby bench stops CLK after exactly two such edges.

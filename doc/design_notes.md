@@ -43,3 +43,52 @@ The access deck at typical with `reltol=1e-3` and a 1 ns print step stopped with
 small" at a sequencer node 47 ns into the run. With `reltol=1e-4` and a 0.2 ns step it runs.
 `reltol=1e-3` alone ran and gave 0.976 ns where `reltol=1e-4` gave 1.005 ns, so the
 whole-macro decks keep `reltol=1e-4`.
+
+### The pattern overran its time limit at the tight tolerance
+With `reltol=1e-4` the pattern at typical had not finished after 30 CPU minutes (its limit
+then), and the decode run likewise. Every whole-macro deck now uses `reltol=1e-3` with KLU,
+gear and `rshunt=1e12`, which brought the pattern to 26 minutes. The access run at typical,
+-40 C gave 0.976 ns at `reltol=1e-3` against 1.005 ns at `reltol=1e-4`. The column's crl_mc
+deck uses the same tolerance, which took its nominal run from about 6 to 3.7 minutes.
+
+### Q rose before READY at wake-up
+The first wake run at typical gave a Q of 0.56 x VDD while READY was still low. READY_N was
+buffered ahead of READY at both edges, so at wake-up the Q gates opened about 150 ps before
+READY rose at the pin. READY_N is now NAND(ready register, READY pin): it rises with the
+register at power-down and falls only once READY has risen. The largest Q while READY is low
+is now 0.0002 x VDD at slow.
+
+### Read bit line not opposite the first masked word
+The first crl_mc run found 15 of 16 words with RBL opposite X before the read word line
+opened. The first word followed an idle cycle, so RBL held whatever the keeper had settled to.
+The run now starts with a read of the far word, whose X is opposite that of word 0.
+
+## Simulation cost
+
+CPU time of each whole-macro bench at one corner, one thread, from `signoff sim` runs of the
+schematic on this machine (user time of one ngspice run):
+
+| bench | corner | cycles | CPU time | solver |
+|---|---|---|---|---|
+| pattern | typical | 54 | 26.4 min | KLU, reltol 1e-3 |
+| pattern | slow / fast | 54 | 25.5 / 25.0 min | KLU, reltol 1e-3 |
+| decode | typical | 38 | 18.3 min | KLU, reltol 1e-3 |
+| retention | slow | 40 | 11.9 min | KLU, reltol 1e-3 |
+| wake | typical (22-cycle version) | 22 | 9.8 min | KLU, reltol 1e-4 |
+| standby | typical | 18 | 6.0 min | KLU, reltol 1e-4 |
+| access | typical | 9 | 2.8 min (4.9 min at reltol 1e-4) | KLU |
+| crl_mc (column only) | slow, nominal | 51 | 3.7 min | sparse, reltol 1e-3 |
+
+The wake, standby and access figures were taken before those decks moved to `reltol=1e-3`.
+
+The pattern at typical was run once more with ngspice's default sparse solver in place of KLU,
+outside CI, with the same deck otherwise. It took 32.2 CPU minutes against 26.4 with KLU, and
+gave the same 256 read bits at every sample, the same active power (72.153 uW) and the same
+loop-back settle (0.478 ns).
+
+### Planted WWLB fault
+`make fault-wwlb` applies `tests/faults/wwlb_high.patch` (the far word's WWLB held high by a
+kit buffer) to a copy of the project and runs the nominal crl_mc sample at slow. The run gave
+open_ns = 0 (the row crl_loop_open asks for at least 3 ns) and control_flips = 0 (the row
+crl_control_write asks for exactly 1), so the deck catches a loop that never opens. It is not
+a `[[fault]]` entry of the sign-off, because such an entry would rerun all 20 mismatch samples.
