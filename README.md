@@ -31,30 +31,31 @@ in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the benches named,
-through `signoff sim` on this machine. The rows and their limits are those of the
-specification; `signoff/pending` lists every row not yet met or not yet built.
+All figures come from the schematic netlists (no block is drawn yet, so the rows that the
+specification states on the extracted column are met on the schematic only). They were made by
+one whole `signoff run signoff/sitcrl.toml`, in a clean clone through `.ci/run`, at the
+corners of the specification; "worst" is the worst corner or sample.
 
-| row | limit | figure | corner | run |
+| row | limit | worst figure | where | bench |
 |---|---|---|---|---|
-| masked checkerboard, bit errors | 0 | 0 | typical, slow, fast | pattern |
-| active power in the pattern | 300 uW at typical | 72.2 uW | typical | pattern |
-| loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 0.48 ns (0.78 ns at slow) | typical, slow | pattern |
+| masked checkerboard, bit errors | 0 | 0 | all five corners | pattern |
+| active power in the 50 MHz pattern | 300 uW at typical | 72.2 uW | typical | pattern |
+| loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 0.78 ns | slow | pattern |
 | read access, RWL 50% to Q 50% | 5 ns at slow | 1.91 ns | slow, 125 C | access |
-| masked-column retention, flips | 0 | 0 (nominal sample) | slow, -40 C | crl_mc |
-| standby current | 1.5 uA at fast, 27 C | 0.089 uA (at typical) | typical, 27 C | standby |
-| standby current, stretch | 20 uA at fast, 125 C | 0.75 uA (at typical) | typical, 125 C | standby |
-| release from power-down to READY | 100 ns at slow | 80.5 ns | slow, -40 C | wake |
-| bits changed by power-down and wake-up | 0 | 0 | typical, slow | wake |
-| first read after READY, bit errors | 0 | 0 | typical, slow | wake |
-| bits lost with VDD at 0.8 V, stretch | 0 | 0 | slow | retention |
+| masked-column retention, flips in 20 mismatch samples | 0 | 0 | slow, -40 C | crl_mc |
+| standby current, all bits held | 1.5 uA at fast, 27 C | 0.214 uA | fast, 27 C | standby |
+| standby current, stretch | 20 uA at fast, 125 C | 4.28 uA | fast, 125 C | standby |
+| power-down release to READY | 100 ns at slow | 80.5 ns | slow, -40 C | wake |
+| bits changed by power-down and wake-up | 0 | 0 | all five corners | wake |
+| first read after READY, bit errors | 0 | 0 | all five corners | wake |
+| bits lost with VDD at 0.8 V in standby, stretch | 0 | 0 | slow, -40 C | retention |
 | unique words and lone mask bits, bit errors | 0 | 0 | typical | decode |
+| word lines open outside the addressed row | 0 | 0 | typical | decode |
 
-These figures come from `signoff sim` runs of the schematic netlists while the macro was
-designed; the corners not named here were not run that way. The figures of the whole
-sign-off run are in `build/signoff/sitcrl/report.json` and `spec/table.md` after `make check`.
-The real-number model, the drawn column, the sequencer's own bench and flow, the planted
-faults and the datasheet are not built yet and are listed in `signoff/pending`.
+That run took 47.5 minutes on 8 cores. The real-number model and its comparison with the
+extracted column, the drawn column, the sequencer's own bench and flow, the planted faults and
+the datasheet are not built yet and are listed in `signoff/pending`, so the run ends SIGNOFF
+OPEN, not SIGNOFF PASS.
 
 ## Set-up
 

@@ -81,6 +81,12 @@ schematic on this machine (user time of one ngspice run):
 
 The wake, standby and access figures were taken before those decks moved to `reltol=1e-3`.
 
+The whole `signoff run signoff/sitcrl.toml`, run once through `.ci/run` in a clean clone on
+this machine's 8 cores, took 2843 s (47.4 minutes) for its spec check, and `.ci/run` took
+2851 s in all. That is over the 30 minutes aimed at. The pattern itself is not cut; the cuts
+taken are the looser tolerance, shorter wake and decode sequences, and saved nodes only. The
+20 crl_mc samples and the five pattern corners start first and set the length of the run.
+
 The pattern at typical was run once more with ngspice's default sparse solver in place of KLU,
 outside CI, with the same deck otherwise. It took 32.2 CPU minutes against 26.4 with KLU, and
 gave the same 256 read bits at every sample, the same active power (72.153 uW) and the same
