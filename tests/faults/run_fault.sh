@@ -20,7 +20,8 @@ log="$copy/fault.log"
 # The nominal sample prints its figures but judges no row, so compare the figure here.
 value=$(grep -Eo "(^|[ ,])$figure=[-0-9.e+]+" "$log" | head -n 1 | cut -d= -f2)
 if [ -z "$value" ]; then
-  echo "fault: caught, $figure was not measured"
+  echo "fault: undecided, $figure was not printed (a crash is no catch)"
+  exit 1
 elif python3 -c "import sys; sys.exit(0 if float('$value') < $least else 1)"; then
   echo "fault: caught, $figure = $value, below $least"
 else
