@@ -13,9 +13,17 @@ SEQUENCES := pattern access standby wake retention decode
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq))
 STIMULI := $(addprefix build/stim/,$(addsuffix _expect.json,$(SEQUENCES) crl_mc))
 
-.PHONY: all netlists stim generated check test signoff clean fault-wwlb $(BENCHES)
+.PHONY: all setup netlists stim generated check test signoff clean fault-wwlb $(BENCHES)
 
-all: netlists stim
+all: setup netlists stim
+
+# Python packages from the registry, once per requirements change
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -26,6 +34,7 @@ generated:
 	$(PYTHON) xschem/generate.py
 	$(PYTHON) spice/generate_top.py
 	$(PYTHON) benches/generate_decks.py
+	$(PYTHON) benches/generate_column_decks.py
 
 # xschem netlists; xschem needs its folder under HOME
 build/netlist/%.spice: xschem/%.sch
@@ -48,7 +57,7 @@ build/netlist/sitcrl_seq.spice: rtl/sitcrl_seq.sv syn/sitcrl_seq.ys syn/verilog_
 build/stim/%_expect.json: sitcrl_sim/stimulus.py sitcrl_sim/sequences.py sitcrl_sim/column.py
 	$(PYTHON) -m sitcrl_sim.stimulus $* build/stim
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, while designing: make pattern CORNER=slow
