@@ -220,7 +220,7 @@ def header():
 
     # header switch, eight fingers of 5 um
     s.mos("p", "VDDP", "HG", "VDD", 40.0, 0.13, ng=8,
-          note="header, 40 um: about 60 ohm on, VDDP droop below 5% with the decoupling")
+          note="header, 40 um: about 60 ohm on, sized for the VDDP droop row of the pattern run")
     s.newline()
 
     # break-before-make pull-down

@@ -5,8 +5,10 @@ automotive sensor-interface chip. It runs from 1.08 to 1.32 V and -40 to 125 C o
 only. Each bit is a ratio-less 12T cell that holds its bit in an inverter and a tri-state
 inverter, is written through a transmission gate while its loop is open, and is read through a
 tri-state inverter onto a static read bit line. A masked column rewrites its cell with the
-cell's own value through a static column retention loop, so no device ever has to overpower
-another. A header gates the periphery rail in standby while isolation clamps on the array rail
+cell's own value through a static column retention loop. No write has a device overpower
+another, because the write word lines open the cell's loop first. A read does drive the read
+bit line against the column's weak keeper, whose current stays below a quarter of the cell's
+read current (the keeper bench). A header gates the periphery rail in standby while isolation clamps on the array rail
 hold every word line off.
 
 Only `signoff` decides whether the macro is signed off: it is a tool that this project needs

@@ -38,11 +38,11 @@ X and Y were subcircuit ports, so the `.ic` was dropped silently. X and Y are in
 sitcrl_cell, and every bench that starts from `.ic` compares the stored bits at its end, so a
 dropped `.ic` shows as bit errors.
 
-### Looser tolerances stop the sequencer on a time step
-The access deck at typical with `reltol=1e-3` and a 1 ns print step stopped with "timestep too
-small" at a sequencer node 47 ns into the run. With `reltol=1e-4` and a 0.2 ns step it runs.
-`reltol=1e-3` alone ran and gave 0.976 ns where `reltol=1e-4` gave 1.005 ns, so the
-whole-macro decks keep `reltol=1e-4`.
+### A long print step stops the sequencer on a time step
+The access deck at typical with `reltol=1e-3` and a 1 ns print step (which also set the largest
+step) stopped with "timestep too small" at a sequencer node 47 ns into the run. With the same
+`reltol=1e-3` and a 0.2 ns step it runs, and gave 0.976 ns where `reltol=1e-4` gave 1.005 ns.
+Every whole-macro deck keeps the 0.2 ns step.
 
 ### The pattern overran its time limit at the tight tolerance
 With `reltol=1e-4` the pattern at typical had not finished after 30 CPU minutes (its limit
