@@ -79,3 +79,63 @@ clean:
 # planted faults run outside CI, results recorded in doc/design_notes.md
 fault-wwlb:
 	tests/faults/run_fault.sh tests/faults/wwlb_high.patch crl_mc slow open_ns 3.0
+
+# --- layout -----------------------------------------------------------------
+# the drawn column (16 cells and the periphery) from its Magic Tcl script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+all: layout
+layout: build/layout/sitcrl_col.gds
+
+build/layout/sitcrl_col.gds: layout/sitcrl_col.tcl
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# the column picture, committed beside its generator
+.PHONY: picture
+picture: layout/sitcrl_col.png
+
+layout/sitcrl_col.png: build/layout/sitcrl_col.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ --turn --width 1400 --height 160
+# --- end of layout ------------------------------------------------------------
+
+# --- column benches -----------------------------------------------------------
+# outside-CI runs land here unless COLUMN_RUNS names another folder
+COLUMN_RUNS ?= build/column-runs
+JOBS ?= 2
+
+.PHONY: col_mask keeper crl-mc-crossings column-crossings
+
+# column stimulus beside the macro's
+stim: build/stim/col_mask_expect.json
+
+build/stim/col_mask_expect.json: sitcrl_sim/column.py sitcrl_sim/stimulus.py
+	$(PYTHON) -m sitcrl_sim.column col_mask build/stim
+
+# one column bench at one corner, while designing: make keeper CORNER=fs
+col_mask keeper: all
+	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+# the 20 crl_mc mismatch samples at sf, -40 C and fs, 125 C; every run is made, failures too
+crl-mc-crossings: all
+	@status=0; \
+	for crossing in sf:-40 fs:125; do \
+	  corner=$${crossing%%:*} temp=$${crossing#*:}; \
+	  signoff sim $(SIGNOFF_CONFIG) crl_mc --corner $$corner --at temp=$$temp --samples 20 -j $(JOBS) \
+	    --out $(COLUMN_RUNS)/crl_mc_$${corner}_$${temp} || status=1; \
+	done; exit $$status
+
+# the column's shortest benches at the crossings of the ranges: slow cold, fast hot at 1.08 V,
+# sf and fs at both ends of the temperature range
+column-crossings: all
+	@status=0; \
+	for bench in col_mask keeper; do \
+	  for crossing in slow:temp=-40 fast:vdd=1.08 sf:temp=-40 sf:temp=125 fs:temp=-40 fs:temp=125; do \
+	    corner=$${crossing%%:*} at=$${crossing#*:}; \
+	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner $$corner --at $$at -j 1 \
+	      --out $(COLUMN_RUNS)/$${bench}_$${corner}_$$(echo $$at | tr '=.' '__') || status=1; \
+	  done; \
+	done; exit $$status
+# --- end of column benches ----------------------------------------------------

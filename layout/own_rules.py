@@ -2,11 +2,13 @@
 """Latch-up tie distance and wide-line spacing on a GDS."""
 
 import argparse
+import re
 import sys
 
 import klayout.db as db
 
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METALS = {
@@ -96,9 +98,45 @@ def wide_space(layout, cell, layer, wider, run, space):
     return kept
 
 
-def check(path, cell_name=None):
+def gates(layout, cell):
+    """Transistor gates drawn: poly over active, one piece each."""
+    return (region(layout, cell, GATPOLY) & region(layout, cell, ACTIV)).merged().count()
+
+
+def netlist_devices(path, cell_name):
+    """MOS devices of one subcircuit in a SPICE netlist."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise RuleError(f"{path}: {error.strerror}") from None
+    inside = False
+    count = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell_name:
+            inside, count = True, 0
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "xm" and any(re.fullmatch(r"sg13_(lv|hv)_[np]mos", w) for w in words):
+            count += 1
+    if count is None:
+        raise RuleError(f"{path}: no subcircuit {cell_name}")
+    return count
+
+
+def check(path, cell_name=None, netlist=None):
     layout, cell = load(path, cell_name)
     figures = {"lu_b_violations": lu_b(layout, cell).count()}
+
+    # the figures count only for the layout that the netlist was extracted from
+    if netlist:
+        drawn, extracted = gates(layout, cell), netlist_devices(netlist, cell.name)
+        if drawn != extracted:
+            raise RuleError(f"{path} draws {drawn} gates, {netlist} has {extracted} devices in {cell.name}")
+        figures["gates"] = drawn
     wide = 0
     for layer, wider, run, space in WIDE_SPACE:
         wide += wide_space(layout, cell, layer, wider, run, space).count()
@@ -110,10 +148,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="extracted netlist whose devices the layout must draw")
     args = parser.parse_args(argv)
     print(f"own_rules: reading {args.gds}")
     try:
-        figures = check(args.gds, args.cell)
+        figures = check(args.gds, args.cell, args.netlist)
     except RuleError as error:
         print(f"own_rules: {error}", file=sys.stderr)
         return 1

@@ -4,8 +4,22 @@
 import argparse
 import os
 import sys
+import tempfile
 
+import klayout.db as db
 import klayout.lay as lay
+
+
+def turned(gds, cell_name, folder):
+    """A copy of the layout whose top cell holds the drawn cell turned by 90 degrees."""
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(cell_name) if cell_name else layout.top_cells()[0]
+    top = layout.create_cell(f"{cell.name}_turned")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    path = os.path.join(folder, "turned.gds")
+    layout.write(path)
+    return path, top.name
 
 
 def main(argv=None):
@@ -15,6 +29,7 @@ def main(argv=None):
     parser.add_argument("--cell")
     parser.add_argument("--width", type=int, default=480)
     parser.add_argument("--height", type=int, default=960)
+    parser.add_argument("--turn", action="store_true", help="lay a tall cell on its side")
     args = parser.parse_args(argv)
 
     properties = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -24,6 +39,10 @@ def main(argv=None):
     if not os.path.isfile(args.gds):
         print(f"plot_layout: no layout at {args.gds}", file=sys.stderr)
         return 1
+
+    folder = tempfile.mkdtemp()
+    if args.turn:
+        args.gds, args.cell = turned(args.gds, args.cell, folder)
 
     # draw every level of the hierarchy on a white ground
     view = lay.LayoutView()

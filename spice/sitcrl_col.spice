@@ -25,10 +25,4 @@ xcell15 WBL RBL WWL15 WWLB15 RWL15 RWLB15 VDD VSS sitcrl_cell
 
 * sense, keeper, mux, write driver and Q gate
 xper RBL WBL D M LBE READY_N Q VDD VDDP VSS sitcrl_colper
-
-* bit-line wires
-* Metal2 at 0.2 um width beside its neighbour tracks is about 0.2 fF/um, and 16 cells at a
-* 3.0 um pitch make 48 um, so each line carries 9.6 fF.
-cwbl WBL VSS 9.6f
-crbl RBL VSS 9.6f
 .ends

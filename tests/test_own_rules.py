@@ -99,3 +99,34 @@ def test_very_wide_lines_need_0p6(tmp_path):
     apart = wires(tmp_path, "apart.gds", metal("Metal3", 0, 0, 11, 12), metal("Metal3", 11.7, 0, 22.7, 12))
     assert own_rules.check(wide, "top")["wide_space_violations"] == 1
     assert own_rules.check(apart, "top")["wide_space_violations"] == 0
+
+
+def gate_layout(tmp_path):
+    # two gates over one active strip, with a substrate tie
+    shapes = [n_active(0, 3), (own_rules.GATPOLY, 0.8, -0.2, 0.93, 1.2), (own_rules.GATPOLY, 1.8, -0.2, 1.93, 1.2)]
+    return write(tmp_path, shapes + tie(5, 6), "gates.gds")
+
+
+def netlist(tmp_path, devices, name="top"):
+    lines = [f".subckt {name} a b VSS"]
+    lines += [f"X{index} a b a VSS sg13_lv_nmos w=0.15u l=0.13u" for index in range(devices)]
+    lines += ["C1 a VSS 1f", ".ends"]
+    path = tmp_path / f"{name}_{devices}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_netlist_must_hold_the_drawn_devices(tmp_path):
+    gds = gate_layout(tmp_path)
+    assert own_rules.check(gds, "top", netlist(tmp_path, 2))["gates"] == 2
+    for devices in (1, 3):
+        with pytest.raises(own_rules.RuleError):
+            own_rules.check(gds, "top", netlist(tmp_path, devices))
+
+
+def test_netlist_of_another_cell_or_missing(tmp_path):
+    gds = gate_layout(tmp_path)
+    with pytest.raises(own_rules.RuleError):
+        own_rules.check(gds, "top", netlist(tmp_path, 2, name="other"))
+    with pytest.raises(own_rules.RuleError):
+        own_rules.check(gds, "top", str(tmp_path / "missing.spice"))
