@@ -54,7 +54,7 @@ build/netlist/sitcrl_seq.spice: rtl/sitcrl_seq.sv syn/sitcrl_seq.ys syn/verilog_
 	  --liberty build/seq/sg13g2_stdcell_typ.lib --ports "CLK RST_N PD HDR_N CLAMP CLAMP_N READY READY_N"
 
 # bench stimulus
-build/stim/%_expect.json: sitcrl_sim/stimulus.py sitcrl_sim/sequences.py sitcrl_sim/column.py
+build/stim/%_expect.json: sitcrl_sim/stimulus.py sitcrl_sim/sequences.py sitcrl_sim/column.py signoff/sitcrl.toml
 	$(PYTHON) -m sitcrl_sim.stimulus $* build/stim
 
 test: setup

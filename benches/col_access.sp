@@ -64,6 +64,7 @@ cload_q q 0 10f
 .control
 set num_threads=1
 run
+rusage time
 let half = vdd_value / 2
 * X = 1 read: Q falls; X = 0 read: Q rises
 meas tran t_fall trig v(rwl15) val=$&half rise=1 targ v(q) val=$&half fall=1 td=2n

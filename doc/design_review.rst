@@ -4,8 +4,10 @@ Design review
 The plan of sitcrl was reviewed before design work by reading it against the specification,
 the limits and the reference paper, working concrete cases by hand. A second reading of the
 plan and the specification added cases C1 to C3. Nothing in either reading was simulated. The
-table keeps each finding, its severity, the fix taken into the design, and the test or run
-that covers it. Where that test or run is not built yet, the item stands in ``signoff/pending``.
+first landed design was then read again with a few small decks of the reviewer's own and reruns
+of three benches, which added R13 to R20. The table keeps each finding, its severity, the fix
+taken into the design, and the test or run that covers it. Where that test or run is not built
+yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,13 +23,15 @@ that covers it. Where that test or run is not built yet, the item stands in ``si
      - Breaks the drawn-block check
      - The column gets a configuration of kind analog with one row of its own, and its layout
        key in the macro configuration.
-     - Not built: the column is not drawn yet (pending).
+     - ``signoff/sitcrl_col.toml`` (DRC, LVS, extraction, row column_read_access); the
+       ``[[cell]]`` entry of sitcrl_col in ``signoff/sitcrl.toml``.
    * - R2
      - A masked write whose pin data equals the stored bit passes even if the mask does nothing.
      - A binding row can pass untested
      - Every masked test drives D = X, opposite to the stored bit.
      - ``crl_mc.wbl_opposite_words`` (row crl_wbl_opposite, 16 in each polarity pass). The
-       planted mask-select fault is not built yet (pending).
+       planted mask-select slip (``tests/faults/mask_select_slip.patch``) fails row
+       col_mask_masked.
    * - R3
      - Q driven from VDDP floats in power-down and during wake-up.
      - Breaks a mode
@@ -49,7 +53,7 @@ that covers it. Where that test or run is not built yet, the item stands in ``si
      - Breaks wake, standby and retention rows
      - Break-before-make VDDP pull-down in sitcrl_header; slow header turn-on.
      - ``wake.vddp_e0_frac``, ``wake.vddp_e3_frac``, ``wake.header_peak_ma``,
-       ``standby.vddp_window_frac`` (rows wake_vddp_e0, wake_vddp_e3, standby_vddp).
+       ``standby.vddp_200ns_frac`` (rows wake_vddp_e0, wake_vddp_e3, standby_vddp_200ns).
    * - R7
      - The CI budget counted 5 whole-macro runs where the rows need 16, plus 20 column samples
        and the fault reruns.
@@ -77,19 +81,70 @@ that covers it. Where that test or run is not built yet, the item stands in ``si
        voids its run.
      - Breaks CI
      - Every probed net is labelled in the column's top cell under its schematic name.
-     - Not built: the column is not drawn yet (pending).
+     - Labels ``xcellK_X``, ``xcellK_Y``, ``RBL``, ``WBL`` and ``xper_SO`` in the drawn top
+       cell; the planted label slip (``tests/faults/layout_rwl_swap.patch``) is caught by LVS.
    * - R11
      - The long-L keeper is strongest cold, so its ratio to the cell's read current rises at fs,
        -40 C.
      - Costs margin
      - Keeper sized at sf and fs, each at -40 C and 125 C.
-     - The keeper bench at the crossings is pending; the first-cut ratios are in the design
-       notes.
+     - ``keeper.ratio`` at sf and fs, each at -40 C and 125 C (row keeper_ratio, at most 0.25).
    * - R12
      - At power-down READY reaches its pin before READY_N reaches the Q gates.
      - Breaks the plan's own Q figure
      - Q is judged from 1 ns after READY falls; READY_N is buffered ahead of the READY pin.
      - ``wake.q_low_settle_ns`` beside ``wake.q_max_ready_low_frac``.
+   * - R13
+     - No bench probes WWLB or RWLB, so a word line that sags in an unselected row while the
+       periphery is down is seen only if a cell flips within the run.
+     - A binding row can pass untested
+     - Wake, standby and retention save all 64 word lines; decode checks all four lines of
+       every row in every cycle.
+     - ``wl_excursion_frac`` of wake, standby and retention (rows wake_wordlines,
+       wake_wordlines_hot, standby_wordlines, retention_wordlines, at most 0.1 x VDD);
+       ``decode.wordline_errors``.
+   * - R14
+     - crl_mc fed the column periphery and the word-line drivers from an ideal VDDP.
+     - A binding row is judged on a supply the macro does not have
+     - crl_mc takes VDDP from sitcrl_header with its decoupling, the VDDP wire and 15 more
+       peripheries whose write drivers switch at LBE; the pattern saves VDDP.
+     - ``crl_mc.vddp_droop_frac``; ``pattern.vddp_droop_frac`` (row pattern_vddp_droop, at most
+       0.05 at every corner).
+   * - R15
+     - No CI run combines the strongest keeper (fs, -40 C) or the weakest cell pull-up (slow,
+       125 C) with a masked write.
+     - Costs margin at the crossings
+     - Nominal crl_mc runs at both crossings.
+     - Rows crl_fs_cold_flips, crl_fs_cold_rbl_opposite, crl_slow_hot_flips,
+       crl_slow_hot_rbl_opposite.
+   * - R16
+     - Standby was run on a checkerboard, and its VDDP row could not fail.
+     - A binding row is judged on mild data
+     - X = 1 in every cell; VDDP judged 200 ns after HDR_N rises.
+     - ``standby.i_standby_ua`` on that data; row standby_vddp_200ns.
+   * - R17
+     - Most nets between blocks carried no wire load.
+     - Access and loop-back judged a little fast
+     - Every net of the top level has an estimated capacitor from its length.
+     - ``spice/sitcrl.spice``; pattern and access rerun with the loads.
+   * - R18
+     - A 2 ns largest step flipped a cell with closed word lines at slow, -40 C.
+     - A false failure or an unsafe speed-up
+     - Every whole-macro and column transient keeps the 0.2 ns largest step; any change of
+       step, tolerance or solver is cross-checked at slow, -40 C.
+     - Cross-check runs in the design notes.
+   * - R19
+     - The whole sign-off takes more CPU time than a 2-core machine can spend inside CI's
+       120 minutes.
+     - Breaks CI on a smaller machine
+     - Cycle and saved-node cuts; solver and tolerance trials, each cross-checked.
+     - Not met: about 300 CPU minutes against 200, recorded in the design notes
+       (``signoff/pending``, cpu_budget).
+   * - R20
+     - Q shows the keeper's last state as READY rises and holds the last read between reads.
+     - A user guide that misstates the outputs
+     - The README states the keeper's ratio; the datasheet will state Q's behaviour.
+     - Not built: the datasheet is pending.
    * - C1
      - A decoder that ignores A[3:1], two same-parity rows that open together, or swapped mask
        bits all pass the checkerboard, whose even and odd words are alike.

@@ -143,6 +143,120 @@ def bit_compare(t, q, samples, vdd, low=0.2, high=0.8):
     return len(mismatches), mismatches
 
 
+ACTIVE_HIGH = ("wwl", "rwl")
+ACTIVE_LOW = ("wwlb", "rwlb")
+
+
+def value_at(t, v, time):
+    """v at one time, linearly interpolated; the time must lie inside the data."""
+    t, v = _trace(t, v, "v")
+    time = _inside(t, time, "time")
+    return float(numpy.interp(time, t, v))
+
+
+def droop(t, v, level, t_start, t_stop):
+    """Largest fall of v below level over [t_start, t_stop], as a fraction of level."""
+    level = _finite_number(level, "level")
+    if level <= 0:
+        raise MeasureError(f"level must be positive, not {level}")
+    lowest = _extreme(t, v, t_start, t_stop, numpy.min)
+    return (level - lowest) / level
+
+
+def wordline_excursion(t, lines, vdd_trace, vdd, t_start, t_stop):
+    """Largest excursion of each kind of word line toward its active level, as a fraction of vdd.
+
+    WWL and RWL count from VSS upward and WWLB and RWLB from the VDD trace downward, so a dip of
+    the array rail itself is no excursion. lines maps a name to (kind, trace); returns a dict of
+    kind to (worst name, fraction) for every kind given.
+    """
+    vdd = _finite_number(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, not {vdd}")
+    if not lines:
+        raise MeasureError("no word lines given")
+    _, rail = _trace(t, vdd_trace, "vdd trace")
+    worst_by_kind = {}
+    for name, (kind, trace) in lines.items():
+        _, trace = _trace(t, trace, f"word line {name!r}")
+        if kind in ACTIVE_HIGH:
+            excursion = _extreme(t, trace, t_start, t_stop, numpy.max)
+        elif kind in ACTIVE_LOW:
+            excursion = _extreme(t, rail - trace, t_start, t_stop, numpy.max)
+        else:
+            raise MeasureError(f"word line {name!r} has kind {kind!r}, not one of "
+                               f"{', '.join(ACTIVE_HIGH + ACTIVE_LOW)}")
+        fraction = excursion / vdd
+        if kind not in worst_by_kind or fraction > worst_by_kind[kind][1]:
+            worst_by_kind[kind] = (name, fraction)
+    return worst_by_kind
+
+
+def wordline_decode_errors(t, lines, accesses, period, vdd):
+    """Word lines that fail to open in the addressed row, or open outside it, in every access.
+
+    lines maps (kind, row) to a trace; accesses are dicts with edge, op and addr, and an idle
+    one opens no row. The addressed
+    row's RWL and RWLB, and its WWL and WWLB in a write, must pass 0.9 x VDD and fall below
+    0.1 x VDD; every other line must stay within half VDD of its idle level.
+    """
+    vdd = _finite_number(vdd, "vdd")
+    period = _finite_number(period, "period")
+    if vdd <= 0 or period <= 0:
+        raise MeasureError(f"vdd and period must be positive, not {vdd} and {period}")
+    if not accesses:
+        raise MeasureError("no accesses to check")
+    t = _time(t)
+    kinds = ACTIVE_HIGH + ACTIVE_LOW
+    rows = sorted({row for _, row in lines})
+    absent = [(kind, row) for kind in kinds for row in rows if (kind, row) not in lines]
+    if not rows or absent:
+        raise MeasureError(f"no trace for word line {absent[0] if absent else 'of any row'}")
+    traces = {key: _trace(t, trace, f"word line {key}")[1] for key, trace in lines.items()}
+
+    wrong, missing = [], []
+    for access in accesses:
+        start = _inside(t, access["edge"], "access edge")
+        stop = _inside(t, start + period, "access end")
+        idle = access["op"] == "idle"
+        if not idle and access["addr"] not in rows:
+            raise MeasureError(f"access to row {access['addr']}, which has no word lines here")
+        for (kind, row), trace in traces.items():
+            used = not idle and row == access["addr"] and (kind.startswith("r") or access["op"] == "write")
+            if kind in ACTIVE_LOW:
+                level = _extreme(t, trace, start, stop, numpy.min)
+                failed = level > 0.1 * vdd if used else level < 0.5 * vdd
+            else:
+                level = _extreme(t, trace, start, stop, numpy.max)
+                failed = level < 0.9 * vdd if used else level > 0.5 * vdd
+            if failed:
+                (missing if used else wrong).append((access["edge"], kind, row, level))
+    return wrong, missing
+
+
+def edges_while_high(t, clock, level_wave, threshold, t_after):
+    """Rising clock edges after t_after, and those of them at which level_wave is above threshold."""
+    t, clock = _trace(t, clock, "clock")
+    t, level_wave = _trace(t, level_wave, "level wave")
+    threshold = _finite_number(threshold, "threshold")
+    edges = crossings(t, clock, threshold, "rise")
+    edges = edges[edges > _inside(t, t_after, "t_after")]
+    high = edges[numpy.interp(edges, t, level_wave) > threshold]
+    return edges, high
+
+
+def _extreme(t, v, t_start, t_stop, pick):
+    """pick (min or max) of v over [t_start, t_stop], window ends interpolated."""
+    t, v = _trace(t, v, "v")
+    t_start = _inside(t, t_start, "t_start")
+    t_stop = _inside(t, t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasureError(f"window [{t_start:.4g}, {t_stop:.4g}] s is empty")
+    inner = (t > t_start) & (t < t_stop)
+    values = numpy.concatenate((numpy.interp([t_start, t_stop], t, v), v[inner]))
+    return float(pick(values))
+
+
 def _finite_number(value, what):
     try:
         value = float(value)
@@ -178,7 +292,10 @@ def _trace(t, v, what):
 
 
 def _inside(t, time, what):
+    # A time within 1 fs of an end is that end, so sums of cycle times meet the last sample.
     time = _finite_number(time, what)
+    if abs(time - t[0]) <= 1e-15 or abs(time - t[-1]) <= 1e-15:
+        return float(min(max(time, t[0]), t[-1]))
     if not t[0] <= time <= t[-1]:
         raise MeasureError(f"{what} {time:.4g} s lies outside the data, {t[0]:.4g} to {t[-1]:.4g} s")
     return time

@@ -8,10 +8,11 @@ from pathlib import Path
 from . import measure
 import numpy
 
-from .stimulus import BITS, LBE_RISE, Q_SAMPLE, WORDS
+from .stimulus import BITS, CELL_NODE, LBE_RISE, Q_SAMPLE, SCHEMATIC_CELL_NODE, WORDS
 from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+WORDLINE_KINDS = ("wwl", "wwlb", "rwl", "rwlb")
 
 
 def run_dir():
@@ -51,12 +52,47 @@ def read_errors(waves, samples, vdd):
 
 def cell_errors(waves, words, time, vdd):
     """Cells whose stored bit, read from Y, differs from the expected words at one time."""
+    # The deck saves Y under the extracted column's name or under the schematic's.
+    node = CELL_NODE if f"v({CELL_NODE.format(col=0, row=0, net='y')})" in waves else SCHEMATIC_CELL_NODE
     errors = 0
     for row, word in enumerate(words):
-        traces = {col: waves[f"v(xdut.xcol{col}.xcell{row}.y)"] for col in range(BITS)}
+        traces = {col: waves[f"v({node.format(col=col, row=row, net='y')})"] for col in range(BITS)}
         count, _ = measure.bit_compare(waves["time"], traces, [(time, word)], vdd)
         errors += count
     return errors
+
+
+def wordline_figures(waves, vdd, t_start, t_stop):
+    """Largest excursion of each kind of word line over a window, printed as fractions of VDD."""
+    lines = {f"{kind}{row}": (kind, waves[f"v(xdut.{kind}{row})"])
+             for kind in WORDLINE_KINDS for row in range(WORDS)}
+    worst = measure.wordline_excursion(waves["time"], lines, waves["v(vdd)"], vdd, t_start, t_stop)
+    for kind in WORDLINE_KINDS:
+        print(f"{kind}_excursion_frac = {worst[kind][1]:.5f}")
+    name, fraction = max(worst.values(), key=lambda item: item[1])
+    print(f"wl_excursion_frac = {fraction:.5f}")
+    print(f"# worst word line: {name}")
+
+
+def isolation_window(waves, vdd, after, until=None):
+    """From READY falling after a given time to the given end, or to the end of the run."""
+    t = waves["time"]
+    falls = measure.crossings(t, waves["v(ready)"], vdd / 2, "fall")
+    falls = falls[falls > after]
+    if not len(falls):
+        raise measure.MeasureError("READY never fell, so the clamps were never engaged")
+    stop = float(t[-1]) if until is None else until
+    if stop <= falls[0]:
+        raise measure.MeasureError("the isolation window ends before READY falls")
+    return float(falls[0]), stop
+
+
+def first_access_after(expect, time):
+    """Edge of the first access cycle after a given time."""
+    edges = [access["edge"] for access in expect["accesses"] if access["edge"] > time]
+    if not edges:
+        raise measure.MeasureError(f"no access after {time:.4g} s")
+    return edges[0]
 
 
 def pattern():
@@ -84,9 +120,12 @@ def pattern():
         raise measure.MeasureError("pattern: no masked write to time the loop-back on")
     _, settle = measure.worst(settles)
 
+    droop = measure.droop(t, waves["v(xdut.vddp)"], vdd, window["t_start"], window["t_stop"])
+
     print(f"errors = {errors}")
     print(f"power_uw = {current * vdd * 1e6:.3f}")
     print(f"lbe_settle_ns = {settle * 1e9:.4f}")
+    print(f"vddp_droop_frac = {droop:.5f}")
 
 
 def access():
@@ -124,27 +163,41 @@ def gated_window(t, vddp, vdd, after):
 
 
 def standby():
-    """Standby current with the periphery gated and CLK low, and every bit held."""
+    """Standby current with the periphery gated and CLK low, VDDP after the header turns off,
+    word-line isolation, and every bit held."""
     vdd = supply()
     expect = expectations("standby")
     waves = read_wrdata(run_dir() / "standby.txt")
     t = waves["time"]
+    entry = expect["power_window"]["t_start"]
+
+    # exactly two rising CLK edges with PD high, and none after them
+    edges, pd_high = measure.edges_while_high(t, waves["v(clk)"], waves["v(pd)"], vdd / 2, entry)
+    if len(pd_high) != 2 or edges[-1] > pd_high[-1]:
+        raise measure.MeasureError(
+            f"standby: {len(pd_high)} CLK edges with PD high and {len(edges)} in all after "
+            "PD rose; exactly two with PD high and none after them are needed")
+
+    # VDDP judged 200 ns after HDR_N rises
+    header_off = measure.crossings(t, waves["v(xdut.hdr_n)"], vdd / 2, "rise")
+    header_off = header_off[header_off > entry]
+    if not len(header_off):
+        raise measure.MeasureError("standby: HDR_N never rose, so the header never turned off")
+    vddp_200 = measure.value_at(t, waves["v(xdut.vddp)"], float(header_off[0]) + 200e-9)
 
     # Skip 40 ns after VDDP has fallen, so the discharge of the periphery is not counted.
-    fallen, stop = gated_window(t, waves["v(xdut.vddp)"], vdd, expect["power_window"]["t_start"])
+    fallen, stop = gated_window(t, waves["v(xdut.vddp)"], vdd, entry)
     start = fallen + 40e-9
     if stop - start < 100e-9:
         raise measure.MeasureError(f"standby window of {(stop - start) * 1e9:.1f} ns is too short")
-    clock_edges = measure.crossings(t, waves["v(clk)"], vdd / 2, "rise")
-    if len(clock_edges[clock_edges > start]):
+    if start < edges[-1]:
         raise measure.MeasureError("CLK rose inside the standby window")
     current = measure.leakage_sum(t, {"vdd": -waves["i(vdd)"]}, start, stop)
-    inside = (t >= start) & (t <= stop)
-    vddp = float(numpy.max(waves["v(xdut.vddp)"][inside]))
 
     print(f"i_standby_ua = {current * 1e6:.5f}")
-    print(f"vddp_window_frac = {vddp / vdd:.5f}")
-    print(f"vddp_fall_ns = {(fallen - expect['power_window']['t_start']) * 1e9:.3f}")
+    print(f"vddp_200ns_frac = {vddp_200 / vdd:.5f}")
+    print(f"vddp_fall_ns = {(fallen - header_off[0]) * 1e9:.3f}")
+    wordline_figures(waves, vdd, *isolation_window(waves, vdd, entry))
     print(f"held_errors = {cell_errors(waves, expect['initial'], stop, vdd)}")
 
 
@@ -203,18 +256,30 @@ def wake():
     print(f"first_read_errors = {first_errors}")
     print(f"q_max_ready_low_frac = {q_max / vdd:.4f}")
     print(f"q_low_settle_ns = {q_settle * 1e9:.4f}")
+    isolated = isolation_window(waves, vdd, 0.0, first_access_after(expect, float(ready_rise[0])))
+    wordline_figures(waves, vdd, *isolated)
 
 
 def retention():
-    """Every word read after VDD dipped to 0.8 V in DOWN."""
+    """Every bit after VDD dipped to 0.8 V in DOWN, word-line isolation, and a read after wake."""
     vdd = supply()
     expect = expectations("retention")
     waves = read_wrdata(run_dir() / "retention.txt")
+    t = waves["time"]
     low = float(numpy.min(waves["v(vdd)"]))
     if low > 0.81:
         raise measure.MeasureError(f"retention: VDD fell only to {low:.3f} V")
+    ready_rise = measure.crossings(t, waves["v(ready)"], vdd / 2, "rise")
+    ready_rise = ready_rise[ready_rise > expect["power_window"]["t_start"]]
+    if not len(ready_rise):
+        raise measure.MeasureError("retention: READY never rose after the release")
+
+    # every stored bit at the end, and the read after READY
+    held = cell_errors(waves, expect["initial"], float(t[-1]), vdd)
     print(f"vdd_min_v = {low:.4f}")
-    print(f"bit_errors = {read_errors(waves, expect['samples'], vdd)}")
+    print(f"bit_errors = {held + read_errors(waves, expect['samples'], vdd)}")
+    isolated = isolation_window(waves, vdd, 0.0, first_access_after(expect, float(ready_rise[0])))
+    wordline_figures(waves, vdd, *isolated)
 
 
 def decode():
@@ -224,20 +289,16 @@ def decode():
     waves = read_wrdata(run_dir() / "decode.txt")
     t = waves["time"]
 
-    # every access cycle: only the addressed row's word lines may pass half VDD
-    wrong = 0
-    missing = 0
-    for access in expect["accesses"]:
-        inside = (t >= access["edge"]) & (t <= access["edge"] + expect["period"])
-        for row in range(WORDS):
-            for line, used in (("rwl", True), ("wwl", access["op"] == "write")):
-                peak = float(numpy.max(waves[f"v(xdut.{line}{row})"][inside]))
-                if row == access["addr"] and used:
-                    missing += peak < 0.9 * vdd
-                else:
-                    wrong += peak > 0.5 * vdd
+    # every line of every row in every cycle after READY, the idle ones too
+    lines = {(kind, row): waves[f"v(xdut.{kind}{row})"] for kind in WORDLINE_KINDS for row in range(WORDS)}
+    used = {access["cycle"]: access for access in expect["accesses"]}
+    cycles = [used.get(index, {"edge": expect["t0"] + index * expect["period"], "op": "idle", "addr": None})
+              for index in range(expect["ready_cycle"], expect["cycles"])]
+    wrong, missing = measure.wordline_decode_errors(t, lines, cycles, expect["period"], vdd)
+    for edge, kind, row, level in (wrong + missing)[:5]:
+        print(f"# cycle at {edge * 1e9:.1f} ns: {kind}{row} reached {level:.3f} V")
     print(f"errors = {read_errors(waves, expect['samples'], vdd)}")
-    print(f"wordline_errors = {wrong + missing}")
+    print(f"wordline_errors = {len(wrong) + len(missing)}")
 
 
 BENCHES = {

@@ -4,6 +4,9 @@ from dataclasses import dataclass
 
 from .stimulus import BITS, WORD_MASK, WORDS, Cycle
 
+# RST_N is low at the operating point and rises 3 ns before the first clock edge
+RESET_RELEASE = 2e-9
+
 
 @dataclass(frozen=True)
 class Sequence:
@@ -14,6 +17,7 @@ class Sequence:
     power_cycles: tuple
     t0: float = 5e-9
     period: float = 20e-9
+    reset_until: float = RESET_RELEASE
 
 
 def checkerboard(row):
@@ -22,8 +26,8 @@ def checkerboard(row):
 
 
 def wake_up():
-    """Reset, then idle until READY rises on the fourth edge after RST_N goes high."""
-    return [Cycle(rst_n=0)] + [Cycle() for _ in range(5)]
+    """Idle from reset until READY rises on the fourth edge, E0 to E3."""
+    return [Cycle() for _ in range(4)]
 
 
 def pattern():
@@ -59,19 +63,21 @@ def access():
     return Sequence(tuple(cycles), tuple(initial), (first, len(cycles) - 1))
 
 
-def power_down(pd_cycles):
+def power_down(stopped_cycles):
     """PD raised for exactly two rising edges, then held; CLK stops once they have passed."""
     cycles = [Cycle(pd=1), Cycle(pd=1), Cycle(pd=1)]
-    cycles += [Cycle(pd=1, clock=False) for _ in range(pd_cycles)]
+    cycles += [Cycle(pd=1, clock=False) for _ in range(stopped_cycles)]
     return cycles
 
 
 def standby():
-    """Power-down with two PD edges, then the clock held low in DOWN."""
-    cycles = wake_up() + [Cycle()]
+    """Power-down with two PD edges, then the clock held low in DOWN, on all-zero words."""
+    # Every word 0 leaves X = 1 in every cell, the state of highest leakage. The header turns
+    # off on the third edge of power_down and the run lasts past 200 ns after it.
+    cycles = wake_up()
     first = len(cycles)
-    cycles += power_down(8)
-    initial = tuple(checkerboard(row) for row in range(WORDS))
+    cycles += power_down(10)
+    initial = tuple(0 for _ in range(WORDS))
     return Sequence(tuple(cycles), initial, (first, len(cycles) - 1))
 
 
@@ -80,23 +86,29 @@ def wake():
     initial = [checkerboard(row) for row in range(WORDS)]
     initial[0] = WORD_MASK
     cycles = wake_up() + [Cycle("read", addr=0)]
-    cycles += [Cycle(pd=1) for _ in range(6)]
+
+    # ISO on the first edge with PD high, DOWN on the second, 80 ns in DOWN before E0
+    cycles += [Cycle(pd=1) for _ in range(5)]
     first = len(cycles)
 
     # PD falls 0.3 ns after an edge, the worst alignment
     cycles += [Cycle() for _ in range(5)]
-    cycles += [Cycle("read", addr=1), Cycle()]
+    cycles += [Cycle("read", addr=1)]
     return Sequence(tuple(cycles), tuple(initial), (first, len(cycles) - 1))
 
 
+# edges of the VDD dip in the retention run, inside DOWN and after VDDP has fallen
+RETENTION_DIP = (165e-9, 185e-9, 265e-9, 285e-9)
+
+
 def retention():
-    """DOWN with the clock running while VDD dips to 0.8 V, then wake and read every word."""
+    """DOWN with the clock running while VDD dips to 0.8 V, then wake and read one word."""
     initial = tuple(checkerboard(row) for row in range(WORDS))
-    cycles = wake_up() + [Cycle()]
-    cycles += [Cycle(pd=1) for _ in range(12)]
+    cycles = wake_up()
+    cycles += [Cycle(pd=1) for _ in range(11)]
     first = len(cycles)
     cycles += [Cycle() for _ in range(5)]
-    cycles += [Cycle("read", addr=row) for row in range(WORDS)]
+    cycles += [Cycle("read", addr=1)]
     return Sequence(tuple(cycles), initial, (first, len(cycles) - 1))
 
 

@@ -3,6 +3,7 @@
 import argparse
 import json
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,25 @@ PINS = (("clk", "rst_n", "pd", "rde", "lbe", "wre")
         + tuple(f"a{bit}" for bit in range(ADDRESS_BITS))
         + tuple(f"d{bit}" for bit in range(BITS))
         + tuple(f"m{bit}" for bit in range(BITS)))
+
+# The extracted column is one flat netlist, so the label xcell0_X of the drawn column stands for
+# the schematic's xcell0.X.
+CELL_NODE = "xdut.xcol{col}.xcell{row}_{net}"
+SCHEMATIC_CELL_NODE = "xdut.xcol{col}.xcell{row}.{net}"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "sitcrl.toml"
+
+
+def cell_node(config=CONFIG):
+    """Name template of a cell's X and Y in the column netlist that the configuration simulates.
+
+    ngspice counts an .ic or a saved vector on a missing node as a fault, so the benches name
+    the nodes of the one netlist in use.
+    """
+    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    drawn = any(cell.get("name") == "sitcrl_col"
+                and any(map(cell.get, ("layout", "extracted", "parasitics", "netlist"))) for cell in cells)
+    return CELL_NODE if drawn else SCHEMATIC_CELL_NODE
+
 
 HIGH = "{vdd}"
 LOW = "0"
@@ -91,8 +111,12 @@ class _Track:
         return "\n".join(lines)
 
 
-def pins_text(cycles, period=20e-9, edge=100e-12, t0=5e-9):
-    """PWL voltage sources of every pin for the given cycles."""
+def pins_text(cycles, period=20e-9, edge=100e-12, t0=5e-9, reset_until=None):
+    """PWL voltage sources of every pin for the given cycles.
+
+    With reset_until, RST_N is low from the operating point and rises at that time, before the
+    first clock edge, and every cycle must hold RST_N high.
+    """
     cycles = list(cycles)
     if not cycles:
         raise ValueError("no cycles")
@@ -102,6 +126,7 @@ def pins_text(cycles, period=20e-9, edge=100e-12, t0=5e-9):
         raise ValueError(f"period {period:.4g} s leaves no room for RDE to fall inside the cycle")
     if t0 - edge / 2 <= 0:
         raise ValueError(f"t0 {t0:.4g} s leaves no room for the first clock ramp")
+    _check_reset(cycles, reset_until, t0, edge)
 
     # start every pin at its level in the first cycle
     tracks = {"clk": _Track("clk", 0, edge)}
@@ -109,6 +134,9 @@ def pins_text(cycles, period=20e-9, edge=100e-12, t0=5e-9):
         tracks[name] = _Track(name, 0, edge)
     for name, level in cycles[0].pin_levels().items():
         tracks[name] = _Track(name, level, edge)
+    if reset_until is not None:
+        tracks["rst_n"] = _Track("rst_n", 0, edge)
+        tracks["rst_n"].move(reset_until, 1)
 
     # lay out each cycle from its clock edge
     for index, cycle in enumerate(cycles):
@@ -147,13 +175,16 @@ def expected_reads(cycles, initial, t0=5e-9, period=20e-9):
     return reads
 
 
-def ready_cycles(cycles):
-    """READY of each cycle after its clock edge, from the sequencer state table."""
+def ready_cycles(cycles, reset=False):
+    """READY of each cycle after its clock edge, from the sequencer state table.
+
+    reset marks a run whose RST_N is low before the first edge, so it starts in DOWN.
+    """
     # The state is unknown until RST_N is first low, and unknown never counts as ready.
     cycles = list(cycles)
     if not cycles:
         return []
-    state = None
+    state = "down" if reset else None
     rst_n, pd = cycles[0].rst_n, cycles[0].pd
     ready = []
     for cycle in cycles:
@@ -169,16 +200,18 @@ def ready_cycles(cycles):
     return ready
 
 
-def ic_text(words, node="xdut.xcol{col}.xcell{row}.{net}"):
-    """Initial conditions on X and Y that start each word at the given value."""
+def ic_text(words, node=CELL_NODE):
+    """Initial conditions that start each word at the given value.
+
+    Only the low node of each cell is set, to 0, and the latch drives the other high at the
+    operating point, so the file holds no corner's supply.
+    """
     words = _words(words, "words")
     lines = []
     for row, word in enumerate(words):
         for col in range(BITS):
-            bit = (word >> col) & 1
-            x = node.format(col=col, row=row, net="x")
-            y = node.format(col=col, row=row, net="y")
-            lines.append(f".ic v({x})={LOW if bit else HIGH} v({y})={HIGH if bit else LOW}")
+            low = "x" if (word >> col) & 1 else "y"
+            lines.append(f".ic v({node.format(col=col, row=row, net=low)})={LOW}")
     return "\n".join(lines) + "\n"
 
 
@@ -191,9 +224,10 @@ def write_sequence(name, outdir):
     sequence = sequences.SEQUENCES[name]()
     cycles = sequence.cycles
     t0, period = sequence.t0, sequence.period
+    reset_until = sequence.reset_until
 
     # refuse accesses that the sequencer would not allow
-    ready = ready_cycles(cycles)
+    ready = ready_cycles(cycles, reset=reset_until is not None)
     blocked = [index for index, cycle in enumerate(cycles) if cycle.op != "idle" and not ready[index]]
     if blocked:
         raise ValueError(f"sequence {name}: cycle {blocked[0]} accesses the macro before READY")
@@ -208,6 +242,7 @@ def write_sequence(name, outdir):
         "period": _femto(period),
         "cycles": len(cycles),
         "t_end": _femto(t0 + len(cycles) * period),
+        "reset_until": None if reset_until is None else _femto(reset_until),
         "ready_cycle": ready.index(True) if True in ready else None,
         "power_window": {
             "first_cycle": first,
@@ -233,8 +268,9 @@ def write_sequence(name, outdir):
 
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    (outdir / f"{name}_pins.inc").write_text(pins_text(cycles, period=period, t0=t0))
-    (outdir / f"{name}_ic.inc").write_text(ic_text(sequence.initial))
+    (outdir / f"{name}_pins.inc").write_text(
+        pins_text(cycles, period=period, t0=t0, reset_until=reset_until))
+    (outdir / f"{name}_ic.inc").write_text(ic_text(sequence.initial, cell_node()))
     (outdir / f"{name}_expect.json").write_text(json.dumps(expect, indent=1) + "\n")
     return expect
 
@@ -273,6 +309,17 @@ def _next_state(state, pd):
     if pd:
         return "down" if state in ("down", "iso") else "iso"
     return {"down": "s1", "iso": "s1", "s1": "s2", "s2": "s3", "s3": "up", "up": "up"}[state]
+
+
+def _check_reset(cycles, reset_until, t0, edge):
+    if reset_until is None:
+        return
+    reset_until = float(reset_until)
+    if not edge / 2 < reset_until < t0 - edge:
+        raise ValueError(f"reset_until {reset_until:.4g} s must fall between 0 and the first clock edge")
+    held = [index for index, cycle in enumerate(cycles) if not cycle.rst_n]
+    if held:
+        raise ValueError(f"cycle {held[0]} drives RST_N low after the reset was released")
 
 
 def _check_int(value, largest, what):

@@ -13,9 +13,87 @@ HERE = pathlib.Path(__file__).resolve().parent
 WORDS = 16
 BITS = 16
 
+# floorplan, in um: the drawn 4.525 um by 2.82 um cell, the row periphery (decoder NAND3, word-line driver,
+# clamp) left of the array in each 3 um row, the column periphery below each 4 um column, and
+# the control block, sequencer and header in the corner between them, with the pins on its edge
+FF_PER_UM = 0.2
+COLUMN_PITCH = 4.525
+ROW_PITCH = 2.82
+CLAMP_STUB = 2.0
+CORNER_STUB = 10.0
+ROW_BLOCK = 8.0
+PIN_STUB = 5.0
+
 
 def bus(name, width):
     return " ".join(f"{name}{i}" for i in range(width - 1, -1, -1))
+
+
+def wire(name, net, length):
+    """A wire load from its length, with the length beside it."""
+    return f"{name} {net} VSS {FF_PER_UM * length:.2f}f $ {length:g} um"
+
+
+def wire_loads():
+    """Estimated C on every net between blocks and on every pin net."""
+    array_width = BITS * COLUMN_PITCH
+    array_height = WORDS * ROW_PITCH
+    out = [
+        "* estimated wire loads at 0.2 fF/um of minimum-width metal beside its neighbour tracks,",
+        "* as on the bit lines of sitcrl_col, from the drawn 4.525 um by 2.82 um cell",
+        "* word lines run across each drawn column and are extracted with it, so only the stub",
+        "* from the clamp to the array edge is estimated here",
+        f".param c_wordline = {FF_PER_UM * CLAMP_STUB:.2f}f",
+        "* CLAMP, CLAMP_N and READY_N: 16 rows or columns, about 75 um of wire with the stubs, 15 fF",
+        ".param c_control = 15f",
+        "* VDDP: the rail around the periphery and into 16 columns, about 450 um, 90 fF",
+        ".param c_vddp = 90f",
+        "",
+        "* sequencer outputs",
+        "cvddp VDDP VSS {c_vddp}",
+        "cclamp CLAMP VSS {c_control}",
+        "cclamp_n CLAMP_N VSS {c_control}",
+        "cready_n READY_N VSS {c_control}",
+        wire("chdr_n", "HDR_N", CORNER_STUB),
+        wire("cready", "READY", 2 * CORNER_STUB),
+        "",
+        "* control block to the decoder, up its 16 rows",
+        wire("crdeg", "RDEG", CORNER_STUB + array_height),
+        wire("cwreg", "WREG", CORNER_STUB + array_height),
+    ]
+    out += [wire(f"cab{bit}", f"AB{bit}", CORNER_STUB + PIN_STUB) for bit in range(4)]
+
+    # each column's data and mask from the control block in the corner
+    out += ["", "* control block to the column periphery"]
+    out.append(wire("clbeg", "LBEG", CORNER_STUB + array_width))
+    for col in range(BITS):
+        length = CORNER_STUB + COLUMN_PITCH * (col + 0.5)
+        out.append(wire(f"cdb{col}", f"DB{col}", length))
+        out.append(wire(f"cmb{col}", f"MB{col}", length))
+
+    # pins sit on the control block's edge, and each Q below its column
+    out += ["", "* pin nets"]
+    pins = ([f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
+            + [f"M{bit}" for bit in range(BITS)] + ["RDE", "LBE", "WRE", "CLK", "RST_N", "PD"]
+            + [f"Q{bit}" for bit in range(BITS)])
+    out += [wire(f"c{pin.lower()}", pin, PIN_STUB) for pin in pins]
+    return out
+
+
+def row_loads(row):
+    """Wires inside one row of the periphery and along its word lines."""
+    return [
+        wire(f"crsel_n{row}", f"RSEL_N{row}", ROW_BLOCK),
+        wire(f"cwsel_n{row}", f"WSEL_N{row}", ROW_BLOCK),
+        wire(f"cre{row}", f"RE{row}", ROW_BLOCK),
+        wire(f"cre_n{row}", f"RE_N{row}", ROW_BLOCK),
+        wire(f"cwe{row}", f"WE{row}", ROW_BLOCK),
+        wire(f"cwe_n{row}", f"WE_N{row}", ROW_BLOCK),
+        f"cwwl{row} WWL{row} VSS {{c_wordline}}",
+        f"cwwlb{row} WWLB{row} VSS {{c_wordline}}",
+        f"crwl{row} RWL{row} VSS {{c_wordline}}",
+        f"crwlb{row} RWLB{row} VSS {{c_wordline}}",
+    ]
 
 
 def main():
@@ -27,22 +105,11 @@ def main():
         "",
         f".subckt sitcrl {ports}",
         "",
-        "* estimated wire loads, from a 4 um by 3 um cell and 0.2 fF/um of minimum-width metal",
-        "* beside its neighbour tracks, as on the bit lines of sitcrl_col",
-        "* word line: 16 columns x 4 um = 64 um, 13 fF",
-        ".param c_wordline = 13f",
-        "* CLAMP, CLAMP_N and READY_N: 16 rows or columns, about 75 um of wire with the stubs, 15 fF",
-        ".param c_control = 15f",
-        "* VDDP: the rail around the periphery and into 16 columns, about 450 um, 90 fF",
-        ".param c_vddp = 90f",
+        *wire_loads(),
         "",
         "* sequencer and header on VDD",
         "xseq CLK RST_N PD HDR_N CLAMP CLAMP_N READY READY_N VDD VSS sitcrl_seq",
         "xhdr HDR_N VDD VDDP VSS sitcrl_header",
-        "cvddp VDDP VSS {c_vddp}",
-        "cclamp CLAMP VSS {c_control}",
-        "cclamp_n CLAMP_N VSS {c_control}",
-        "cready_n READY_N VSS {c_control}",
         "",
         "* pin buffers and gated phases",
         f"xctrl RDE LBE WRE READY {bus('A', 4)} {bus('D', BITS)} {bus('M', BITS)}",
@@ -60,10 +127,7 @@ def main():
             f"xwldrv{row} RSEL_N{row} WSEL_N{row} RE{row} RE_N{row} WE{row} WE_N{row} VDD VDDP VSS sitcrl_wldrv",
             f"xwlclamp{row} RE{row} RE_N{row} WE{row} WE_N{row} CLAMP CLAMP_N "
             f"WWL{row} WWLB{row} RWL{row} RWLB{row} VDD VSS sitcrl_wlclamp",
-            f"cwwl{row} WWL{row} VSS {{c_wordline}}",
-            f"cwwlb{row} WWLB{row} VSS {{c_wordline}}",
-            f"crwl{row} RWL{row} VSS {{c_wordline}}",
-            f"crwlb{row} RWLB{row} VSS {{c_wordline}}",
+            *row_loads(row),
         ]
     out += ["", "* columns"]
     wordlines = [bus("WWL", WORDS), bus("WWLB", WORDS), bus("RWL", WORDS), bus("RWLB", WORDS)]

@@ -8,7 +8,7 @@ import pytest
 
 from sitcrl_sim import sequences
 from sitcrl_sim.stimulus import (
-    PINS, Cycle, expected_reads, ic_text, main, pins_text, ready_cycles)
+    PINS, Cycle, cell_node, expected_reads, ic_text, main, pins_text, ready_cycles)
 
 CASES = Path(__file__).resolve().parent / "cases"
 NS = 1e-9
@@ -142,15 +142,32 @@ def test_ic_polarity_x_is_inverse_of_bit(case):
     words = [int(word, 16) for word in case["ic_words"]]
     lines = ic_text(words).splitlines()
     assert len(lines) == 256
-    assert lines[0] == ".ic v(xdut.xcol0.xcell0.x)=0 v(xdut.xcol0.xcell0.y)={vdd}"
-    assert lines[1] == ".ic v(xdut.xcol1.xcell0.x)={vdd} v(xdut.xcol1.xcell0.y)=0"
-    assert lines[3 * 16 + 15] == ".ic v(xdut.xcol15.xcell3.x)=0 v(xdut.xcol15.xcell3.y)={vdd}"
-    assert lines[3 * 16 + 14] == ".ic v(xdut.xcol14.xcell3.x)={vdd} v(xdut.xcol14.xcell3.y)=0"
+    assert lines[0] == ".ic v(xdut.xcol0.xcell0_x)=0"
+    assert lines[1] == ".ic v(xdut.xcol1.xcell0_y)=0"
+    assert lines[3 * 16 + 15] == ".ic v(xdut.xcol15.xcell3_x)=0"
+    assert lines[3 * 16 + 14] == ".ic v(xdut.xcol14.xcell3_y)=0"
 
 
 def test_ic_node_template():
     lines = ic_text([1] + [0] * 15, node="xcol{col}.xcell{row}.{net}").splitlines()
-    assert lines[0] == ".ic v(xcol0.xcell0.x)=0 v(xcol0.xcell0.y)={vdd}"
+    assert lines[:2] == [".ic v(xcol0.xcell0.x)=0", ".ic v(xcol1.xcell0.y)=0"]
+
+
+def test_cell_node_follows_configured_column(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "sitcrl_col"\nlayout = "build/layout/sitcrl_col.gds"\n')
+    assert cell_node(config) == "xdut.xcol{col}.xcell{row}_{net}"
+    config.write_text('[[cell]]\nname = "sitcrl_rowdec"\nlayout = "rowdec.gds"\n')
+    assert cell_node(config) == "xdut.xcol{col}.xcell{row}.{net}"
+    config.write_text('[library]\ncells = ["sitcrl_col"]\n')
+    assert cell_node(config) == "xdut.xcol{col}.xcell{row}.{net}"
+
+
+def test_cell_node_unreadable_config_raises(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text("[[cell]\nname = sitcrl_col\n")
+    with pytest.raises(ValueError):
+        cell_node(config)
 
 
 def test_ic_wide_word_raises():
@@ -170,6 +187,29 @@ def test_power_down_drops_ready_on_next_edge():
     assert ready_cycles(cycles) == [False] * 5 + [True, False, False]
 
 
+def test_reset_before_first_edge_is_ready_on_fourth_edge():
+    cycles = [Cycle() for _ in range(5)]
+    assert ready_cycles(cycles, reset=True) == [False] * 3 + [True] * 2
+    assert ready_cycles(cycles) == [False] * 5
+
+
+def test_reset_until_drives_rst_n_low_then_high():
+    text = pins_text([Cycle(), Cycle("read", addr=1)], reset_until=2 * NS)
+    assert events(sources(text)["rst_n"]) == [(2.0, "rise")]
+    assert sources(text)["rst_n"][0] == (0.0, "0")
+
+
+def test_reset_until_with_rst_n_low_in_a_cycle_raises():
+    with pytest.raises(ValueError, match="cycle 1 drives RST_N low"):
+        pins_text([Cycle(), Cycle(rst_n=0)], reset_until=2 * NS)
+
+
+@pytest.mark.parametrize("time", [0.0, 4.95 * NS, 6 * NS])
+def test_reset_until_outside_first_cycle_raises(time):
+    with pytest.raises(ValueError, match="reset_until"):
+        pins_text([Cycle()], reset_until=time)
+
+
 def test_stopped_clock_holds_state():
     cycles = [Cycle(rst_n=0), Cycle(), Cycle(), Cycle(clock=False), Cycle(), Cycle(), Cycle()]
     assert ready_cycles(cycles) == [False] * 6 + [True]
@@ -183,22 +223,70 @@ def test_pattern_checkerboard_words():
 
 def test_pattern_cycles_and_expected_reads():
     pattern = sequences.pattern()
-    assert len(pattern.cycles) == 54
-    assert pattern.power_cycles == (6, 53)
+    assert len(pattern.cycles) == 52
+    assert pattern.power_cycles == (4, 51)
     assert pattern.initial[:2] == (0x5555, 0xAAAA)
-    masked = pattern.cycles[22]
+    masked = pattern.cycles[20]
     assert (masked.op, masked.addr, masked.data, masked.mask) == ("write", 0, 0x5555, 0xAAAA)
     reads = expected_reads(pattern.cycles, pattern.initial)
     assert [word for _, word, _ in reads] == [0xFFFF, 0x0000] * 8
-    assert reads[0][0] == pytest.approx((5 + 38 * 20 + 18.5) * NS, abs=1e-15)
+    assert reads[0][0] == pytest.approx((5 + 36 * 20 + 18.5) * NS, abs=1e-15)
+
+
+def test_every_sequence_starts_in_reset_and_is_ready_on_fourth_edge():
+    for name, make in sequences.SEQUENCES.items():
+        sequence = make()
+        assert sequence.reset_until == pytest.approx(2 * NS), name
+        assert all(cycle.rst_n for cycle in sequence.cycles), name
+        assert ready_cycles(sequence.cycles, reset=True)[:4] == [False, False, False, True], name
+
+
+def test_standby_holds_x_high_and_stops_clock_after_two_pd_edges():
+    standby = sequences.standby()
+    assert standby.initial == (0,) * 16
+    assert ic_text(standby.initial).count("_y)=0") == 256
+    cycles = standby.cycles
+    first = standby.power_cycles[0]
+    pd_edges = [index for index in range(first + 1, len(cycles))
+                if cycles[index].clock and cycles[index - 1].pd]
+    assert pd_edges == [first + 1, first + 2]
+    assert not any(cycle.clock for cycle in cycles[first + 3:])
+    # the run lasts past 200 ns after the header-off edge
+    header_off = standby.t0 + pd_edges[-1] * standby.period
+    assert standby.t0 + len(cycles) * standby.period > header_off + 200 * NS
+
+
+def test_wake_releases_pd_just_after_an_edge_with_80_ns_in_down():
+    wake = sequences.wake()
+    cycles = wake.cycles
+    first = wake.power_cycles[0]
+    assert cycles[first - 1].pd == 1 and cycles[first].pd == 0
+    ready = ready_cycles(cycles, reset=True)
+    down_edge = next(index for index in range(1, len(cycles))
+                     if cycles[index - 1].pd and cycles[index - 2].pd)
+    assert (first + 1 - down_edge) * 20 == 80
+    assert ready[first + 4] and not ready[first + 3]
+    assert cycles[-1].op == "read" and ready[len(cycles) - 2]
+
+
+def test_retention_dip_lies_inside_down():
+    retention = sequences.retention()
+    cycles = retention.cycles
+    pd_cycles = [index for index, cycle in enumerate(cycles) if cycle.pd]
+    down_from = retention.t0 + (pd_cycles[0] + 2) * retention.period
+    release = retention.t0 + (pd_cycles[-1] + 2) * retention.period
+    dip = sequences.RETENTION_DIP
+    assert list(dip) == sorted(dip)
+    assert down_from + 20 * NS <= dip[0] and dip[-1] < release
 
 
 def test_command_writes_bench_files(tmp_path, capsys):
     assert main(["pattern", str(tmp_path)]) == 0
-    assert "pattern: 54 cycles" in capsys.readouterr().out
+    assert "pattern: 52 cycles" in capsys.readouterr().out
     expect = json.loads((tmp_path / "pattern_expect.json").read_text())
     assert expect["power_window"] == {
-        "first_cycle": 6, "last_cycle": 53, "t_start": 125e-9, "t_stop": 1085e-9}
+        "first_cycle": 4, "last_cycle": 51, "t_start": 85e-9, "t_stop": 1045e-9}
+    assert expect["reset_until"] == 2e-9
     assert len(expect["samples"]) == 16
     assert (tmp_path / "pattern_pins.inc").read_text().count("PWL(") == 42
     assert (tmp_path / "pattern_ic.inc").read_text().count(".ic ") == 256

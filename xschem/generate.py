@@ -153,7 +153,13 @@ def rowdec():
             b = f"A{lo}" if k & 1 else f"A{lo}_N"
             s.nand2(a, b, f"{prefix}{k}_N", "VDDP", 0.45, 0.3, note="predecode NAND2" if k == 0 else None)
             s.inv(f"{prefix}{k}_N", f"{prefix}{k}", "VDDP", 0.6, 1.2,
-                  note="predecode line, 8 NAND3 gates and 40 um of wire" if k == 0 else None)
+                  note="predecode line, 8 NAND3 gates and its wire" if k == 0 else None)
+        s.newline()
+
+    # predecode wires up the 16 rows of 2.82 um, 45 um at 0.2 fF/um
+    for prefix in ("P", "Q"):
+        for k in range(4):
+            s.cap(f"{prefix}{k}", "VSS", "9f", "predecode wire, 45 um")
         s.newline()
 
     # row NAND3 for each phase

@@ -120,6 +120,57 @@ def bits_read():
     return table(["time"] + [f"v(q{bit})" for bit in range(16)], columns)
 
 
+def bump(time, at, height, width=2 * NS):
+    """Triangle of the given height centred on a time."""
+    return pwl(time, [(time[0], 0.0), (at - width / 2, 0.0), (at, height), (at + width / 2, 0.0),
+                      (time[-1], 0.0)])
+
+
+def wordline_waves():
+    # VDD dips to 0.8 V from 45 to 55 ns; each line's worst excursion is noted beside it.
+    time = numpy.arange(0, 201) * 0.5 * NS
+    vdd = pwl(time, [(0, VDD), (40 * NS, VDD), (45 * NS, 0.8), (55 * NS, 0.8), (60 * NS, VDD),
+                     (100 * NS, VDD)])
+    columns = {
+        "v(vdd)": vdd,
+        "v(xdut.wwl0)": bump(time, 30 * NS, 0.06),          # 0.05 x VDD
+        "v(xdut.wwl1)": bump(time, 70 * NS, 0.096),         # 0.08
+        "v(xdut.rwl0)": bump(time, 10 * NS, 0.03),          # 0.025
+        "v(xdut.rwl1)": bump(time, 90 * NS, 0.024),         # 0.02
+        "v(xdut.wwlb0)": vdd - bump(time, 20 * NS, 0.048),  # 0.04
+        "v(xdut.wwlb1)": vdd.copy(),                        # follows the dip, 0
+        "v(xdut.rwlb0)": vdd - bump(time, 50 * NS, 0.06),   # 0.05 inside the dip
+        "v(xdut.rwlb1)": vdd - bump(time, 80 * NS, 0.072),  # 0.06
+        "v(xdut.vddp)": VDD - bump(time, 30 * NS, 0.03) - bump(time, 80 * NS, 0.1),
+        "v(clk)": ramp_wave(time, 0, [10 * NS, 20 * NS, 30 * NS, 40 * NS, 50 * NS, 60 * NS,
+                                      70 * NS, 80 * NS]),
+        "v(pd)": ramp_wave(time, 0, [25 * NS, 60 * NS]),
+    }
+    return table(["time"] + list(columns), [time] + list(columns.values()))
+
+
+def decode_lines():
+    # Rows 0 and 1: a read of row 0 from 0 ns, a write of row 1 from 20 ns, a read of row 1 from 40 ns.
+    time = numpy.arange(0, 241) * 0.25 * NS
+
+    def pulse(spans, high=True):
+        events = [at * NS for span in spans for at in span]
+        return ramp_wave(time, 0 if high else 1, events)
+
+    reads_1 = [(21, 39), (41, 59)]
+    columns = {
+        "v(xdut.rwl0)": pulse([(1, 19)]),
+        "v(xdut.rwlb0)": pulse([(1, 19)], high=False),
+        "v(xdut.wwl0)": numpy.zeros_like(time),
+        "v(xdut.wwlb0)": numpy.full_like(time, VDD),
+        "v(xdut.rwl1)": pulse(reads_1),
+        "v(xdut.rwlb1)": pulse(reads_1, high=False),
+        "v(xdut.wwl1)": pulse([(29, 36)]),
+        "v(xdut.wwlb1)": pulse([(29, 36)], high=False),
+    }
+    return table(["time"] + list(columns), [time] + list(columns.values()))
+
+
 def main():
     write("waves_good.txt", good_waves())
     for name, text in garbled_waves().items():
@@ -129,6 +180,8 @@ def main():
     write("access_loopback.txt", access_loopback())
     write("leakage_currents.txt", leakage_currents())
     write("bits_read.txt", bits_read())
+    write("wordline_waves.txt", wordline_waves())
+    write("decode_lines.txt", decode_lines())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,43 @@
+"""Tests of the sign-off CPU time sum."""
+
+import pytest
+
+from sitcrl_sim import cpu_time
+
+
+def run_log(folder, bench, run, seconds, extra=""):
+    path = folder / "spec" / bench / run
+    path.mkdir(parents=True)
+    text = f"Note: start\n{extra}Total analysis time (seconds) = {seconds}\nTotal elapsed time (seconds) = 999\n"
+    (path / "run.log").write_text(text)
+
+
+def test_sum_by_bench(tmp_path):
+    run_log(tmp_path, "pattern", "typical", "120.0")
+    run_log(tmp_path, "pattern", "slow", "60")
+    run_log(tmp_path, "access", "slow_temp_125", "30.5")
+    rows = cpu_time.runs(tmp_path)
+    assert sorted(rows) == [("access", "slow_temp_125", 30.5), ("pattern", "slow", 60.0),
+                            ("pattern", "typical", 120.0)]
+    assert cpu_time.main([str(tmp_path)]) == 0
+
+
+def test_elapsed_time_is_not_taken(tmp_path, capsys):
+    run_log(tmp_path, "wake", "fast", "6", extra="Total elapsed time (seconds) = 500\n")
+    assert cpu_time.runs(tmp_path) == [("wake", "fast", 6.0)]
+    cpu_time.main([str(tmp_path)])
+    assert "total CPU minutes = 0.1" in capsys.readouterr().out
+
+
+def test_log_without_time_fails(tmp_path):
+    path = tmp_path / "spec" / "decode" / "typical"
+    path.mkdir(parents=True)
+    (path / "run.log").write_text("Error: simulation interrupted\n")
+    with pytest.raises(cpu_time.CpuTimeError):
+        cpu_time.runs(tmp_path)
+    assert cpu_time.main([str(tmp_path)]) == 1
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(cpu_time.CpuTimeError):
+        cpu_time.runs(tmp_path)

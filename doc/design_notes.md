@@ -1,7 +1,8 @@
 # Design notes
 
 Each note gives a failure met while designing sitcrl, its cause and its fix. Figures name the
-run that made them; all come from the schematic (no block is drawn yet).
+run that made them and say whether the column was the schematic or the extracted layout. Notes
+written before the column was drawn come from the schematic.
 
 ## Circuits
 
@@ -29,6 +30,45 @@ slow transient never woke. The registers are now named `ready_q` and `ready_q_n`
 Yosys maps a register that resets to 1 onto a reset-to-0 flop with an inverter on Q, so the
 output no longer came straight from a register. The header and READY registers are kit
 `sg13g2_dfrbp_1` instances in the RTL, and the set-polarity outputs come from Q_N.
+
+### Keeper bench lost the pull-up cell's bit
+With the cell's loop closed, the keeper bench's operating point at -40 C (typical and sf) went
+through gmin stepping, which drops the `.nodeset` hints, and the cell settled at X = 0. The
+bench now opens the cell's write word lines too, so the write driver sets X and the circuit has
+one operating point. At typical, 125 C and at fs, -40 C the ratios equal those of the earlier
+closed-loop runs (0.0376 and 0.0947).
+
+## Layout
+
+### Contacts and gate pads too close to the gates
+The first drawn transistor broke Gat.d, because a contact region wider than the 0.15 um channel
+sat 0.04 um from the gate. Contact-to-gate space is now 0.14 um in the cell and 0.245 um in the
+periphery. The contact pads of the split gates (RWL, WWLB) then broke Gat.b at 0.095 um from
+the neighbouring Y gate ends, so the pads and their vias moved 85 nm off their gates.
+
+### Rules that Magic's checker does not apply
+The 0.35 um substrate tie gave less than 0.25 um2 of pSD (pSD.k), and the contacts of X and Y
+joined by vertical links had no 0.05 um Metal1 end cap (M1.c1). Only the kit's KLayout deck
+reported them. The tie is now 0.60 um wide, and a short Metal1 piece caps each contact.
+
+### Odd rows labelled with mirrored word lines
+The word-line labels of the mirrored rows were mirrored twice, which swapped RWL with RWLB and
+WWL with WWLB on 8 rows. LVS refused it. The slip is kept as the planted layout fault.
+
+### Open source through a contactless slot
+The NOR pull-down of the Q gate had one extra net in LVS, because the diffusion through a slot
+with no contact was not drawn. Diffusion now runs through every contactless slot.
+
+### Magic kept stale cells
+Magic's `save DIR/NAME` renamed the cell to the path, so the sign-off found no cell sitcrl_col,
+and loading a `.mag` left from an earlier run kept its old instances. The script changes into
+the output folder and deletes old `.mag` files before it draws.
+
+### Columns side by side broke pSD.b
+Three columns abutted failed pSD.b (0.31 um) 96 times, because the P rows sat 0.105 and 0.26 um
+inside the column edges. They now sit 0.335 um inside both edges, which took the cell from 4.22
+to 4.525 um wide (11.9 to 12.76 um2). The DRC of one column cannot see this; it was run on
+three abutted copies outside CI.
 
 ## Benches and simulation
 
@@ -62,6 +102,33 @@ is now 0.0002 x VDD at slow.
 The first crl_mc run found 15 of 16 words with RBL opposite X before the read word line
 opened. The first word followed an idle cycle, so RBL held whatever the keeper had settled to.
 The run now starts with a read of the far word, whose X is opposite that of word 0.
+
+### Schematic probe paths under the extracted column
+signoff maps a probe such as `v(xcol.xcell3.x)` onto the flat extracted column
+(`v(xcol.xcell3_x)`) only where the drawn cell is placed in the deck itself. Through the macro
+(`xdut`) the path is passed on unchanged, so every whole-macro run with the extracted column
+stopped at its `.ic` lines (ngspice 45 stops on a syntax error where a missing node has a
+`{vdd}` value, and signoff counts the warning on a missing node as a fault). The
+macro's stimulus writer now names the nodes of the column netlist that `signoff/sitcrl.toml`
+simulates (`xdut.xcolC.xcellR_y`), and sets only each cell's low node. Naming both netlists
+failed too, because signoff counts the warning on the missing name as a fault. The column
+benches keep schematic names, which signoff maps, but their wave files then hold the flat
+names, so the column figures accept either name (and refuse a file with both or none).
+
+### Column access measured before the read
+Under the planted layout fault the column access came out at -1.57 ns, because Q moved before
+RWL rose. The measures now look only after each word line rises, so an early edge voids the
+run instead of giving a figure.
+
+### Stand-in peripheries missing beside the flat column
+The extracted column holds no `sitcrl_colper` subcircuit, so crl_mc stopped on its 15 stand-in
+peripheries. The column decks include the periphery's schematic netlist; beside the schematic
+column the second copy is ignored with a warning.
+
+### A B-source stimulus ran away
+A trial stimulus of B-sources `pwl(time, ...)` kept its last slope past the last point, so
+RST_N reached 490 V, the macro never woke, and the run looked 45% cheaper than it was. The
+trial was dropped.
 
 ## Simulation cost
 
