@@ -69,9 +69,11 @@ Run the tests, then the whole sign-off of every configuration in `signoff/`:
 
     make check
 
-`make check` is the test command that CI runs. It needs the IHP SG13G2 kit under `$PDK_ROOT`,
-xschem, ngspice, Yosys with `read_slang`, Python 3 with numpy and pytest, and `signoff`.
-`.ci/run` installs the Python packages and runs it from a clean build.
+`make check` is the test command that CI runs. Both commands first run `make setup`, which
+installs the Python packages of `requirements.txt` (numpy, pytest, matplotlib and the KLayout
+module) with pip. They also need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic,
+netgen, Yosys with `read_slang`, and `signoff`. `.ci/run` installs make and pip with apt, checks
+that the other tools are present, and runs `make check` from a clean build.
 
 ## Pins
 
@@ -100,15 +102,35 @@ after the first edge, the macro stays in its isolated state with the periphery p
 PD falls, READY rises on the fourth rising edge that samples PD low; accesses may start in the
 cycle after the one in which READY rose.
 
+## The drawn column
+
+`layout/sitcrl_col.tcl` draws the column in Magic from the kit's layers: 16 cells mirrored
+about their shared VDD and VSS rails, so every word sees the same bit-line load, with the column
+periphery below them. Word lines run across the cell on Metal3, WBL and RBL run down the column
+on Metal2, and VDD and VSS are Metal1 rails joined by Metal4 straps. `make layout` writes
+`build/layout/sitcrl_col.gds`, and `make picture` draws the picture below from it.
+
+| item | size |
+|---|---|
+| cell, drawn boundary | 4.525 um x 2.82 um = 12.76 um2 |
+| column, 16 cells and the periphery | 4.525 um x 60.29 um = 272.8 um2 |
+| column, bounding box with the n-well overhang (`sitcrl_col.area_um2`) | 299.9 um2 |
+
+The cell is wider than the 12 um2 planned, because the P rows sit 0.335 um inside the column
+edges so that the pSD of two abutted columns keeps its 0.31 um space.
+
+![sitcrl_col layout, periphery at the right](layout/sitcrl_col.png)
+
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `xschem/` | schematics of the blocks; `generate.py` types out the regular periphery schematics |
 | `spice/` | `sitcrl_col.spice` (the column, hand-written) and `sitcrl.spice` (the top level, typed out by `generate_top.py`) |
+| `layout/` | the column's Magic script, the own check of two kit rules, and the layout picture with its generator |
 | `rtl/`, `syn/` | the sequencer in SystemVerilog, its Yosys script and the converter to a kit-cell SPICE netlist |
-| `benches/` | plain ngspice decks of every bench; `generate_decks.py` types out the whole-macro ones |
-| `sitcrl_sim/` | stimulus writer, waveform reader, measurements and each bench's figures |
-| `tests/` | pytest tests of the measurements and the stimulus writer, inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `benches/` | plain ngspice decks of every bench; `generate_decks.py` and `generate_column_decks.py` type out the whole-macro and column ones |
+| `sitcrl_sim/` | stimulus writer, waveform reader, measurements, each bench's figures, and the CPU-time sum of a sign-off run |
+| `tests/` | pytest tests of the measurements, the stimulus writer and the rule script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the two sign-off configurations, the copy of the locked limits and the pending list |
 | `doc/` | design review table and design notes |
