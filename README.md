@@ -7,9 +7,10 @@ inverter, is written through a transmission gate while its loop is open, and is 
 tri-state inverter onto a static read bit line. A masked column rewrites its cell with the
 cell's own value through a static column retention loop. No write has a device overpower
 another, because the write word lines open the cell's loop first. A read does drive the read
-bit line against the column's weak keeper, whose current stays below a quarter of the cell's
-read current (the keeper bench). A header gates the periphery rail in standby while isolation clamps on the array rail
-hold every word line off.
+bit line against the column's weak keeper, whose current is at most 0.095 of the cell's read
+current over the swing to the sense trip (keeper bench, fs at -40 C, the worst of sf and fs at
+both ends of the temperature range; the limit is 0.25). A header gates the periphery rail in
+standby while isolation clamps on the array rail hold every word line off.
 
 Only `signoff` decides whether the macro is signed off: it is a tool that this project needs
 (installed on the build machine, see `signoff help`), and only a run whose last line is

@@ -132,32 +132,99 @@ trial was dropped.
 
 ## Simulation cost
 
-CPU time of each whole-macro bench at one corner, one thread, from `signoff sim` runs of the
-schematic on this machine (user time of one ngspice run):
+The sign-off must stay within 200 CPU minutes, so that a machine with 2 cores finishes CI in
+its 120 minutes. It does not yet: the whole run takes about 300 CPU minutes (the figures of
+the last whole run are below), and the item stands in `signoff/pending` as cpu_budget. Each run
+records ngspice's analysis time (`rusage time`, CPU seconds) in its log, and
+`python3 -m sitcrl_sim.cpu_time build/signoff/sitcrl build/signoff/sitcrl_col` sums them.
 
-| bench | corner | cycles | CPU time | solver |
-|---|---|---|---|---|
-| pattern | typical | 54 | 26.4 min | KLU, reltol 1e-3 |
-| pattern | slow / fast | 54 | 25.5 / 25.0 min | KLU, reltol 1e-3 |
-| decode | typical | 38 | 18.3 min | KLU, reltol 1e-3 |
-| retention | slow | 40 | 11.9 min | KLU, reltol 1e-3 |
-| wake | typical (22-cycle version) | 22 | 9.8 min | KLU, reltol 1e-4 |
-| standby | typical | 18 | 6.0 min | KLU, reltol 1e-4 |
-| access | typical | 9 | 2.8 min (4.9 min at reltol 1e-4) | KLU |
-| crl_mc (column only) | slow, nominal | 51 | 3.7 min | sparse, reltol 1e-3 |
+CPU minutes of one run of each bench at one corner, with the extracted column, from
+`signoff sim` on this machine:
 
-The wake, standby and access figures were taken before those decks moved to `reltol=1e-3`.
+| bench | corner | cycles | CPU minutes |
+|---|---|---|---|
+| pattern | typical | 52 | 27.6 |
+| decode | typical | 36 | 18.8 |
+| wake | typical, three runs | 16 | 14.4 |
+| retention | slow | 21 | 6.1 |
+| standby | fast, 27 C and 125 C | 17 | 7.5 |
+| access | slow, -40 C and 125 C | 7 | 5.6 |
+| crl_mc, one sample | fs, -40 C, nominal | 33 | 3.9 |
+| col_mask | typical | 2 | 0.3 |
+| keeper, col_access | each corner | DC, 1 | under 0.1 |
 
-The whole `signoff run signoff/sitcrl.toml`, run once through `.ci/run` in a clean clone on
-this machine's 8 cores, took 2843 s (47.4 minutes) for its spec check, and `.ci/run` took
-2851 s in all. That is over the 30 minutes aimed at. The pattern itself is not cut; the cuts
-taken are the looser tolerance, shorter wake and decode sequences, and saved nodes only. The
-20 crl_mc samples and the five pattern corners start first and set the length of the run.
+A pattern run costs about 26 ms of device evaluation for each Newton iteration of its 4,600
+PSP transistors, and a write cycle needs about 258 time points of 3.7 iterations each, most of
+them set by the circuit's own switching rather than by the stimulus edges. The wake, standby,
+retention, access and decode runs were shortened from 20, 18, 40, 9 and 38 cycles to 16, 17,
+21, 7 and 36 cycles (RST_N is now low from the operating point and released 3 ns before the
+first edge, and retention compares all 256 cells once instead of reading 16 words), and each
+deck saves only the vectors its figures need. crl_mc runs its two polarity passes as one deck
+with `alterparam` and `reset`, starts RBL from `.ic` in place of a first read, and uses KLU,
+which took it from 50 to 33 cycles. Its 15 stand-in peripheries add about 45% to each sample.
 
-The pattern at typical was run once more with ngspice's default sparse solver in place of KLU,
-outside CI, with the same deck otherwise. It took 32.2 CPU minutes against 26.4 with KLU, and
-gave the same 256 read bits at every sample, the same active power (72.153 uW) and the same
-loop-back settle (0.478 ns).
+These cuts were tried and not taken, each on a shortened pattern outside CI (10 cycles at slow,
+-40 C, unless said otherwise), against a base run of the same deck:
+
+| trial | CPU time against the base | figures against the base | outcome |
+|---|---|---|---|
+| `chgtol=1e-13` (16 cycles, typical) | 26% less | power 5.5% off | refused, over 2% |
+| `reltol=2e-3` | 10% less | loop-back settle 1.8% off | refused, too close to 2% for 10% |
+| `reltol=2e-3` with looser `vntol` and `abstol` | 3% less | | refused |
+| smooth B-source stimulus, no breakpoints (16 cycles, typical) | 4% less | | refused |
+| `method=trap` | 12% less | power 1.0%, settle 0.9% off, same bits | not enough alone |
+| `trtol=14` | 7% less | settle 1.8% off, same bits | not enough alone |
+| `trtol=28` | 16% less | settle 10.6% off | refused, over 2% |
+
+None of them comes near the 35% that the budget needs, so every whole-macro deck keeps KLU,
+gear, `reltol=1e-3`, `rshunt=1e12` and the 0.2 ns largest step. crl_mc was cross-checked once
+at slow, -40 C with the default solver against KLU (flips 0, control 1, WBL and RBL opposite on
+16 words, open time 6.5706 ns and X margin 0.5315 V in both), and its two-pass deck against the
+one-pass deck (same bits, open time and margin; lowest VDDP 1.0517 V against 1.0503 V).
+
+signoff runs a row's `at` temperatures apart from the corner's own, so wake at slow runs three
+times (slow, slow at -40 C and slow at 125 C) where two would do, and access twice. That costs
+about 5 CPU minutes of each sign-off.
+
+## Crossings of the ranges
+
+Each block's shortest bench was run once outside CI where the ranges cross: slow and cold, ff
+at 1.08 V and 125 C, and sf and fs at both -40 C and 125 C. The column's col_mask and keeper
+benches ran on the schematic column, the macro's access bench on the extracted column.
+
+| bench | slow, -40 C | ff, 1.08 V, 125 C | sf, -40 C | sf, 125 C | fs, -40 C | fs, 125 C |
+|---|---|---|---|---|---|---|
+| col_mask: masked flips, unmasked flips | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| keeper ratio | 0.0995 | 0.0338 | 0.0683 | 0.0373 | 0.0947 | 0.0488 |
+| access, whole macro: t_access_ns, errors | 2.670, 0 | 1.396, 0 | 1.756, 0 | 1.764, 0 | 2.087, 0 | 2.078, 0 |
+
+Nothing failed there. The crossing at fs, -40 C and at slow, 125 C that the review asked for in
+CI are the rows crl_fs_cold_* and crl_slow_hot_* of crl_mc, and keeper_ratio holds the four
+skewed ones.
+
+## Mismatch at the skewed corners
+
+`make crl-mc-crossings` runs the 20 crl_mc samples at sf, -40 C and at fs, 125 C, outside CI.
+Its one run, on the schematic column with the real VDDP, gave 0 flips in every sample at both,
+the control write flipped one bit, WBL and RBL were opposite X on all 16 words, the far cell's
+loop was open 6.660 to 6.739 ns (sf) and 6.556 to 6.621 ns (fs), and the smallest X margin was
+0.529 V (sf) and 0.5252 V (fs). The two took about 84 and 80 CPU minutes.
+
+## Planted faults
+
+### Mask-select slip
+`tests/faults/mask_select_slip.patch` exchanges SEL and SEL_N on the gates of both mux
+transmission gates, in the periphery's schematic and in its drawn straps alike, so the patched
+layout still matches the patched schematic in LVS. The col_mask bench at typical then gave
+masked_flips = 1 and unmasked_flips = 0 (rows col_mask_masked and col_mask_unmasked miss). A
+first version patched the schematic alone, and the extracted column never saw it. The slip of
+the plan's example, the select taken from M alone, fails neither col_mask row, because the mux
+then passes SO for the whole masked write; only crl_wbl_opposite would see it.
+
+### Word-line labels of the odd rows
+`tests/faults/layout_rwl_swap.patch` brings back the slip of the first layout, the odd rows'
+word-line labels mirrored twice, and LVS refuses it (RWL15 lacks an NMOS gate and has a PMOS
+gate).
 
 ### Planted WWLB fault
 `make fault-wwlb` applies `tests/faults/wwlb_high.patch` (the far word's WWLB held high by a
@@ -165,3 +232,5 @@ kit buffer) to a copy of the project and runs the nominal crl_mc sample at slow.
 open_ns = 0 (the row crl_loop_open asks for at least 3 ns) and control_flips = 0 (the row
 crl_control_write asks for exactly 1), so the deck catches a loop that never opens. It is not
 a `[[fault]]` entry of the sign-off, because such an entry would rerun all 20 mismatch samples.
+It was run on the first crl_mc deck and not again on the two-pass deck, to which its patch
+still applies.
