@@ -159,7 +159,9 @@ def crl_mc():
 
 def col_mask():
     """The column, nominal: one masked and one unmasked write of D = X."""
-    saves = CELLS_X + ["v(xcol.wbl)", "v(xcol.rbl)", "v(vddp)"]
+    # the pins and row 0's word lines go along for the datasheet's waveform plot
+    saves = CELLS_X + ["v(xcol.wbl)", "v(xcol.rbl)", "v(vddp)", "v(rwl0)", "v(wwl0)", "v(lbe)", "v(d)",
+                       "v(q)"]
     return column_deck("col_mask", "sitcrl col_mask: one masked and one unmasked write of D = X", saves)
 
 

@@ -32,7 +32,7 @@ DECKS = {
                 Q + ["v(ready)", "v(lbe)", "v(xdut.xcol1.wbl)", "v(xdut.xcol15.wbl)", "v(xdut.vddp)",
                      "i(vdd)"], None),
     "access": ("sitcrl access: read word line to data out, both polarities",
-               Q + ["v(ready)", "v(xdut.rwl0)", "v(xdut.rwl1)", "i(vdd)"], None),
+               Q + ["v(ready)", "v(rde)", "v(xdut.rwl0)", "v(xdut.rwl1)", "i(vdd)"], None),
     "standby": ("sitcrl standby: periphery gated, clock stopped low",
                 ["v(ready)", "v(clk)", "v(pd)", "v(vdd)", "v(xdut.hdr_n)", "v(xdut.vddp)", "i(vdd)"]
                 + CELLS + WORDLINES, None),

@@ -137,6 +137,7 @@ def access():
 
     # the second and third reads move every Q, up then down
     delays = {}
+    pin_delays = {}
     for sample in expect["samples"][1:]:
         edge = sample["time"] - Q_SAMPLE
         word_line = waves[f"v(xdut.rwl{sample['addr']})"]
@@ -144,13 +145,21 @@ def access():
             delay, direction = measure.access_edge(
                 t, word_line, waves[f"v(q{bit})"], vdd / 2, vdd / 2, vdd / 2, edge)
             delays[f"Q{bit} {direction} in cycle {sample['cycle']}"] = delay
+            delay, direction = measure.access_edge(
+                t, waves["v(rde)"], waves[f"v(q{bit})"], vdd / 2, vdd / 2, vdd / 2, edge)
+            pin_delays[f"Q{bit} {direction} in cycle {sample['cycle']}"] = delay
     directions = {name.split()[1] for name in delays}
     if directions != {"rise", "fall"}:
         raise measure.MeasureError(f"access: Q moved only in {directions}, both polarities needed")
     name, delay = measure.worst(delays)
+    pin_name, pin_delay = measure.worst(pin_delays)
     print(f"errors = {read_errors(waves, expect['samples'], vdd)}")
     print(f"t_access_ns = {delay * 1e9:.4f}")
     print(f"# worst: {name}")
+
+    # the same reads from the RDE pin, for the datasheet
+    print(f"t_rde_access_ns = {pin_delay * 1e9:.4f}")
+    print(f"# worst from RDE: {pin_name}")
 
 
 def gated_window(t, vddp, vdd, after):
