@@ -139,3 +139,21 @@ column-crossings: all
 	  done; \
 	done; exit $$status
 # --- end of column benches ----------------------------------------------------
+
+# --- datasheet plots ----------------------------------------------------------
+# The PNGs are committed beside their generator; each rule reruns its bench.
+PLOT_RUNS ?= build/plot-runs
+
+.PHONY: plots
+plots: doc/column_slow.png doc/wake_typical.png
+
+doc/column_slow.png: sitcrl_sim/plots.py | all layout
+	signoff sim $(SIGNOFF_CONFIG) col_mask --corner slow --out $(PLOT_RUNS)/col_mask_slow
+	$(PYTHON) -m sitcrl_sim.plots column $(PLOT_RUNS)/col_mask_slow/spec/col_mask/slow/col_mask.txt $@ \
+	  --corner "slow, -40 C"
+
+doc/wake_typical.png: sitcrl_sim/plots.py | all layout
+	signoff sim $(SIGNOFF_CONFIG) wake --corner typical --out $(PLOT_RUNS)/wake_typical
+	$(PYTHON) -m sitcrl_sim.plots wake $(PLOT_RUNS)/wake_typical/spec/wake/typical/wake.txt $@ \
+	  --corner "typical, 27 C"
+# --- end of datasheet plots ---------------------------------------------------

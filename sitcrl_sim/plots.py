@@ -1,0 +1,89 @@
+"""sitcrl datasheet plots."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from .column_post import cell_x  # noqa: E402
+from .measure import MeasureError  # noqa: E402
+from .waves import WaveError, read_wrdata  # noqa: E402
+
+SIZE = (6.4, 4.6)
+DPI = 100
+
+
+def _stack(axes, t, traces, title):
+    """Draw traces (label, values) on stacked axes that share the time axis."""
+    for ax, (label, values) in zip(axes, traces):
+        ax.plot(t * 1e9, values, linewidth=1.0)
+        ax.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.grid(True, linewidth=0.3)
+    axes[0].set_title(title, fontsize=9)
+    axes[-1].set_xlabel("time (ns)", fontsize=8)
+
+
+def column_plot(waves_path, out, corner):
+    """A read and a masked write, then an unmasked write, on row 0 of the column."""
+    waves = read_wrdata(waves_path)
+    t = waves["time"]
+    traces = [
+        ("RWL0", waves["v(rwl0)"]),
+        ("RBL", waves["v(xcol.rbl)"]),
+        ("Q", waves["v(q)"]),
+        ("LBE", waves["v(lbe)"]),
+        ("WBL", waves["v(xcol.wbl)"]),
+        ("WWL0", waves["v(wwl0)"]),
+        ("X0", cell_x(waves, 0)),
+    ]
+    fig, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(SIZE[0], 5.4))
+    _stack(axes, t, traces, f"Extracted column at {corner}: masked write of D = X, then unmasked (V)")
+    fig.tight_layout()
+    fig.savefig(out, dpi=DPI)
+    plt.close(fig)
+
+
+def wake_plot(waves_path, out, corner):
+    """Power-down and wake-up of the whole macro."""
+    waves = read_wrdata(waves_path)
+    t = waves["time"]
+    traces = [
+        ("CLK", waves["v(clk)"]),
+        ("PD", waves["v(pd)"]),
+        ("VDDP", waves["v(xdut.vddp)"]),
+        ("READY", waves["v(ready)"]),
+        ("I(VDD) mA", -waves["i(vdd)"] * 1e3),
+    ]
+    fig, axes = plt.subplots(len(traces), 1, sharex=True, figsize=SIZE)
+    _stack(axes, t, traces, f"Whole macro at {corner}: power-down and wake-up (V)")
+    fig.tight_layout()
+    fig.savefig(out, dpi=DPI)
+    plt.close(fig)
+
+
+PLOTS = {"column": column_plot, "wake": wake_plot}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw one datasheet plot from a bench's wave file.")
+    parser.add_argument("plot", choices=sorted(PLOTS))
+    parser.add_argument("waves", type=Path)
+    parser.add_argument("out", type=Path)
+    parser.add_argument("--corner", required=True)
+    args = parser.parse_args(argv)
+    try:
+        PLOTS[args.plot](args.waves, args.out, args.corner)
+    except (WaveError, MeasureError, KeyError, ValueError) as error:
+        print(f"plots {args.plot}: {error}", file=sys.stderr)
+        return 1
+    print(f"plots: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
