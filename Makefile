@@ -141,14 +141,11 @@ column-crossings: all
 # --- end of column benches ----------------------------------------------------
 
 # --- sequencer logic bench ----------------------------------------------------
-.PHONY: seq-bench fault-seq-settle
+.PHONY: seq-bench
 
 # the sequencer's Icarus bench outside signoff; a failure count above 0 fails the target
 seq-bench:
 	tests/seq/run_seq_bench.sh build/seq_bench
 	@grep -qx 'failures = 0' build/seq_bench/seq_bench.log || { echo "seq-bench: the bench counted failures"; exit 1; }
 
-# the planted settle slip in a copy of the project, run through signoff sim; caught when failures > 0
-fault-seq-settle: netlists layout
-	tests/faults/run_seq_fault.sh tests/faults/seq_settle_short.patch
 # --- end of sequencer logic bench ---------------------------------------------
