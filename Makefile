@@ -157,3 +157,13 @@ doc/wake_typical.png: sitcrl_sim/plots.py | all layout
 	$(PYTHON) -m sitcrl_sim.plots wake $(PLOT_RUNS)/wake_typical/spec/wake/typical/wake.txt $@ \
 	  --corner "typical, 27 C"
 # --- end of datasheet plots ---------------------------------------------------
+
+# --- sequencer logic bench ----------------------------------------------------
+.PHONY: seq-bench
+
+# the sequencer's Icarus bench outside signoff; a failure count above 0 fails the target
+seq-bench:
+	tests/seq/run_seq_bench.sh build/seq_bench
+	@grep -qx 'failures = 0' build/seq_bench/seq_bench.log || { echo "seq-bench: the bench counted failures"; exit 1; }
+
+# --- end of sequencer logic bench ---------------------------------------------
