@@ -139,3 +139,10 @@ column-crossings: all
 	  done; \
 	done; exit $$status
 # --- end of column benches ----------------------------------------------------
+
+# --- sequencer flow -----------------------------------------------------------
+# the sequencer through the stock OpenROAD flow, routed, timed at slow and fast
+.PHONY: seq-flow
+seq-flow:
+	flow/seq_flow.sh
+# --- end of sequencer flow ----------------------------------------------------

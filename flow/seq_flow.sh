@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# Sequencer through the stock OpenROAD flow
+
+set -euo pipefail
+
+# Check the tools and the kit
+for variable in FLOW_HOME PDK_ROOT; do
+  if [ -z "${!variable:-}" ]; then
+    echo "seq_flow: $variable is not set" >&2
+    exit 1
+  fi
+done
+command -v openroad >/dev/null || { echo "seq_flow: openroad is not on PATH" >&2; exit 1; }
+
+# Place every output under build, or in the sign-off run's folder
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+out=${SIGNOFF_DIR:-$root/build}/seq_flow
+kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export SLOW_LIB_FILE=$kit_lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILE=$kit_lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SEQ_RESULTS_DIR=$out/results
+flow_make=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2
+  WORK_HOME="$out" RESULTS_DIR="$out/results" LOG_DIR="$out/logs"
+  REPORTS_DIR="$out/reports" OBJECTS_DIR="$out/objects")
+
+# Start from an empty folder
+# A stale result from an earlier run must never be read as this run's.
+rm -rf "$out"
+mkdir -p "$out"
+
+# Run the stages one at a time
+for stage in synth floorplan place cts route finish; do
+  echo "seq_flow: stage $stage"
+  if ! "${flow_make[@]}" "$stage" >>"$out/make.log" 2>&1; then
+    tail -n 20 "$out/make.log" >&2
+    echo "seq_flow: stage $stage failed, log in $out/make.log" >&2
+    exit 1
+  fi
+done
+
+# Time the final layout at both corners
+echo "seq_flow: timing the final layout"
+if ! openroad -no_init -threads 1 -exit "$root/flow/seq_timing.tcl" >"$out/timing.log" 2>&1; then
+  tail -n 20 "$out/timing.log" >&2
+  echo "seq_flow: timing failed, log in $out/timing.log" >&2
+  exit 1
+fi
+grep '^seq_flow: ' "$out/timing.log" || true
+
+# Read the three figures together
+# A figure that can't be read stops the script before any is printed.
+figures=$("${PYTHON:-python3}" -m sitcrl_sim.flow_figures "$out/timing.log" \
+  "$out/logs/5_2_route.json" "$out/reports/5_route_drc.rpt") || {
+  echo "seq_flow: figures unread" >&2
+  exit 1
+}
+echo "$figures"

@@ -57,8 +57,8 @@ corners of the specification; "worst" is the worst corner or sample.
 
 That run took 47.5 minutes on 8 cores. The real-number model and its comparison with the
 extracted column, the drawn column, the sequencer's own bench and flow, the planted faults and
-the datasheet are not built yet and are listed in `signoff/pending`, so the run ends SIGNOFF
-OPEN, not SIGNOFF PASS.
+the datasheet were not built at that run and were listed in `signoff/pending`, so the run ended
+SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Set-up
 
@@ -73,8 +73,9 @@ Run the tests, then the whole sign-off of every configuration in `signoff/`:
 `make check` is the test command that CI runs. Both commands first run `make setup`, which
 installs the Python packages of `requirements.txt` (numpy, pytest, matplotlib and the KLayout
 module) with pip. They also need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic,
-netgen, Yosys with `read_slang`, and `signoff`. `.ci/run` installs make and pip with apt, checks
-that the other tools are present, and runs `make check` from a clean build.
+netgen, Yosys with `read_slang`, OpenROAD with the stock flow under `$FLOW_HOME`, and `signoff`.
+`.ci/run` installs make and pip with apt, checks that the other tools are present, and runs
+`make check` from a clean build. `make seq-flow` takes the sequencer through the stock flow alone.
 
 ## Pins
 
@@ -130,8 +131,9 @@ edges so that the pSD of two abutted columns keeps its 0.31 um space.
 | `spice/` | `sitcrl_col.spice` (the column, hand-written) and `sitcrl.spice` (the top level, typed out by `generate_top.py`) |
 | `layout/` | the column's Magic script, the own check of two kit rules, and the layout picture with its generator |
 | `rtl/`, `syn/` | the sequencer in SystemVerilog, its Yosys script and the converter to a kit-cell SPICE netlist |
+| `flow/` | the sequencer's script through the stock OpenROAD flow, its configuration, constraints and timing script |
 | `benches/` | plain ngspice decks of every bench; `generate_decks.py` and `generate_column_decks.py` type out the whole-macro and column ones |
-| `sitcrl_sim/` | stimulus writer, waveform reader, measurements, each bench's figures, and the CPU-time sum of a sign-off run |
+| `sitcrl_sim/` | stimulus writer, waveform reader, measurements, each bench's figures, the CPU-time sum of a sign-off run, and the sequencer flow's figures |
 | `tests/` | pytest tests of the measurements, the stimulus writer and the rule script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copy of the locked limits and the pending list |
 | `doc/` | design review table and design notes |

@@ -234,3 +234,32 @@ crl_control_write asks for exactly 1), so the deck catches a loop that never ope
 a `[[fault]]` entry of the sign-off, because such an entry would rerun all 20 mismatch samples.
 It was run on the first crl_mc deck and not again on the two-pass deck, to which its patch
 still applies.
+
+## Sequencer flow
+
+`make seq-flow` (and the bench seq_flow) runs `flow/seq_flow.sh`: the sequencer's RTL through
+the stock OpenROAD flow on ihp-sg13g2 with 2 cores, read by Yosys through `read_slang`, then
+timed on the routed layout with its extracted wires, at the slow and fast kit Liberty corners
+with a 5% derate at 50 MHz. On this machine, beside a CI run on most of the 8 cores, `make
+seq-flow` gave a worst setup slack of 14.53 ns (slow), a worst hold slack of 0.185 ns (fast)
+and no detailed-route violation, in 57 s of CPU time (46 s user, 11 s system) and 60 s of wall
+time; `signoff sim signoff/sitcrl.toml seq_flow` gave the same figures in 62 s of CPU time and
+64 s of wall time. The flow's own final report gives the same two slacks. The layout holds 23
+cells and 109 fill cells in a core of 787 um2.
+
+### Platform power grid too wide for the block
+With the platform's grid, the floorplan stopped with PDN-0185: its TopMetal1 straps need 40 um
+and the core is 29.76 um wide. `flow/pdn.tcl` puts a TopMetal1 and TopMetal2 ring around the
+core instead and runs the Metal1 rails out to it.
+
+### Tree builder refused a protected register
+With the two kit registers set dont_touch, beside the RTL's buffers and READY_N gate, the
+clock tree stopped with ODB-0370: it must reconnect their CLK pins. Only the gates are
+protected now; the platform's dont-use list leaves the register no other size to take.
+
+### Protected cells left without supplies
+Global connection skips a dont_touch instance (ODB-0383, a warning only), and a run with no
+`global_connect` ahead of dont_touch routed and timed the block with 0 violations and the same
+slacks while the kept buffers' VDD and VSS stayed open. `flow/keep_cells.tcl` joins the supplies
+before it protects the cells, and `flow/seq_timing.tcl` now fails on any cell with an open
+supply pin.
