@@ -167,3 +167,10 @@ seq-bench:
 	@grep -qx 'failures = 0' build/seq_bench/seq_bench.log || { echo "seq-bench: the bench counted failures"; exit 1; }
 
 # --- end of sequencer logic bench ---------------------------------------------
+
+# --- sequencer flow -----------------------------------------------------------
+# the sequencer through the stock OpenROAD flow, routed, timed at slow and fast
+.PHONY: seq-flow
+seq-flow:
+	flow/seq_flow.sh
+# --- end of sequencer flow ----------------------------------------------------
