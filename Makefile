@@ -139,3 +139,34 @@ column-crossings: all
 	  done; \
 	done; exit $$status
 # --- end of column benches ----------------------------------------------------
+
+# --- real-number model --------------------------------------------------------
+# model/params/CORNER.txt are generated: the model_access bench fits them at its corner
+MODEL_CORNERS := typical slow fast
+MODEL_RUNS ?= build/model-runs
+
+.PHONY: model-params model-sim model-sweep
+
+model-params: all
+	@mkdir -p model/params
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(SIGNOFF_CONFIG) model_access --corner $$corner --out $(MODEL_RUNS)/$$corner || exit 1; \
+	  cp $(MODEL_RUNS)/$$corner/spec/model_access/$$corner/model_params.txt model/params/$$corner.txt; \
+	done
+
+# the model's testbench on the committed parameters, at the corner's own temperature
+build/model/tb_sitcrl.vvp: model/sitcrl.sv model/tb_sitcrl.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+model-sim: build/model/tb_sitcrl.vvp
+	vvp -n $< +params=model/params/$(CORNER).txt \
+	  +temp=$$(awk '$$1 == "corner_temp_c" {print $$2}' model/params/$(CORNER).txt)
+
+# access and leakage over temperature from the model, for the datasheet
+model-sweep: build/model/tb_sitcrl.vvp
+	vvp -n $< +params=model/params/$(CORNER).txt +temp=27 +sweep > build/model/sweep_$(CORNER).log
+	awk '$$1 == "model_sweep" {$$1 = ""; sub(/^ /, ""); print}' build/model/sweep_$(CORNER).log \
+	  > build/model/sweep_$(CORNER).txt
+	@echo "wrote build/model/sweep_$(CORNER).txt"
+# --- end of real-number model ---------------------------------------------------

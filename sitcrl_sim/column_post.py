@@ -146,8 +146,11 @@ def col_mask():
     print(f"vddp_droop_frac = {droop:.4f}")
 
 
-def read_sweep(path):
-    """Read an ngspice wrdata table of a DC sweep (wr_singlescale, wr_vecnames)."""
+def read_sweep(path, falling=False):
+    """Read an ngspice wrdata table of a DC sweep (wr_singlescale, wr_vecnames).
+
+    A falling sweep is returned in rising order.
+    """
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no such file")
@@ -165,8 +168,11 @@ def read_sweep(path):
         raise measure.MeasureError(f"{path}: rows do not match the {len(header)} names of the header")
     if not numpy.isfinite(table).all():
         raise measure.MeasureError(f"{path}: a value is not finite")
+    if falling:
+        table = table[::-1]
     if (numpy.diff(table[:, 0]) <= 0).any():
-        raise measure.MeasureError(f"{path}: the sweep {header[0]} does not rise strictly")
+        order = "fall" if falling else "rise"
+        raise measure.MeasureError(f"{path}: the sweep {header[0]} does not {order} strictly")
     return {name: table[:, index] for index, name in enumerate(header)}
 
 

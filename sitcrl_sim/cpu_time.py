@@ -24,9 +24,16 @@ def analysis_seconds(log):
 
 
 def runs(folder):
-    """Every simulation log below a sign-off output folder, as (bench, run, seconds)."""
+    """Every simulation log below a sign-off output folder, as (bench, run, seconds).
+
+    A command bench's log counts where it prints ngspice's analysis times; one that runs no
+    ngspice (a layout script) has none and is left out.
+    """
     folder = Path(folder)
     logs = sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("faults/*/**/run.log"))
+    for pattern in ("spec/*/*/command.log", "faults/*/**/command.log"):
+        logs += [log for log in sorted(folder.glob(pattern))
+                 if any(ANALYSIS.match(line.strip()) for line in log.read_text(errors="replace").splitlines())]
     if not logs:
         raise CpuTimeError(f"{folder}: no simulation logs")
     rows = []

@@ -41,3 +41,15 @@ def test_log_without_time_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(cpu_time.CpuTimeError):
         cpu_time.runs(tmp_path)
+
+
+def test_command_bench_counts_where_it_prints_times(tmp_path):
+    run_log(tmp_path, "pattern", "typical", "120.0")
+    model = tmp_path / "spec" / "model_access" / "typical"
+    model.mkdir(parents=True)
+    (model / "command.log").write_text("running dc_t0 at -40 C\nTotal analysis time (seconds) = 2.5\n"
+                                       "running leak at 125 C\nTotal analysis time (seconds) = 5\n")
+    rules = tmp_path / "spec" / "own_rules" / "typical"
+    rules.mkdir(parents=True)
+    (rules / "command.log").write_text("lu_b_violations = 0\n")
+    assert sorted(cpu_time.runs(tmp_path)) == [("model_access", "typical", 7.5), ("pattern", "typical", 120.0)]

@@ -1,0 +1,751 @@
+"""sitcrl model fit and model against the extracted column."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import measure, model_fit
+from .column_post import read_sweep, sense_trip
+from .measure import MeasureError
+from .waves import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+ROWS = 16
+COLUMNS = 16
+PROBE = "sitcrl_col_probe"
+FIT_TEMPS = (-40.0, 27.0, 125.0)
+AC_FREQUENCY = 1e7
+AC_POINTS = 7
+WIRE_LOAD = "19f"
+MODES = ("active", "isolated", "standby")
+SWEEP_STEP = 1.0
+LEAK_STEP = 15.0
+LAW_CHECK_TEMP = 76.0
+SENSE_READS = (1e-9, 9e-9)
+COLUMN_READS = (1.5e-9, 11.5e-9)
+ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+MODEL_SOURCES = ("model/sitcrl.sv", "model/tb_sitcrl.sv")
+ERRORS = (r"^error", r"error:", r"timestep too small", r"singular matrix", r"simulation\(s\) aborted",
+          r"no convergence", r"gmin stepping failed", r"source stepping failed")
+
+
+class Corner:
+    """The corner that the environment names, and the run's folder."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.process = os.environ.get("SIGNOFF_PROCESS", "")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.stdcell = (Path(os.environ["PDK_ROOT"])
+                            / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        except KeyError as error:
+            raise MeasureError(f"{error.args[0]} is not set") from None
+        for path in (self.header, self.netlist, self.stdcell):
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+        self.temps = tuple(sorted(set(FIT_TEMPS) | {self.temp}))
+        self.cpu_seconds = 0.0
+
+
+# --- probe copy of the extracted column -----------------------------------------
+
+def probe_subckt(netlist_text):
+    """A copy of sitcrl_col with RBL, SO and the cells' own supply VDDC as ports.
+
+    Every device with a net of a cell (xcellN_...) is a cell device; its VDD terminals move to
+    VDDC, so the cells' leakage is measured apart from the periphery's VDD-rail gates.
+    """
+    lines = netlist_text.splitlines()
+    start = [i for i, line in enumerate(lines) if re.match(r"^\.subckt\s+sitcrl_col\s", line, re.I)]
+    if len(start) != 1:
+        raise MeasureError(f"the netlist holds {len(start)} subcircuits sitcrl_col, one needed")
+
+    # join continuation lines
+    body = []
+    for line in lines[start[0]:]:
+        if line.startswith("+") and body:
+            body[-1] += " " + line[1:].strip()
+        else:
+            body.append(line)
+        if re.match(r"^\.ends", line, re.I):
+            break
+    if not re.match(r"^\.ends", body[-1], re.I):
+        raise MeasureError("sitcrl_col has no .ends")
+    ports = body[0].split()[2:]
+    devices = [line for line in body[1:-1] if line[:1] in "Xx"]
+    if any(line.split()[-1].lower() == "sitcrl_cell" for line in devices):
+        raise MeasureError("sitcrl_col holds sitcrl_cell instances: the probe copy needs the flat extracted column")
+
+    # move the cells' supply to its own port
+    copied = [
+        "* copy of the extracted sitcrl_col with probe ports: RBL and SO to force and read,",
+        "* VDDC the supply of the 16 cells alone",
+        f".subckt {PROBE} {' '.join(ports)} RBL_PROBE SO_PROBE VDDC",
+    ]
+    cell_devices = 0
+    nets = set()
+    for line in body[1:-1]:
+        words = line.split()
+        if line[:1] in "Xx":
+            terminals = [word.lower() for word in words[1:5]]
+            nets.update(terminals)
+            if any(net.startswith("xcell") for net in terminals):
+                cell_devices += 1
+                words[1:5] = ["VDDC" if net == "vdd" else net for net in terminals]
+        elif line[:1] in "Cc":
+            nets.update(word.lower() for word in words[1:3])
+        copied.append(" ".join(words))
+    if cell_devices != 12 * ROWS:
+        raise MeasureError(f"{cell_devices} cell devices in sitcrl_col, {12 * ROWS} expected")
+    for net in ("rbl", "xper_so"):
+        if net not in nets:
+            raise MeasureError(f"sitcrl_col has no net {net}")
+    copied.append("* probe ports joined to their nets")
+    copied.append("vprobe_rbl RBL_PROBE rbl 0")
+    copied.append("vprobe_so SO_PROBE xper_so 0")
+    copied.append(f".ends {PROBE}")
+    return "\n".join(copied) + "\n"
+
+
+def column(name, pins, rows=None, probe=None):
+    """One instance of the column (or its probe copy) with rows given, others closed."""
+    rows = rows or {}
+
+    def line(kind, closed):
+        return [rows.get(row, {}).get(kind, closed) for row in range(ROWS - 1, -1, -1)]
+
+    nets = line("wwl", "wl_low") + line("wwlb", "wl_high") + line("rwl", "wl_low") + line("rwlb", "wl_high")
+    nets += [pins[key] for key in ("d", "m", "lbe", "ready_n", "q", "vdd", "vddp", "vss")]
+    subckt = "sitcrl_col"
+    if probe is not None:
+        nets += [probe["rbl"], probe["so"], probe["vddc"]]
+        subckt = PROBE
+    words = [f"x{name}"] + nets + [subckt]
+    text, row = [], words[0]
+    for word in words[1:]:
+        if len(row) + len(word) > 100:
+            text.append(row)
+            row = "+"
+        row += " " + word
+    return "\n".join(text + [row])
+
+
+def cells_state(instance, data, card=".ic"):
+    """.ic (or .nodeset) lines that start each cell of a column with its X and Y = not X."""
+    lines = []
+    for row in range(ROWS):
+        x = "{vdd}" if data[row] else "0"
+        y = "0" if data[row] else "{vdd}"
+        lines.append(f"{card} v(x{instance}.xcell{row}_x)={x} v(x{instance}.xcell{row}_y)={y}")
+    return "\n".join(lines)
+
+
+# --- deck runs ------------------------------------------------------------------
+
+def check_log(name, text):
+    """Refuse an ngspice log that reports an error or a failed solution."""
+    for pattern in ERRORS:
+        found = re.search(pattern, text, re.M | re.I)
+        if found:
+            raise MeasureError(f"{name}: ngspice says {found.group(0)!r}")
+    seconds = [float(match.group(1)) for match in map(ANALYSIS.match, text.splitlines()) if match]
+    if not seconds:
+        raise MeasureError(f"{name}: no analysis time in the log")
+    return sum(seconds)
+
+
+def run_deck(corner, name, temp, body, control):
+    """Write one deck at one temperature, run ngspice on it, and return its log."""
+    text = corner.header.read_text()
+    if not re.search(r"^\.temp\s", text, re.M):
+        raise MeasureError(f"{corner.header}: no .temp line")
+    header = corner.folder / f"header_{name}.spice"
+    header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.M))
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(
+        f"sitcrl model fit: {name}\n"
+        f".include {header}\n"
+        f".include {corner.stdcell}\n"
+        f".include {corner.netlist}\n"
+        f".include {corner.folder / 'probe.spice'}\n\n"
+        f"{body}\n\n"
+        ".control\nset num_threads=1\n"
+        f"{control}\n"
+        "rusage time\n.endc\n.end\n")
+    print(f"running {name} at {temp:g} C", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = corner.folder / f"{name}.log"
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    seconds = check_log(name, result.stdout)
+    print(f"Total analysis time (seconds) = {seconds:.4g}")
+    corner.cpu_seconds += seconds
+    return result.stdout
+
+
+def read_table(path, names=()):
+    """A wrdata transient table, with its reader's errors as measurement errors."""
+    try:
+        return read_wrdata(path, names)
+    except (WaveError, KeyError) as error:
+        raise MeasureError(str(error)) from None
+
+
+SUPPLIES = """* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vpin_low pin_low 0 0
+vwl_low wl_low 0 0
+vwl_high wl_high 0 {vdd}
+"""
+
+PINS_IDLE = {"d": "pin_low", "m": "pin_low", "lbe": "pin_low", "ready_n": "pin_low",
+             "vdd": "vdd", "vss": "0"}
+
+OPEN_ROW = {15: {"wwl": "wl_high", "wwlb": "wl_low", "rwl": "wl_high", "rwlb": "wl_low"}}
+
+
+def dc_runs(corner, temp, tag):
+    """Sense trip, and the keeper's and the cell's currents over the swing to it."""
+    vdd = corner.vdd
+    body = SUPPLIES + f"""vpin_high pin_high 0 {{vdd}}
+vvddp vddp 0 {{vdd}}
+
+* RBL of all three held by one swept source through the ammeters
+vsweep sweep 0 0
+vforce_closed sweep rbl_closed 0
+vforce_up sweep rbl_up 0
+vforce_down sweep rbl_down 0
+
+* all word lines closed: the keeper and the closed cells against RBL
+{column("closed", dict(PINS_IDLE, q="q_closed", vddp="vddp"), probe={"rbl": "rbl_closed", "so": "so_closed", "vddc": "vdd"})}
+
+* Row 15 is open with its write word lines too, so the write driver sets X and the operating
+* point is unique. D = 0 writes X = 1, which pulls RBL up.
+{column("up", dict(PINS_IDLE, q="q_up", vddp="vddp"), OPEN_ROW, probe={"rbl": "rbl_up", "so": "so_up", "vddc": "vdd"})}
+
+* D = 1 writes X = 0, which pulls RBL down
+{column("down", dict(PINS_IDLE, d="pin_high", q="q_down", vddp="vddp"), OPEN_ROW, probe={"rbl": "rbl_down", "so": "so_down", "vddc": "vdd"})}
+"""
+    control = f"""dc vsweep 0 {vdd} 4m
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata dc_{tag}.txt v(so_closed) i(vforce_closed) i(vforce_up) i(vforce_down) v(xup.xcell15_x) v(xdown.xcell15_x)"""
+    run_deck(corner, f"dc_{tag}", temp, body, control)
+    return dc_figures(read_sweep(corner.folder / f"dc_{tag}.txt"), vdd)
+
+
+def dc_figures(sweep, vdd):
+    """Sense trip, and keeper and read currents averaged over the swing to it, in uA."""
+    try:
+        v = sweep["v-sweep"]
+        if numpy.min(sweep["v(xup.xcell15_x)"]) < 0.8 * vdd or numpy.max(sweep["v(xdown.xcell15_x)"]) > 0.2 * vdd:
+            raise MeasureError("dc: a read cell lost its bit during the sweep")
+        trip = sense_trip(v, sweep["v(so_closed)"])
+
+        # The closed column's current is the keeper's, with the closed cells' leakage. The open
+        # column's is the cell's read current less that.
+        i_closed = sweep["i(vforce_closed)"]
+        net_up = -sweep["i(vforce_up)"]
+        net_down = sweep["i(vforce_down)"]
+    except KeyError as error:
+        raise MeasureError(f"dc: no vector {error}") from None
+    keep_up = model_fit.swing_average(v, i_closed, 0.0, trip)
+    keep_down = model_fit.swing_average(v, -i_closed, vdd, trip)
+    read_up = model_fit.swing_average(v, net_up, 0.0, trip) + keep_up
+    read_down = model_fit.swing_average(v, net_down, vdd, trip) + keep_down
+    for label, read, keep in (("up", read_up, keep_up), ("down", read_down, keep_down)):
+        if not read > keep > 0:
+            raise MeasureError(f"dc: read {label} {read:.4g} A against keeper {keep:.4g} A")
+    return {"v_trip_v": trip, "i_read_up_ua": read_up * 1e6, "i_keep_up_ua": keep_up * 1e6,
+            "i_read_down_ua": read_down * 1e6, "i_keep_down_ua": keep_down * 1e6}
+
+
+def ac_runs(corner, temp, tag, trip, vddp_load=False):
+    """RBL capacitance over the swing of each direction, and the column's VDDP capacitance.
+
+    SO is held at its level before the sense stage switches (VDD while RBL rises from 0, 0
+    while it falls from VDD), so the sense inverter's gain adds no Miller charge here; t_sense
+    holds that part.
+    """
+    vdd = corner.vdd
+    shares = numpy.linspace(0.0, 1.0, AC_POINTS)
+    body = SUPPLIES + f"""vvddp vddp 0 {{vdd}}
+vso_high so_high 0 {{vdd}}
+vso_low so_low 0 0
+
+* all word lines closed, RBL forced by a bias with a small signal on it, SO held
+vrbl_up rbl_up 0 dc 0 ac 1
+vrbl_down rbl_down 0 dc {{vdd}} ac 1
+{column("up", dict(PINS_IDLE, q="q_up", vddp="vddp"), probe={"rbl": "rbl_up", "so": "so_high", "vddc": "vdd"})}
+{column("down", dict(PINS_IDLE, q="q_down", vddp="vddp"), probe={"rbl": "rbl_down", "so": "so_low", "vddc": "vdd"})}
+"""
+    if vddp_load:
+        body += f"""
+* a third column for the VDDP load, RBL held by its keeper
+vvddp_ac vddp_ac 0 dc {{vdd}} ac 1
+{column("vddp", dict(PINS_IDLE, q="q_vddp", vddp="vddp_ac"))}
+"""
+    steps = []
+    for share in shares:
+        up, down = share * trip, trip + share * (vdd - trip)
+        steps.append(f"""alter vrbl_up dc = {up:.6f}
+alter vrbl_down dc = {down:.6f}
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let c_up = imag(i(vrbl_up))
+let c_down = imag(i(vrbl_down))
+echo "rbl_up_imag {up:.6f} $&c_up"
+echo "rbl_down_imag {down:.6f} $&c_down\"""")
+        if vddp_load:
+            steps.append(f"""let c_vddp = imag(i(vvddp_ac))
+echo "vddp_imag {share:.6f} $&c_vddp\"""")
+    log = run_deck(corner, f"ac_{tag}", temp, body, "\n".join(steps))
+    return ac_figures(log, vddp_load)
+
+
+def ac_figures(log, vddp_load):
+    """Capacitances in fF from the AC run's 'NAME_imag bias Im(I)' lines.
+
+    C_rbl is every device and wire capacitance on RBL with the word lines closed: the 16
+    cells' read drains, the sense gates, the keeper and the coupling to neighbouring nets.
+    """
+    figures = {}
+    names = {"rbl_up": "c_rbl_up_ff", "rbl_down": "c_rbl_down_ff"}
+    if vddp_load:
+        names["vddp"] = "c_vddp_col_ff"
+    for tag, figure in names.items():
+        points = model_fit.parse_points(log, f"{tag}_imag")
+        figures[figure] = model_fit.swing_capacitance(
+            points[:, 0], points[:, 1], AC_FREQUENCY, points[0, 0], points[-1, 0]) * 1e15
+    return figures
+
+
+def sense_runs(corner, temp, tag, trip):
+    """Sense and output delays, with RBL driven by one cell of the column.
+
+    Rows 15 and 14 open in turn through word-line steps, so the sense stage sees the RBL edge
+    of a real cell, with the keeper and the sense stage's own Miller charge acting on it.
+    """
+    vdd = corner.vdd
+    rows = {15: {"rwl": "rwl15", "rwlb": "rwlb15"}, 14: {"rwl": "rwl14", "rwlb": "rwlb14"}}
+    body = SUPPLIES + f"""vvddp vddp 0 {{vdd}}
+
+* read word lines of rows 15 and 14, 20 ps steps
+vrwl15 rwl15 0 pwl(0 0 1n 0 1.02n {{vdd}} 7n {{vdd}} 7.02n 0)
+vrwlb15 rwlb15 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0 7n 0 7.02n {{vdd}})
+vrwl14 rwl14 0 pwl(0 0 9n 0 9.02n {{vdd}} 15n {{vdd}} 15.02n 0)
+vrwlb14 rwlb14 0 pwl(0 {{vdd}} 9n {{vdd}} 9.02n 0 15n 0 15.02n {{vdd}})
+{column("sense", dict(PINS_IDLE, q="q", vddp="vddp"), rows, probe={"rbl": "rbl", "so": "so", "vddc": "vdd"})}
+
+* Q into the next stage
+xload_q load_q q vbench 0 sg13g2_buf_1
+cload_q q 0 10f
+
+* Row 15 holds X = 1 and row 14 X = 0, the rest alternate. RBL starts at 0 as the keeper holds
+* it after a read of X = 0.
+{cells_state("sense", [row % 2 for row in range(ROWS)])}
+.ic v(rbl)=0 v(so)={{vdd}}
+"""
+    control = f"""tran 0.02n 16n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata sense_{tag}.txt v(rbl) v(so) v(q) v(xsense.xcell15_x) v(xsense.xcell14_x)"""
+    run_deck(corner, f"sense_{tag}", temp, body, control)
+    return sense_figures(read_table(corner.folder / f"sense_{tag}.txt"), vdd, trip, SENSE_READS)
+
+
+def sense_figures(waves, vdd, trip, reads):
+    """Sense delay from RBL at the trip to SO 50%, and output delay from SO 50% to Q 50%, in ns.
+
+    reads holds the time at which the row reading X = 1 opens, then the row reading X = 0.
+    """
+    try:
+        if waves["v(xsense.xcell15_x)"][-1] < 0.8 * vdd or waves["v(xsense.xcell14_x)"][-1] > 0.2 * vdd:
+            raise MeasureError("sense: a read changed a stored bit")
+        t, rbl, so, q = waves["time"], waves["v(rbl)"], waves["v(so)"], waves["v(q)"]
+    except KeyError as error:
+        raise MeasureError(f"sense: no vector {error}") from None
+    half = vdd / 2
+
+    # RBL rising reads X = 1: SO falls, then Q falls
+    up, down, end = reads[0], reads[1], t[-1]
+    return {
+        "t_sense_up_ns": model_fit.edge_delay(t, rbl, trip, so, half, "fall", up, down) * 1e9,
+        "t_out_up_ns": model_fit.edge_delay(t, so, half, q, half, "fall", up, down) * 1e9,
+        "t_sense_down_ns": model_fit.edge_delay(t, rbl, trip, so, half, "rise", down, end) * 1e9,
+        "t_out_down_ns": model_fit.edge_delay(t, so, half, q, half, "rise", down, end) * 1e9,
+    }
+
+
+def leakage_sweep(corner):
+    """Leakage of a cell in each state, and of each periphery block, in each power mode.
+
+    One DC sweep of temperature from hot to cold, each point an operating point: a transient
+    would still be charging the cells' inner nodes when cold. The cells' state is set by
+    .nodeset at the hot start, where the operating point converges at once, and each later
+    point starts from the one before; every cell is checked at every point.
+    """
+    vdd = corner.vdd
+    lines = [SUPPLIES]
+    for mode in MODES:
+        up = mode != "standby"
+        vddp = "{vdd}" if up else "0"
+        ready_n = "0" if mode == "active" else "{vdd}"
+        clamp = "0" if mode == "active" else "{vdd}"
+        clamp_n = "{vdd}" if mode == "active" else "0"
+
+        # the decoder holds every select high while VDDP is up
+        select = "wl_high" if up else "pin_low"
+        lines.append(f"""* {mode}: VDDP {vddp}, READY_N {ready_n}, CLAMP {clamp}
+vready_n_{mode} ready_n_{mode} 0 {ready_n}
+vclamp_{mode} clamp_{mode} 0 {clamp}
+vclamp_n_{mode} clamp_n_{mode} 0 {clamp_n}
+vhdr_n_{mode} hdr_n_{mode} 0 {"0" if up else "{vdd}"}""")
+        for x in (1, 0):
+            name = f"bit{x}_{mode}"
+            pins = dict(PINS_IDLE, ready_n=f"ready_n_{mode}", q=f"q_{name}", vdd=f"vdd_{name}", vddp=f"vddp_{name}")
+            lines.append(f"""vvddc_{name} vddc_{name} 0 {{vdd}}
+vvdd_{name} vdd_{name} 0 {{vdd}}
+vvddp_{name} vddp_{name} 0 {vddp}
+{column(name, pins, probe={"rbl": f"rbl_{name}", "so": f"so_{name}", "vddc": f"vddc_{name}"})}
+{cells_state(name, [x] * ROWS, ".nodeset")}""")
+        lines.append(f"""vvdd_drv_{mode} vdd_drv_{mode} 0 {{vdd}}
+vvddp_drv_{mode} vddp_drv_{mode} 0 {vddp}
+xdrv_{mode} {select} {select} re_{mode} re_n_{mode} we_{mode} we_n_{mode} vdd_drv_{mode} vddp_drv_{mode} 0 sitcrl_wldrv
+vvdd_clamp_{mode} vdd_clamp_{mode} 0 {{vdd}}
+xclamp_{mode} re_{mode} re_n_{mode} we_{mode} we_n_{mode} clamp_{mode} clamp_n_{mode} wwl_{mode} wwlb_{mode}
++ rwl_{mode} rwlb_{mode} vdd_clamp_{mode} 0 sitcrl_wlclamp
+vvdd_hdr_{mode} vdd_hdr_{mode} 0 {{vdd}}
+xhdr_{mode} hdr_n_{mode} vdd_hdr_{mode} vddp_hdr_{mode} 0 sitcrl_header
+""")
+    sources = [f"{kind}_{mode}" for mode in MODES
+               for kind in ("vvddc_bit1", "vvddc_bit0", "vvdd_bit1", "vvdd_bit0", "vvddp_bit1", "vvddp_bit0",
+                            "vvdd_drv", "vvddp_drv", "vvdd_clamp", "vvdd_hdr")]
+    probes = [f"v(xbit{x}_{mode}.xcell{row}_x)" for mode in MODES for x in (1, 0) for row in range(ROWS)]
+    hot, cold = max(corner.temps), min(corner.temps)
+    control = f"""dc temp {hot:g} {cold:g} -{SWEEP_STEP:g}
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata leak.txt {" ".join(f"i({source})" for source in sources)} {" ".join(probes)}"""
+    run_deck(corner, "leak", hot, "\n".join(lines), control)
+    return leak_figures(read_sweep(corner.folder / "leak.txt", falling=True), vdd, leakage_grid(corner.temps))
+
+
+def leak_figures(sweep, vdd, grid):
+    """Leakage figures in nA on the grid of temperatures, and the law's worst error in percent.
+
+    The law's error is that of the standby total with X = 1 in every cell, between the grid's
+    temperatures, against the sweep.
+    """
+    probes = [f"v(xbit{x}_{mode}.xcell{row}_x)" for mode in MODES for x in (1, 0) for row in range(ROWS)]
+    try:
+        temps = sweep["temp-sweep"]
+        for probe in probes:
+            x = 1 if probe.startswith("v(xbit1") else 0
+            worst = numpy.max(numpy.abs(sweep[probe] - x * vdd))
+            if worst > 0.1 * vdd:
+                raise MeasureError(f"leak: cell {probe} strays {worst:.3g} V from its level in the sweep")
+
+        # A source's branch current flows into its positive node, so a drawn current is -i.
+        # VDDP counts while the header is on; in standby what reaches VDDP comes from VDD and
+        # counts there.
+        def drawn(source, mode):
+            return -sweep[f"i({source}_{mode})"] * 1e9
+
+        curves = {}
+        for mode in MODES:
+            up = 1.0 if mode != "standby" else 0.0
+            curves[f"leak_cell_x1_{mode}_na"] = drawn("vvddc_bit1", mode) / ROWS
+            curves[f"leak_cell_x0_{mode}_na"] = drawn("vvddc_bit0", mode) / ROWS
+            curves[f"leak_colper_{mode}_na"] = sum(
+                drawn(f"vvdd_bit{x}", mode) + up * drawn(f"vvddp_bit{x}", mode) for x in (1, 0)) / 2
+            curves[f"leak_wldrv_{mode}_na"] = drawn("vvdd_drv", mode) + up * drawn("vvddp_drv", mode)
+            curves[f"leak_wlclamp_{mode}_na"] = drawn("vvdd_clamp", mode)
+            curves[f"leak_header_{mode}_na"] = drawn("vvdd_hdr", mode)
+    except KeyError as error:
+        raise MeasureError(f"leak: no vector {error}") from None
+    for name, curve in curves.items():
+        if not (curve > 0).all():
+            raise MeasureError(f"leak: {name} is not above 0 over the sweep")
+
+    # each figure on the grid, and the law's worst error on the standby total
+    figures = {temp: {name: model_fit.log_interp(temps, curve, temp) for name, curve in curves.items()}
+               for temp in grid}
+    fitted = [macro_leak_na(figures[temp], "standby") for temp in grid]
+    law = numpy.array([model_fit.temperature_law(grid, fitted, temp, exponential=True) for temp in temps])
+    law_error = float(numpy.max(numpy.abs(law / macro_leak_na(curves, "standby") - 1.0))) * 100.0
+    return figures, law_error
+
+
+def leakage_grid(temps):
+    """Temperatures at which the leakage law is fitted: every LEAK_STEP and those of temps."""
+    steps = numpy.arange(FIT_TEMPS[0], FIT_TEMPS[-1] + LEAK_STEP / 2, LEAK_STEP)
+    return sorted({float(temp) for temp in steps if min(temps) <= temp <= max(temps)} | set(temps))
+
+
+def macro_leak_na(figures, mode):
+    """Leakage of the macro in one mode with X = 1 in every cell, from per-block figures."""
+    return (ROWS * COLUMNS * figures[f"leak_cell_x1_{mode}_na"]
+            + COLUMNS * figures[f"leak_colper_{mode}_na"]
+            + ROWS * figures[f"leak_wldrv_{mode}_na"]
+            + ROWS * figures[f"leak_wlclamp_{mode}_na"]
+            + figures[f"leak_header_{mode}_na"])
+
+
+def write_runs(corner, c_vddp_col_ff):
+    """VDDP ramp as the header turns on, word-line delay, and write time, on the column."""
+    load = (COLUMNS - 1) * c_vddp_col_ff
+    body = SUPPLIES + f"""* The header turns on at 2 ns. VDDP carries the header's own decoupling, this column, 16
+* word-line drivers and the other 15 columns' VDDP capacitance ({load:.1f} fF, from the AC run);
+* the decoder and pin buffers are left out.
+vs_hdr s_hdr 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
+xdrv_hdr hdr_n s_hdr vbench 0 sg13g2_buf_1
+xhdr hdr_n vdd vddp 0 sitcrl_header
+cvddp_columns vddp 0 {load:.4g}f
+
+* row 15 selected: read at 30 ns, write X = 0 at 44 ns and X = 1 at 60 ns
+vs_rsel s_rsel 0 pwl(0 {{vdd}} 30n {{vdd}} 30.1n 0 38n 0 38.1n {{vdd}})
+vs_wsel s_wsel 0 pwl(0 {{vdd}} 44n {{vdd}} 44.1n 0 50n 0 50.1n {{vdd}} 60n {{vdd}} 60.1n 0 66n 0 66.1n {{vdd}})
+vs_d s_d 0 pwl(0 0 40n 0 40.1n {{vdd}} 56n {{vdd}} 56.1n 0)
+xdrv_rsel rsel_n s_rsel vbench 0 sg13g2_buf_1
+xdrv_wsel wsel_n s_wsel vbench 0 sg13g2_buf_1
+xdrv_d d s_d vbench 0 sg13g2_buf_1
+xtie_clamp clamp 0 vbench 0 sg13g2_buf_1
+xtie_clamp_n clamp_n vbench vbench 0 sg13g2_buf_1
+xtie_pin_low tie_low 0 vbench 0 sg13g2_buf_1
+xtie_idle idle vbench vbench 0 sg13g2_buf_1
+xwldrv15 rsel_n wsel_n re re_n we we_n vdd vddp 0 sitcrl_wldrv
+xwlclamp15 re re_n we we_n clamp clamp_n wwl15 wwlb15 rwl15 rwlb15 vdd 0 sitcrl_wlclamp
+{chr(10).join(f"xwldrv{row} idle idle re{row} re_n{row} we{row} we_n{row} vdd vddp 0 sitcrl_wldrv" for row in range(ROWS - 1))}
+
+* row 15's lines cross 16 columns of wire and 15 other cells' gates, as in the column read bench
+cwwl15 wwl15 0 {WIRE_LOAD}
+cwwlb15 wwlb15 0 {WIRE_LOAD}
+crwl15 rwl15 0 {WIRE_LOAD}
+crwlb15 rwlb15 0 {WIRE_LOAD}
+{column("col", dict(PINS_IDLE, d="d", m="tie_low", lbe="tie_low", ready_n="tie_low", q="q", vddp="vddp"), {15: {"wwl": "wwl15", "wwlb": "wwlb15", "rwl": "rwl15", "rwlb": "rwlb15"}})}
+xload_q load_q q vbench 0 sg13g2_buf_1
+cload_q q 0 10f
+{cells_state("col", [row % 2 for row in range(ROWS)])}
+"""
+    control = """tran 0.05n 72n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata write.txt v(hdr_n) v(vddp) v(rsel_n) v(rwl15) v(wwl15) v(xcol.xcell15_x)"""
+    run_deck(corner, "write", corner.temp, body, control)
+    return write_figures(read_table(corner.folder / "write.txt"), corner.vdd)
+
+
+def write_figures(waves, vdd):
+    """VDDP ramp (HDR_N 50% to VDDP 95%), word-line delay (RSEL_N 50% to RWL 50%) and write time
+    (WWL 50% to X within 10% of its new level, the slower of the two writes), in ns."""
+    half = vdd / 2
+    try:
+        t, x = waves["time"], waves["v(xcol.xcell15_x)"]
+        ramp = model_fit.edge_delay(t, waves["v(hdr_n)"], half, waves["v(vddp)"], 0.95 * vdd, "rise", 1e-9, 29e-9)
+        wordline = model_fit.edge_delay(t, waves["v(rsel_n)"], half, waves["v(rwl15)"], half, "rise", 29e-9, 38e-9)
+        write_zero = model_fit.settle_time(t, waves["v(wwl15)"], half, x, vdd, 0.0, 43e-9, 50e-9)
+        write_one = model_fit.settle_time(t, waves["v(wwl15)"], half, x, 0.0, vdd, 59e-9, 66e-9)
+    except KeyError as error:
+        raise MeasureError(f"write: no vector {error}") from None
+    return {"t_vddp_ramp_ns": ramp * 1e9, "t_wl_ns": wordline * 1e9,
+            "t_write_ns": max(write_zero, write_one) * 1e9}
+
+
+def column_access(corner, temp, name="column"):
+    """Read access of the extracted column, RWL 50% to Q 50%, both polarities."""
+    vdd = corner.vdd
+    rows = {15: {"rwl": "rwl15", "rwlb": "rwlb15"}, 14: {"rwl": "rwl14", "rwlb": "rwlb14"}}
+    pins = {"d": "tie_low", "m": "tie_low", "lbe": "tie_low", "ready_n": "tie_low", "q": "q",
+            "vdd": "vdd", "vddp": "vddp", "vss": "0"}
+    body = SUPPLIES + f"""vvddp vddp 0 {{vdd}}
+
+* read word lines of rows 15 and 14 through kit buffers, with their wire load
+vs_rwl15 s_rwl15 0 pwl(0 0 2n 0 2.1n {{vdd}} 8n {{vdd}} 8.1n 0)
+vs_rwlb15 s_rwlb15 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0 8n 0 8.1n {{vdd}})
+vs_rwl14 s_rwl14 0 pwl(0 0 12n 0 12.1n {{vdd}} 18n {{vdd}} 18.1n 0)
+vs_rwlb14 s_rwlb14 0 pwl(0 {{vdd}} 12n {{vdd}} 12.1n 0 18n 0 18.1n {{vdd}})
+xdrv_rwl15 rwl15 s_rwl15 vbench 0 sg13g2_buf_1
+xdrv_rwlb15 rwlb15 s_rwlb15 vbench 0 sg13g2_buf_1
+xdrv_rwl14 rwl14 s_rwl14 vbench 0 sg13g2_buf_1
+xdrv_rwlb14 rwlb14 s_rwlb14 vbench 0 sg13g2_buf_1
+crwl15 rwl15 0 {WIRE_LOAD}
+crwlb15 rwlb15 0 {WIRE_LOAD}
+crwl14 rwl14 0 {WIRE_LOAD}
+crwlb14 rwlb14 0 {WIRE_LOAD}
+
+* closed word lines and periphery pins held by kit buffers: no write, the macro is up
+xtie_low tie_low 0 vbench 0 sg13g2_buf_1
+xtie_high tie_high vbench vbench 0 sg13g2_buf_1
+{column("col", pins, rows).replace("wl_low", "tie_low").replace("wl_high", "tie_high")}
+xload_q load_q q vbench 0 sg13g2_buf_1
+cload_q q 0 10f
+
+* Row 15 holds X = 1 and row 14 X = 0, the rest alternate. RBL starts at 0 as the keeper holds
+* it after a read of X = 0.
+{cells_state("col", [row % 2 for row in range(ROWS)])}
+.ic v(xcol.rbl)=0 v(xcol.xper_so)={{vdd}}
+"""
+    control = f"""tran 0.2n 22n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {name}.txt v(rwl15) v(rwl14) v(q) v(xcol.xcell15_x) v(xcol.xcell14_x)"""
+    run_deck(corner, name, temp, body, control)
+    return column_figures(read_table(corner.folder / f"{name}.txt"), vdd, COLUMN_READS)
+
+
+def column_figures(waves, vdd, reads):
+    """Read access, RWL 50% to Q 50%, in ns: reads holds the times after which row 15 (X = 1,
+    Q falls) and row 14 (X = 0, Q rises) open."""
+    half = vdd / 2
+    try:
+        if waves["v(xcol.xcell15_x)"][-1] < 0.8 * vdd or waves["v(xcol.xcell14_x)"][-1] > 0.2 * vdd:
+            raise MeasureError("column: a read changed a stored bit")
+        t, q = waves["time"], waves["v(q)"]
+        fall = model_fit.edge_delay(t, waves["v(rwl15)"], half, q, half, "fall", reads[0], reads[1])
+        rise = model_fit.edge_delay(t, waves["v(rwl14)"], half, q, half, "rise", reads[1], t[-1])
+    except KeyError as error:
+        raise MeasureError(f"column: no vector {error}") from None
+    return {"column_access_fall_ns": fall * 1e9, "column_access_rise_ns": rise * 1e9}
+
+
+def keeper_ratio(figures):
+    """Keeper current over the cell's read current, the worse of the two directions."""
+    ratios = []
+    for direction in ("up", "down"):
+        read, keep = figures[f"i_read_{direction}_ua"], figures[f"i_keep_{direction}_ua"]
+        if not read > 0:
+            raise MeasureError(f"read current {direction} is {read:.4g} uA, not above 0")
+        ratios.append(keep / read)
+    return max(ratios)
+
+
+# --- the model ----------------------------------------------------------------------
+
+def run_model(corner, params_path, temp, name="model"):
+    """Compile the model and its bench with Icarus, run the bench, and return its figures."""
+    binary = corner.folder / "tb_sitcrl.vvp"
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    print(f"running the model in Icarus at {temp:g} C", flush=True)
+    commands = (["iverilog", "-g2012", "-o", str(binary)] + sources,
+                ["vvp", "-n", str(binary), f"+params={params_path}", f"+temp={temp:g}", f"+vdd={corner.vdd:g}"])
+    for command in commands:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        (corner.folder / f"{name}_{Path(command[0]).name}.log").write_text(result.stdout)
+        if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout):
+            raise MeasureError(f"{command[0]} failed:\n{result.stdout}")
+    figures = model_fit.parse_figures(result.stdout, ("model_access_ns", "model_access_rise_ns",
+                                                      "model_access_fall_ns", "model_failures"))
+    if figures["model_failures"] != 0:
+        raise MeasureError(f"the model bench counts {figures['model_failures']:g} failures:\n{result.stdout}")
+    return figures
+
+
+def fit(corner):
+    """Every block run at the fitted temperatures, and the corner's own transients."""
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    netlist = corner.netlist.read_text()
+    (corner.folder / "probe.spice").write_text(probe_subckt(netlist))
+    params = {"vdd_v": corner.vdd, "corner_temp_c": corner.temp, "temp_count": len(corner.temps),
+              "c_rbl_wire_ff": model_fit.net_capacitance(netlist, "sitcrl_col", "rbl") * 1e15}
+    by_temp = {}
+    for index, temp in enumerate(corner.temps):
+        tag = f"t{index}"
+        figures = dc_runs(corner, temp, tag)
+        figures.update(ac_runs(corner, temp, tag, figures["v_trip_v"], vddp_load=temp == corner.temp))
+        figures.update(sense_runs(corner, temp, tag, figures["v_trip_v"]))
+        by_temp[temp] = figures
+        params[f"temp_c_{tag}"] = temp
+        params.update({f"{name}_{tag}": value for name, value in figures.items() if name != "c_vddp_col_ff"})
+    leakage, law_error = leakage_sweep(corner)
+    params["leak_temp_count"] = len(leakage)
+    for index, temp in enumerate(sorted(leakage)):
+        tag = f"l{index}"
+        params[f"temp_c_{tag}"] = temp
+        params.update({f"{name}_{tag}": value for name, value in leakage[temp].items()})
+    own = by_temp[corner.temp]
+    params.update(write_runs(corner, own["c_vddp_col_ff"]))
+    return params, own, {"standby_law_error_pct": law_error}
+
+
+def compare(corner):
+    """Fit, run the model and the extracted column, and return the bench's figures."""
+    params, own, checks = fit(corner)
+    params_path = corner.folder / "model_params.txt"
+    model_fit.write_params(
+        params_path,
+        f"Generated by python3 -m sitcrl_sim.model_access (bench model_access, copied here by make "
+        f"model-params) at corner {corner.name}, {corner.process}, {corner.vdd:g} V, from the extracted "
+        "column and the schematics of the header and word-line blocks. Do not edit.",
+        params)
+    model = run_model(corner, params_path, corner.temp)
+    measured = column_access(corner, corner.temp)
+
+    # the temperature law between fitted points, against the column there
+    law_model = run_model(corner, params_path, LAW_CHECK_TEMP, "law")
+    law_column = measure.worst(column_access(corner, LAW_CHECK_TEMP, "column_law"))[1]
+
+    # the model against the extracted column, each at its slower polarity
+    column_worst = measure.worst(measured)[1]
+    return {
+        "model_access_ns": model["model_access_ns"],
+        "column_access_ns": column_worst,
+        "access_error_pct": model_fit.error_pct(model["model_access_ns"], column_worst),
+        "access_fall_error_pct": model_fit.error_pct(model["model_access_fall_ns"], measured["column_access_fall_ns"]),
+        "access_rise_error_pct": model_fit.error_pct(model["model_access_rise_ns"], measured["column_access_rise_ns"]),
+        "model_access_fall_ns": model["model_access_fall_ns"],
+        "model_access_rise_ns": model["model_access_rise_ns"],
+        **measured,
+        "keeper_ratio": keeper_ratio(own),
+        **own,
+        "c_rbl_wire_ff": params["c_rbl_wire_ff"],
+        "t_wl_ns": params["t_wl_ns"],
+        "t_write_ns": params["t_write_ns"],
+        "t_vddp_ramp_ns": params["t_vddp_ramp_ns"],
+        **{name: value for name, value in model.items() if name.startswith("model_leak_")},
+        **checks,
+        "law_temp_c": LAW_CHECK_TEMP,
+        "law_model_access_ns": law_model["model_access_ns"],
+        "law_column_access_ns": law_column,
+        "access_law_error_pct": model_fit.error_pct(law_model["model_access_ns"], law_column),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python3 -m sitcrl_sim.model_access (environment as signoff sets it)", file=sys.stderr)
+        return 2
+    try:
+        corner = Corner()
+        figures = compare(corner)
+    except (MeasureError, ValueError, KeyError, OSError) as error:
+        print(f"model_access: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {corner.cpu_seconds:.4g}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -130,6 +130,34 @@ A trial stimulus of B-sources `pwl(time, ...)` kept its last slope past the last
 RST_N reached 490 V, the macro never woke, and the run looked 45% cheaper than it was. The
 trial was dropped.
 
+### Model's sense delay taken from an ideal ramp
+The first fit drove RBL from an ideal ramp at the fitted slope to measure t_sense, and the
+model read 10 to 11% faster than the extracted column at all three corners (1.327 against
+1.479 ns at typical, 2.430 against 2.722 ns at slow, Q falling). Near the trip the keeper and
+the sense stage's own Miller charge slow RBL, and an ideal source hides both. t_sense is now
+measured with RBL driven by a cell of the column through a word-line step, and the model is
+within 1.1 to 3.7% of the column in both polarities. Runs: model_access at typical, slow and
+fast, outside CI.
+
+### Miller charge in the small-signal C_rbl
+With SO free, the AC capacitance of RBL rose from 32 fF to about 340 fF near the trip, where
+the sense inverter's gain multiplies its gate-drain charge, and the swing average of C_rbl
+depended on how close the last bias point came to the trip. The AC run now holds SO at its level
+before the sense stage switches, and that part of the delay is left to t_sense.
+
+### Model fit's cold leakage lost the cells' state
+The leakage operating point at -40 C went through gmin stepping, which drops the `.nodeset`
+hints, and every cell settled at X = 0. A transient from `.ic` gave a negative leakage at
+-40 C instead, because the cells' inner stack nodes were still charging. Leakage now comes from
+one DC sweep of temperature from 125 C down to -40 C: the hot start converges with the hints,
+each later point starts from the one before, and every cell's X is checked at every point.
+
+### Leakage law from three temperatures
+Interpolated exponentially through -40, 27 and 125 C, the standby total was 28% off the swept
+curve near 0 C, where the cells' leakage flattens cold. Leakage is now fitted every 15 C and at
+the corner's temperature, and the law is within 1.3 to 2.2% of the sweep at every corner
+(figure standby_law_error_pct).
+
 ## Simulation cost
 
 The sign-off must stay within 200 CPU minutes, so that a machine with 2 cores finishes CI in
@@ -152,6 +180,7 @@ CPU minutes of one run of each bench at one corner, with the extracted column, f
 | crl_mc, one sample | fs, -40 C, nominal | 33 | 3.9 |
 | col_mask | typical | 2 | 0.3 |
 | keeper, col_access | each corner | DC, 1 | under 0.1 |
+| model_access, ngspice and Icarus | typical, slow, fast, each | 3 DC, 3 AC, 6 short transients, 1 DC sweep | 0.8 (0.6 in ngspice) |
 
 A pattern run costs about 26 ms of device evaluation for each Newton iteration of its 4,600
 PSP transistors, and a write cycle needs about 258 time points of 3.7 iterations each, most of
@@ -220,6 +249,15 @@ masked_flips = 1 and unmasked_flips = 0 (rows col_mask_masked and col_mask_unmas
 first version patched the schematic alone, and the extracted column never saw it. The slip of
 the plan's example, the select taken from M alone, fails neither col_mask row, because the mux
 then passes SO for the whole masked write; only crl_wbl_opposite would see it.
+
+### Keeper length slip
+`tests/faults/keeper_short.patch` draws the keeper NMOS 0.8 um long in place of 8 um, in the
+periphery's schematic and in its drawn layout alike. In a copy with the patch, the column's DRC
+and LVS still pass (`signoff run signoff/sitcrl_col.toml --only drc,lvs`), and model_access at
+typical gave keeper_ratio = 0.492 against 0.054 (row model_keeper_ratio, at most 0.25, misses).
+The model's access moved from 1.462 to 1.798 ns and the extracted column's from 1.479 to
+2.341 ns, so access_error_pct rose to 23.2%: with a keeper this strong the current averaged
+over the swing no longer stands for the real RBL edge.
 
 ### Word-line labels of the odd rows
 `tests/faults/layout_rwl_swap.patch` brings back the slip of the first layout, the odd rows'
