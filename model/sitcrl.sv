@@ -2,9 +2,7 @@
 
 `timescale 1ns / 1fs
 
-// Figures come from the block runs of bench model_access at one process corner and supply,
-// at each fitted temperature (parameter file by +params=PATH). VDD must equal the fitted
-// supply. Dynamic power is not modelled.
+// The figures of +params=PATH hold at one corner and supply, so VDD must equal the fitted one
 module sitcrl (
   input  logic [3:0]  A,
   input  logic [15:0] D,
@@ -277,7 +275,8 @@ module sitcrl (
     join_none
   endtask
 
-  // Open the read word line one word-line delay after RDE
+  // Open the read word line one word-line delay after RDE. t_wl spans the driver and the
+  // clamp only; the decoder is not in the fit.
   always @(posedge rdeg) begin
     #(t_wl);
     if (rdeg) begin
