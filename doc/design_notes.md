@@ -180,7 +180,11 @@ CPU minutes of one run of each bench at one corner, with the extracted column, f
 | crl_mc, one sample | fs, -40 C, nominal | 33 | 3.9 |
 | col_mask | typical | 2 | 0.3 |
 | keeper, col_access | each corner | DC, 1 | under 0.1 |
-| model_access, ngspice and Icarus | typical, slow, fast, each | 3 DC, 3 AC, 6 short transients, 1 DC sweep | 0.8 (0.6 in ngspice) |
+| model_access, ngspice and Icarus | typical, slow, fast | 3 DC, 3 AC, 6 short transients, 1 DC sweep | 0.83, 0.71, 0.71 |
+
+Of model_access's time, ngspice takes 0.64, 0.53 and 0.53 CPU minutes at typical, slow and fast
+(figures cpu_s and ngspice_cpu_s of the runs of `make model-params`), the rest is Icarus and
+Python.
 
 A pattern run costs about 26 ms of device evaluation for each Newton iteration of its 4,600
 PSP transistors, and a write cycle needs about 258 time points of 3.7 iterations each, most of
@@ -252,12 +256,16 @@ then passes SO for the whole masked write; only crl_wbl_opposite would see it.
 
 ### Keeper length slip
 `tests/faults/keeper_short.patch` draws the keeper NMOS 0.8 um long in place of 8 um, in the
-periphery's schematic and in its drawn layout alike. In a copy with the patch, the column's DRC
-and LVS still pass (`signoff run signoff/sitcrl_col.toml --only drc,lvs`), and model_access at
-typical gave keeper_ratio = 0.492 against 0.054 (row model_keeper_ratio, at most 0.25, misses).
-The model's access moved from 1.462 to 1.798 ns and the extracted column's from 1.479 to
-2.341 ns, so access_error_pct rose to 23.2%: with a keeper this strong the current averaged
-over the swing no longer stands for the real RBL edge.
+periphery's schematic and in its drawn layout alike. At the minimum length the keeper would
+outrun the cell, the model's fit would stop with no figure, and a crash is no catch. In a copy
+with the patch, the column's DRC and LVS still pass (`signoff run signoff/sitcrl_col.toml
+--only drc,lvs`), and model_access at typical gave keeper_ratio = 0.492 against 0.054 (row
+model_keeper_ratio, at most 0.25, misses). signoff's own fault run (`signoff run
+signoff/sitcrl.toml --only faults`) built the patched copy and gave the same 0.49163 there; its
+pass over the clean project, which reruns every bench, was stopped for its cost. The model's
+access moved from 1.462 to 1.798 ns and the extracted column's from 1.479 to 2.341 ns, so
+access_error_pct rose to 23.2%: with a keeper this strong the current averaged over the swing
+no longer stands for the real RBL edge.
 
 ### Word-line labels of the odd rows
 `tests/faults/layout_rwl_swap.patch` brings back the slip of the first layout, the odd rows'
