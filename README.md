@@ -182,7 +182,7 @@ write access and leakage over temperature for the datasheet:
 | `layout/` | the column's Magic script, the own check of two kit rules, and the layout picture with its generator |
 | `rtl/`, `syn/` | the sequencer in SystemVerilog, its Yosys script and the converter to a kit-cell SPICE netlist |
 | `benches/` | plain ngspice decks of every bench; `generate_decks.py` and `generate_column_decks.py` type out the whole-macro and column ones |
-| `sitcrl_sim/` | stimulus writer, waveform reader, measurements, each bench's figures, and the CPU-time sum of a sign-off run |
+| `sitcrl_sim/` | stimulus writer, waveform reader, measurements, each bench's figures, the model's fit and comparison bench, and the CPU-time sum of a sign-off run |
 | `model/` | the real-number model, its testbench and its generated parameter files |
 | `tests/` | pytest tests of the measurements, the stimulus writer and the rule script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copy of the locked limits and the pending list |
