@@ -145,7 +145,7 @@ column-crossings: all
 PLOT_RUNS ?= build/plot-runs
 
 .PHONY: plots
-plots: doc/column_slow.png doc/wake_typical.png
+plots: doc/column_slow.png doc/wake_typical.png doc/model_temperature.png
 
 doc/column_slow.png: sitcrl_sim/plots.py | all layout
 	signoff sim $(SIGNOFF_CONFIG) col_mask --corner slow --out $(PLOT_RUNS)/col_mask_slow
@@ -156,6 +156,10 @@ doc/wake_typical.png: sitcrl_sim/plots.py | all layout
 	signoff sim $(SIGNOFF_CONFIG) wake --corner typical --out $(PLOT_RUNS)/wake_typical
 	$(PYTHON) -m sitcrl_sim.plots wake $(PLOT_RUNS)/wake_typical/spec/wake/typical/wake.txt $@ \
 	  --corner "typical, 27 C"
+
+doc/model_temperature.png: sitcrl_sim/plots.py model/params/typical.txt model/params/slow.txt model/params/fast.txt
+	for corner in typical slow fast; do $(MAKE) --no-print-directory model-sweep CORNER=$$corner || exit 1; done
+	$(PYTHON) -m sitcrl_sim.plots model build/model $@ --corner "corner supplies, committed parameters"
 # --- end of datasheet plots ---------------------------------------------------
 
 # --- sequencer logic bench ----------------------------------------------------

@@ -42,7 +42,7 @@ def column_plot(waves_path, out, corner):
         ("X0", cell_x(waves, 0)),
     ]
     fig, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(SIZE[0], 5.4))
-    _stack(axes, t, traces, f"Extracted column at {corner}: masked write of D = X, then unmasked (V)")
+    _stack(axes, t, traces, f"Extracted column at {corner}: masked write, then unmasked write of the same D (V)")
     fig.tight_layout()
     fig.savefig(out, dpi=DPI)
     plt.close(fig)
@@ -66,19 +66,56 @@ def wake_plot(waves_path, out, corner):
     plt.close(fig)
 
 
-PLOTS = {"column": column_plot, "wake": wake_plot}
+def read_sweep_table(path):
+    """Columns of the model's temperature sweep, by name."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: fewer than two sweep points")
+    names = lines[0]
+    if names[0] != "temp_c":
+        raise ValueError(f"{path}: first column is {names[0]}, not temp_c")
+    columns = {name: [] for name in names}
+    for row in lines[1:]:
+        if len(row) != len(names):
+            raise ValueError(f"{path}: row {' '.join(row)} has {len(row)} fields, not {len(names)}")
+        for name, field in zip(names, row):
+            columns[name].append(float(field))
+    return columns
+
+
+def model_plot(sweep_folder, out, corner):
+    """Read access and standby current over temperature, from the model at three corners."""
+    fig, (access, standby) = plt.subplots(1, 2, figsize=(SIZE[0], 3.0))
+    for name in ("slow", "typical", "fast"):
+        sweep = read_sweep_table(Path(sweep_folder) / f"sweep_{name}.txt")
+        access.plot(sweep["temp_c"], sweep["t_access_ns"], label=name, linewidth=1.0)
+        standby.semilogy(sweep["temp_c"], sweep["i_standby_ua"], label=name, linewidth=1.0)
+    access.set_ylabel("RWL to Q access (ns)", fontsize=8)
+    standby.set_ylabel("standby current (uA)", fontsize=8)
+    for ax in (access, standby):
+        ax.set_xlabel("temperature (C)", fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.grid(True, linewidth=0.3)
+        ax.legend(fontsize=7)
+    fig.suptitle(f"Model, {corner}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=DPI)
+    plt.close(fig)
+
+
+PLOTS = {"column": column_plot, "wake": wake_plot, "model": model_plot}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw one datasheet plot from a bench's wave file.")
     parser.add_argument("plot", choices=sorted(PLOTS))
-    parser.add_argument("waves", type=Path)
+    parser.add_argument("waves", type=Path, help="wave file, or the model's sweep folder")
     parser.add_argument("out", type=Path)
     parser.add_argument("--corner", required=True)
     args = parser.parse_args(argv)
     try:
         PLOTS[args.plot](args.waves, args.out, args.corner)
-    except (WaveError, MeasureError, KeyError, ValueError) as error:
+    except (WaveError, MeasureError, KeyError, ValueError, OSError) as error:
         print(f"plots {args.plot}: {error}", file=sys.stderr)
         return 1
     print(f"plots: wrote {args.out}")
