@@ -26,13 +26,14 @@ def analysis_seconds(log):
 def runs(folder):
     """Every simulation log below a sign-off output folder, as (bench, run, seconds)."""
     folder = Path(folder)
-    logs = sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("faults/*/**/run.log"))
+    # A fault's own run.log is signoff's report of its copy; its simulations lie under run/spec.
+    logs = sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("faults/*/run/spec/*/*/run.log"))
     if not logs:
         raise CpuTimeError(f"{folder}: no simulation logs")
     rows = []
     for log in logs:
         relative = log.relative_to(folder).parts
-        bench = "/".join(relative[:-2]) if relative[0] == "faults" else relative[1]
+        bench = f"fault {relative[1]}, {relative[4]}" if relative[0] == "faults" else relative[1]
         rows.append((bench, relative[-2], analysis_seconds(log)))
     return rows
 

@@ -41,3 +41,12 @@ def test_log_without_time_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(cpu_time.CpuTimeError):
         cpu_time.runs(tmp_path)
+
+
+def test_fault_runs_counted_without_their_report(tmp_path):
+    run_log(tmp_path, "col_mask", "typical", "20")
+    fault = tmp_path / "faults" / "mask_select_slip"
+    run_log(fault / "run", "col_mask", "typical", "18")
+    (fault / "run.log").write_text("SIGNOFF FAIL sitcrl (not signed off)\n")
+    assert sorted(cpu_time.runs(tmp_path)) == [("col_mask", "typical", 20.0),
+                                               ("fault mask_select_slip, col_mask", "typical", 18.0)]

@@ -34,31 +34,38 @@ in `signoff/pending`.
 
 ## Results
 
-All figures come from the schematic netlists (no block is drawn yet, so the rows that the
-specification states on the extracted column are met on the schematic only). They were made by
-one whole `signoff run signoff/sitcrl.toml`, in a clean clone through `.ci/run`, at the
-corners of the specification; "worst" is the worst corner or sample.
+These figures come from one whole `signoff run` of `signoff/sitcrl.toml` and
+`signoff/sitcrl_col.toml`, made by `.ci/run` in a clean clone with an empty HOME. Every
+whole-macro and column run simulates the drawn column as extracted by Magic, with its wiring
+capacitance, and the other blocks as schematics. "Worst" is the worst corner or sample.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
 | masked checkerboard, bit errors | 0 | 0 | all five corners | pattern |
-| active power in the 50 MHz pattern | 300 uW at typical | 72.2 uW | typical | pattern |
-| loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 0.78 ns | slow | pattern |
-| read access, RWL 50% to Q 50% | 5 ns at slow | 1.91 ns | slow, 125 C | access |
+| active power in the 50 MHz pattern | 300 uW at typical | 102.1 uW | typical | pattern |
+| loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 1.27 ns | slow | pattern |
+| VDDP droop while active | 0.05 x VDD | 0.045 x VDD | fast | pattern |
+| read access, RWL 50% to Q 50% | 5 ns at slow | 2.71 ns | slow, -40 C | access |
+| column read access, column bench | 5 ns at slow | 2.73 ns | slow, 125 C | col_access |
 | masked-column retention, flips in 20 mismatch samples | 0 | 0 | slow, -40 C | crl_mc |
-| standby current, all bits held | 1.5 uA at fast, 27 C | 0.214 uA | fast, 27 C | standby |
-| standby current, stretch | 20 uA at fast, 125 C | 4.28 uA | fast, 125 C | standby |
+| masked cell's loop fully open, shortest | at least 3.0 ns | 6.45 ns | slow, sample 9 | crl_mc |
+| keeper current over the cell's read current | 0.25 | 0.095 | fs, -40 C | keeper |
+| standby current, all bits held at X = 1 | 1.5 uA at fast, 27 C | 0.228 uA | fast, 27 C | standby |
+| standby current, stretch | 20 uA at fast, 125 C | 4.82 uA | fast, 125 C | standby |
 | power-down release to READY | 100 ns at slow | 80.5 ns | slow, -40 C | wake |
 | bits changed by power-down and wake-up | 0 | 0 | all five corners | wake |
 | first read after READY, bit errors | 0 | 0 | all five corners | wake |
+| word-line excursion through power-down and wake-up | 0.1 x VDD | 0.0056 x VDD | fast, 27 C | standby |
 | bits lost with VDD at 0.8 V in standby, stretch | 0 | 0 | slow, -40 C | retention |
 | unique words and lone mask bits, bit errors | 0 | 0 | typical | decode |
 | word lines open outside the addressed row | 0 | 0 | typical | decode |
 
-That run took 47.5 minutes on 8 cores. The real-number model and its comparison with the
-extracted column, the drawn column, the sequencer's own bench and flow, the planted faults and
-the datasheet are not built yet and are listed in `signoff/pending`, so the run ends SIGNOFF
-OPEN, not SIGNOFF PASS.
+The run took 43 minutes on 8 cores and spent 261 CPU minutes in ngspice (the design notes
+give each bench's share). The real-number model and its comparison with the extracted column,
+the sequencer's own bench and flow, the model's planted fault and the datasheet were not built
+at that run and stood in `signoff/pending`, so it ended SIGNOFF OPEN for `sitcrl` and SIGNOFF
+PASS for `sitcrl_col`. The sign-off's CPU time is over the 200 minutes that a 2-core machine
+needs to finish CI in 120 minutes, and stays listed as cpu_budget.
 
 ## Set-up
 

@@ -130,13 +130,38 @@ A trial stimulus of B-sources `pwl(time, ...)` kept its last slope past the last
 RST_N reached 490 V, the macro never woke, and the run looked 45% cheaper than it was. The
 trial was dropped.
 
+### CPU sum read a fault's report as a run
+
+The first whole run with a planted fault stopped `sitcrl_sim.cpu_time`, because it took the
+fault's own `run.log`, which is signoff's report of the patched copy, for an ngspice log with no
+analysis time. It now reads only the simulation logs under the fault's `run/spec` folder, and a
+test covers that layout.
+
 ## Simulation cost
 
 The sign-off must stay within 200 CPU minutes, so that a machine with 2 cores finishes CI in
-its 120 minutes. It does not yet: the whole run takes about 300 CPU minutes (the figures of
-the last whole run are below), and the item stands in `signoff/pending` as cpu_budget. Each run
-records ngspice's analysis time (`rusage time`, CPU seconds) in its log, and
+its 120 minutes. It does not yet, and the item stands in `signoff/pending` as cpu_budget. Each
+run records ngspice's analysis time (`rusage time`, CPU seconds) in its log, and
 `python3 -m sitcrl_sim.cpu_time build/signoff/sitcrl build/signoff/sitcrl_col` sums them.
+
+The last whole sign-off, made by `.ci/run` in a clean clone on 8 cores with every whole-macro
+and column run on the extracted column, took 43 minutes of wall time and spent 261 CPU minutes
+in ngspice:
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| pattern | 5 | 117.1 |
+| crl_mc | 22 | 83.3 |
+| wake | 7 | 30.0 |
+| decode | 1 | 14.2 |
+| standby | 2 | 6.7 |
+| retention | 1 | 4.9 |
+| access | 2 | 4.4 |
+| col_mask, and its planted mask-select slip | 2 | 0.5 |
+| keeper | 4 | 0.1 |
+| col_access (column configuration) | 2 | under 0.1 |
+
+Magic's extraction, DRC, LVS and the Python steps are not in this sum.
 
 CPU minutes of one run of each bench at one corner, with the extracted column, from
 `signoff sim` on this machine:
@@ -185,6 +210,11 @@ one-pass deck (same bits, open time and margin; lowest VDDP 1.0517 V against 1.0
 signoff runs a row's `at` temperatures apart from the corner's own, so wake at slow runs three
 times (slow, slow at -40 C and slow at 125 C) where two would do, and access twice. That costs
 about 5 CPU minutes of each sign-off.
+
+signoff writes `schematic` in the netlist column of `spec/values.csv` for every row of
+`sitcrl`, and calls the stretch rows "met on the schematic", although each run's `cells.spice`
+holds the column as extracted by Magic (its first lines say so). The column configuration's rows
+are labelled `layout`. The figures in this project name their source from the run's netlist.
 
 ## Crossings of the ranges
 
