@@ -30,8 +30,9 @@ def runs(folder):
     ngspice (a layout script) has none and is left out.
     """
     folder = Path(folder)
-    logs = sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("faults/*/**/run.log"))
-    for pattern in ("spec/*/*/command.log", "faults/*/**/command.log"):
+    # A fault's own run.log is signoff's report of its copy; its simulations lie under run/spec.
+    logs = sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("faults/*/run/spec/*/*/run.log"))
+    for pattern in ("spec/*/*/command.log", "faults/*/run/spec/*/*/command.log"):
         logs += [log for log in sorted(folder.glob(pattern))
                  if any(ANALYSIS.match(line.strip()) for line in log.read_text(errors="replace").splitlines())]
     if not logs:
@@ -39,7 +40,7 @@ def runs(folder):
     rows = []
     for log in logs:
         relative = log.relative_to(folder).parts
-        bench = "/".join(relative[:-2]) if relative[0] == "faults" else relative[1]
+        bench = f"fault {relative[1]}, {relative[4]}" if relative[0] == "faults" else relative[1]
         rows.append((bench, relative[-2], analysis_seconds(log)))
     return rows
 

@@ -53,3 +53,12 @@ def test_command_bench_counts_where_it_prints_times(tmp_path):
     rules.mkdir(parents=True)
     (rules / "command.log").write_text("lu_b_violations = 0\n")
     assert sorted(cpu_time.runs(tmp_path)) == [("model_access", "typical", 7.5), ("pattern", "typical", 120.0)]
+
+
+def test_fault_runs_counted_without_their_report(tmp_path):
+    run_log(tmp_path, "col_mask", "typical", "20")
+    fault = tmp_path / "faults" / "mask_select_slip"
+    run_log(fault / "run", "col_mask", "typical", "18")
+    (fault / "run.log").write_text("SIGNOFF FAIL sitcrl (not signed off)\n")
+    assert sorted(cpu_time.runs(tmp_path)) == [("col_mask", "typical", 20.0),
+                                               ("fault mask_select_slip, col_mask", "typical", 18.0)]
