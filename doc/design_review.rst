@@ -41,7 +41,8 @@ yet, the item stands in ``signoff/pending``.
      - The model's access interval and currents differ from the measured interval.
      - Breaks model_access
      - The model spans RWL 50% to Q 50% and uses the measured trip point and net read current.
-     - Not built: the model is pending.
+     - ``model_access.access_error_pct`` at typical (locked row model_access), and at slow and
+       fast (row model_access_corners).
    * - R5
      - The loop-back window between LBE and WRE is 2.0 ns, not the 8 ns first assumed.
      - Costs margin
@@ -67,7 +68,8 @@ yet, the item stands in ``signoff/pending``.
      - Breaks wake_time
      - Every state other than UP counts an edge with PD = 0 toward the settle; the header turns
        off only on a PD = 1 edge after ISO.
-     - ``wake.t_ready_ns`` at slow, -40 C and 125 C. The seq_bench cases are pending.
+     - ``wake.t_ready_ns`` at slow, -40 C and 125 C; seq_bench's one-cycle PD pulse in every
+       state and PD raised again during the settle (row seq_bench_failures).
    * - R9
      - crl_mc reports zero flips even if the far cell's loop never opens.
      - A binding row can pass untested
@@ -138,13 +140,15 @@ yet, the item stands in ``signoff/pending``.
        120 minutes.
      - Breaks CI on a smaller machine
      - Cycle and saved-node cuts; solver and tolerance trials, each cross-checked.
-     - Not met: about 300 CPU minutes against 200, recorded in the design notes
+     - Not met: 261 CPU minutes against 200 in the last whole run, recorded in the design notes
        (``signoff/pending``, cpu_budget).
    * - R20
      - Q shows the keeper's last state as READY rises and holds the last read between reads.
      - A user guide that misstates the outputs
-     - The README states the keeper's ratio; the datasheet will state Q's behaviour.
-     - Not built: the datasheet is pending.
+     - The README states the keeper's ratio, and the datasheet states what Q shows after READY
+       rises, between reads and during a write.
+     - The datasheet's pin section and timing table; the column plot at slow shows Q during a
+       read and a write.
    * - C1
      - A decoder that ignores A[3:1], two same-parity rows that open together, or swapped mask
        bits all pass the checkerboard, whose even and odd words are alike.

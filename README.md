@@ -94,7 +94,7 @@ netgen, Yosys with `read_slang`, OpenROAD with the stock flow under `$FLOW_HOME`
 | RDE | input | read phase, opens the read word lines of row A |
 | LBE | input | loop-back phase of a write, masked columns feed their own read data to the write driver |
 | WRE | input | write phase, opens the write word lines of row A |
-| Q[15:0] | output | read data, valid from the access time after RDE until RDE falls, 0 while READY is 0 |
+| Q[15:0] | output | read data, 0 while READY is 0; otherwise it follows the sense stage, so it holds the last word read between reads and shows the keeper's last state as READY rises (the datasheet gives every case) |
 | CLK | input | sequencer clock, 50 MHz |
 | RST_N | input | asynchronous reset of the sequencer into the powered-down state |
 | PD | input | power-down request, sampled on the rising edge of CLK |
