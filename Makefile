@@ -159,7 +159,7 @@ doc/wake_typical.png: sitcrl_sim/plots.py | all layout
 
 doc/model_temperature.png: sitcrl_sim/plots.py model/params/typical.txt model/params/slow.txt model/params/fast.txt
 	for corner in typical slow fast; do $(MAKE) --no-print-directory model-sweep CORNER=$$corner || exit 1; done
-	$(PYTHON) -m sitcrl_sim.plots model build/model $@ --corner "corner supplies, committed parameters"
+	$(PYTHON) -m sitcrl_sim.plots model build/model $@ --corner "parameters fitted at each corner"
 # --- end of datasheet plots ---------------------------------------------------
 
 # --- sequencer logic bench ----------------------------------------------------

@@ -86,10 +86,11 @@ def read_sweep_table(path):
 def model_plot(sweep_folder, out, corner):
     """Read access and standby current over temperature, from the model at three corners."""
     fig, (access, standby) = plt.subplots(1, 2, figsize=(SIZE[0], 3.0))
-    for name in ("slow", "typical", "fast"):
+    for name, supply in (("slow", "1.08 V"), ("typical", "1.2 V"), ("fast", "1.32 V")):
         sweep = read_sweep_table(Path(sweep_folder) / f"sweep_{name}.txt")
-        access.plot(sweep["temp_c"], sweep["t_access_ns"], label=name, linewidth=1.0)
-        standby.semilogy(sweep["temp_c"], sweep["i_standby_ua"], label=name, linewidth=1.0)
+        label = f"{name}, {supply}"
+        access.plot(sweep["temp_c"], sweep["t_access_ns"], label=label, linewidth=1.0)
+        standby.semilogy(sweep["temp_c"], sweep["i_standby_ua"], label=label, linewidth=1.0)
     access.set_ylabel("RWL to Q access (ns)", fontsize=8)
     standby.set_ylabel("standby current (uA)", fontsize=8)
     for ax in (access, standby):

@@ -159,7 +159,6 @@ the corner's temperature, and the law is within 1.3 to 2.2% of the sweep at ever
 (figure standby_law_error_pct).
 
 ### CPU sum read a fault's report as a run
-
 The first whole run with a planted fault stopped `sitcrl_sim.cpu_time`, because it took the
 fault's own `run.log`, which is signoff's report of the patched copy, for an ngspice log with no
 analysis time. It now reads only the simulation logs under the fault's `run/spec` folder, and a
@@ -296,6 +295,12 @@ pass over the clean project, which reruns every bench, was stopped for its cost.
 access moved from 1.462 to 1.798 ns and the extracted column's from 1.479 to 2.341 ns, so
 access_error_pct rose to 23.2%: with a keeper this strong the current averaged over the swing
 no longer stands for the real RBL edge.
+
+### Settle count one edge short
+`tests/faults/seq_settle_short.patch` sets the sequencer's last settle count to 2 in place of
+3, so READY rises and the clamps release on E2. In a copy with the patch, seq_bench counted 156
+failures in 2,137 checks (row seq_bench_failures, at most 0), the first of them 2 ns after the
+S3 edge of the reset case. The clean bench counts none, in 0.02 s of Icarus CPU time.
 
 ### Word-line labels of the odd rows
 `tests/faults/layout_rwl_swap.patch` brings back the slip of the first layout, the odd rows'
