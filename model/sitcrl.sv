@@ -35,7 +35,8 @@ module sitcrl (
                  C_RBL_UP = 5, C_RBL_DOWN = 6, T_SENSE_UP = 7, T_OUT_UP = 8, T_SENSE_DOWN = 9,
                  T_OUT_DOWN = 10, LEAK = 11;
   localparam int ACTIVE = 0, ISOLATED = 1, STANDBY = 2, MODES = 3;
-  localparam int CELL_X1 = 0, CELL_X0 = 1, COLPER = 2, WLDRV = 3, WLCLAMP = 4, HEADER = 5, BLOCKS = 6;
+  localparam int CELL_X1 = 0, CELL_X0 = 1, COLPER = 2, WLDRV = 3, WLCLAMP = 4, HEADER = 5, SEQ = 6, CTRL = 7,
+                 ROWDEC = 8, BLOCKS = 9;
   localparam int QUANTITIES = LEAK + MODES * BLOCKS;
   localparam int ACCESS_GRID = 0, LEAK_GRID = 1;
 
@@ -44,7 +45,8 @@ module sitcrl (
     "c_rbl_up_ff", "c_rbl_down_ff", "t_sense_up_ns", "t_out_up_ns", "t_sense_down_ns",
     "t_out_down_ns"};
   string mode_names [0:MODES-1] = '{"active", "isolated", "standby"};
-  string block_names [0:BLOCKS-1] = '{"cell_x1", "cell_x0", "colper", "wldrv", "wlclamp", "header"};
+  string block_names [0:BLOCKS-1] = '{"cell_x1", "cell_x0", "colper", "wldrv", "wlclamp", "header", "seq",
+                                       "ctrl", "rowdec"};
   string grid_tags [0:1] = '{"t", "l"};
   string names [0:QUANTITIES-1];
   real fitted [0:QUANTITIES*MAX_TEMPS-1];
@@ -323,7 +325,8 @@ module sitcrl (
   // --- leakage in each power mode -------------------------------------------------
 
   // I = sum of the cells by stored X + 16 column peripheries + 16 word-line drivers
-  //     + 16 word-line clamps + header, in nA; an unknown bit counts as the leakier state
+  //     + 16 word-line clamps + header + sequencer + pin buffers + decoder, in nA, with CLK
+  //     stopped; an unknown bit counts as the leakier state
   function automatic real mode_na(input int mode);
     real x1, x0, total;
     x1 = at_temp(leak(mode, CELL_X1));
@@ -335,10 +338,11 @@ module sitcrl (
         else if (mem[w][b] === 1'b1) total += x0;
         else total += x1 > x0 ? x1 : x0;
     return total + BITS * at_temp(leak(mode, COLPER)) + WORDS * at_temp(leak(mode, WLDRV))
-           + WORDS * at_temp(leak(mode, WLCLAMP)) + at_temp(leak(mode, HEADER));
+           + WORDS * at_temp(leak(mode, WLCLAMP)) + at_temp(leak(mode, HEADER)) + at_temp(leak(mode, SEQ))
+           + at_temp(leak(mode, CTRL)) + at_temp(leak(mode, ROWDEC));
   endfunction
 
-  // The decoder, pin buffers and sequencer are not in the fit
+  // Leakage and access at the present temperature
   always @(state or writes or TEMP_C or VDD or loaded) if (loaded) begin
     if (VDD > vdd_fit + 1e-3 || VDD < vdd_fit - 1e-3)
       $fatal(1, "sitcrl model: VDD is %0.3f V, the figures hold at %0.3f V only", VDD, vdd_fit);

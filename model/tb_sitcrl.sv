@@ -142,10 +142,11 @@ module tb_sitcrl;
 
     // Sweep temperature for the datasheet
     if ($test$plusargs("sweep")) begin
-      $display("model_sweep temp_c t_access_ns i_active_ua i_standby_ua");
+      $display("model_sweep temp_c t_access_ns i_active_ua i_isolated_ua i_standby_ua");
       for (int t = -40; t <= 125; t += 5) begin
         temp_c = t;
-        #1 $display("model_sweep %0d %0.5f %0.6g %0.6g", t, t_access_ns, i_active_ua, i_standby_ua);
+        #1 $display("model_sweep %0d %0.5f %0.6g %0.6g %0.6g", t, t_access_ns, i_active_ua, i_isolated_ua,
+                    i_standby_ua);
       end
     end
 

@@ -1,5 +1,6 @@
 """sitcrl model fit and model against the extracted column."""
 
+import math
 import os
 import re
 import resource
@@ -391,13 +392,194 @@ def sense_figures(waves, vdd, trip, reads):
     }
 
 
-def leakage_sweep(corner):
-    """Leakage of a cell in each state, and of each periphery block, in each power mode.
+# The sequencer's pins in each power mode, CLK stopped low: UP, ISO between the two PD edges,
+# and DOWN
+SEQ_PINS = {"active": {"ready": 1, "hdr_n": 0, "clamp": 0}, "isolated": {"ready": 0, "hdr_n": 0, "clamp": 1},
+            "standby": {"ready": 0, "hdr_n": 1, "clamp": 1}}
+# The run that walks each sequencer into its state: reset until 1 ns, then five CLK edges from
+# 2 ns, 4 ns apart. READY rises at the fourth edge with PD low; PD rises before the fifth edge for
+# ISO and is high throughout for DOWN.
+HINT_CLK = "pulse(0 {vdd} 2n 0.1n 0.1n 1.9n 4n 5)"
+HINT_RST_N = "pwl(0 0 1n 0 1.1n {vdd})"
+HINT_PD = {"active": "0", "isolated": "pwl(0 0 15n 0 15.1n {vdd})", "standby": "{vdd}"}
+HINT_STOP = "22n"
+LEAK_SOURCES = ("vvddc_bit1", "vvddc_bit0", "vvdd_bit1", "vvdd_bit0", "vvddp_bit1", "vvddp_bit0", "vwl_high_bit1",
+                "vwl_high_bit0", "vvdd_drv", "vvddp_drv", "vselect", "vvdd_clamp", "vvdd_hdr", "vready_n", "vclamp",
+                "vclamp_n", "vhdr_n")
+SEQ_SOURCES = ("vvdd_seq",)
+LOGIC_SOURCES = ("vvdd_ctrl", "vvddp_ctrl", "vvdd_dec", "vvddp_dec", "vready")
+# Sources that stand in for the sequencer's outputs while they are high; in the macro the gate
+# current of their loads comes from VDD through the sequencer's drivers
+SEQ_HIGH = {"active": ("vclamp_n", "vready"), "isolated": ("vready_n", "vclamp"),
+            "standby": ("vready_n", "vclamp", "vhdr_n")}
+PIN = re.compile(r"(RDE|LBE|WRE|[ADM][0-9]+)$")
+
+
+def subckt_ports(netlist_text, subckt):
+    """Ports of one subcircuit of the netlist, continuation lines joined."""
+    found = []
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            found.append(ports)
+    if len(found) != 1:
+        raise MeasureError(f"the netlist holds {len(found)} subcircuits {subckt}, one needed")
+    return found[0]
+
+
+def instance(name, subckt, ports, nets):
+    """One instance line with each port tied to nets(PORT)."""
+    words = [f"x{name}"] + [nets(port.upper()) for port in ports] + [subckt]
+    text, row = [], words[0]
+    for word in words[1:]:
+        if len(row) + len(word) > 100:
+            text.append(row)
+            row = "+"
+        row += " " + word
+    return "\n".join(text + [row])
+
+
+def control_net(port, mode):
+    """The pin buffers' net for port in mode: READY from its own source, other pins low."""
+    named = {"VDD": f"vdd_ctrl_{mode}", "VDDP": f"vddp_ctrl_{mode}", "VSS": "0", "READY": f"ready_{mode}"}
+    if port in named:
+        return named[port]
+    return "pin_low" if PIN.match(port) else f"{port.lower()}_{mode}"
+
+
+def decoder_net(port, mode):
+    """The decoder's net for port in mode: address and phases from the pin buffers, selects its own."""
+    if port in ("VDD", "VDDP"):
+        return f"{port.lower()}_dec_{mode}"
+    if port == "VSS":
+        return "0"
+    if re.match(r"A[0-9]+$", port):
+        return f"ab{port[1:]}_{mode}"
+    if port in ("RDEG", "WREG"):
+        return f"{port.lower()}_{mode}"
+    if re.match(r"[RW]SEL_N[0-9]+$", port):
+        return f"dec_{port.lower()}_{mode}"
+    raise MeasureError(f"sitcrl_rowdec: port {port} is not known")
+
+
+def sequencers(netlist_text, clk, rst_n, pd):
+    """One sequencer for each mode on its own supply; pd maps a mode to its PD source."""
+    ports = subckt_ports(netlist_text, "sitcrl_seq")
+    text = []
+    for mode in MODES:
+        nets = {"CLK": clk, "RST_N": rst_n, "PD": f"pd_{mode}", "VDD": f"vdd_seq_{mode}", "VSS": "0"}
+        text.append(f"""vvdd_seq_{mode} vdd_seq_{mode} 0 {{vdd}}
+vpd_{mode} pd_{mode} 0 {pd[mode]}
+{instance(f"seq_{mode}", "sitcrl_seq", ports, lambda port: nets.get(port, f"seq_{port.lower()}_{mode}"))}""")
+    return "\n".join(text)
+
+
+def nodeset_lines(text):
+    """.nodeset lines from ngspice's wrnodev lines of the sequencers' own nodes."""
+    own = re.compile(r"^\.ic v\((xseq_[a-z]+\.[^#()\s]+|seq_[a-z_]+)\) = (\S+)$", re.I)
+    lines = []
+    for line in text.splitlines():
+        match = own.match(line.strip())
+        if match:
+            level = float(match.group(2))
+            if not math.isfinite(level):
+                raise MeasureError(f"sequencer hints: {match.group(1)} is {match.group(2)}")
+            lines.append(f".nodeset v({match.group(1)})={level:.6g}")
+    if not any(line.startswith(".nodeset v(xseq_") for line in lines):
+        raise MeasureError("sequencer hints: no inner node of a sequencer in the hint run")
+    return "\n".join(lines)
+
+
+def sequencer_sweep(corner, netlist_text, hot, cold):
+    """The sequencer's leakage in each mode, CLK stopped low, over the temperature sweep.
+
+    Its registers hold either state with CLK stopped, and hints on a few nodes do not survive
+    the gmin stepping that its operating point needs. A short transient at the hot end walks
+    each sequencer through reset and its CLK edges into its mode, and its last point hints every
+    node of the sweep's hot start.
+    """
+    body = f"""{SUPPLIES}vclk_hint clk_hint 0 {HINT_CLK}
+vrst_hint rst_hint 0 {HINT_RST_N}
+{sequencers(netlist_text, "clk_hint", "rst_hint", HINT_PD)}"""
+    run_deck(corner, "seq_hints", hot, body, f"tran 0.1n {HINT_STOP}\nwrnodev seq_hints.ic")
+    hints = nodeset_lines((corner.folder / "seq_hints.ic").read_text())
+
+    pd = {mode: "0" if mode == "active" else "{vdd}" for mode in MODES}
+    body = f"""{SUPPLIES}vpin_high pin_high 0 {{vdd}}
+{sequencers(netlist_text, "pin_low", "pin_high", pd)}
+
+* every node from the last point of the hint run
+{hints}"""
+    sources = [f"{kind}_{mode}" for mode in MODES for kind in SEQ_SOURCES]
+    probes = [f"v(seq_{pin}_{mode})" for mode in MODES for pin in SEQ_PINS[mode]]
+    run_deck(corner, "seq_leak", hot, body, sweep_control(hot, cold, "seq_leak.txt", sources, probes))
+    return read_sweep(corner.folder / "seq_leak.txt", falling=True)
+
+
+def logic_sweep(corner, netlist_text, hot, cold):
+    """The pin buffers' and the decoder's leakage in each mode over the temperature sweep.
+
+    Both are gates without state, so their operating point needs no hints. READY is high when
+    active, and every other pin low; the pin buffers' address and phases drive the decoder.
+    """
+    ctrl_ports = subckt_ports(netlist_text, "sitcrl_ctrl")
+    dec_ports = subckt_ports(netlist_text, "sitcrl_rowdec")
+    body = [SUPPLIES]
+    for mode in MODES:
+        vddp = "0" if mode == "standby" else "{vdd}"
+        body.append(f"""* {mode}: VDDP {vddp}
+vready_{mode} ready_{mode} 0 {"{vdd}" if mode == "active" else "0"}
+vvdd_ctrl_{mode} vdd_ctrl_{mode} 0 {{vdd}}
+vvddp_ctrl_{mode} vddp_ctrl_{mode} 0 {vddp}
+{instance(f"ctrl_{mode}", "sitcrl_ctrl", ctrl_ports, lambda port: control_net(port, mode))}
+vvdd_dec_{mode} vdd_dec_{mode} 0 {{vdd}}
+vvddp_dec_{mode} vddp_dec_{mode} 0 {vddp}
+{instance(f"dec_{mode}", "sitcrl_rowdec", dec_ports, lambda port: decoder_net(port, mode))}
+""")
+    sources = [f"{kind}_{mode}" for mode in MODES for kind in LOGIC_SOURCES]
+    run_deck(corner, "logic_leak", hot, "\n".join(body), sweep_control(hot, cold, "logic_leak.txt", sources, []))
+    return read_sweep(corner.folder / "logic_leak.txt", falling=True)
+
+
+def sweep_control(hot, cold, table, sources, probes):
+    """Control lines of a temperature sweep from hot to cold that writes sources and probes."""
+    return f"""dc temp {hot:g} {cold:g} -{SWEEP_STEP:g}
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {table} {" ".join(f"i({source})" for source in sources)} {" ".join(probes)}"""
+
+
+def join_sweeps(*sweeps):
+    """One table from sweeps over the same temperatures."""
+    joined = {}
+    for sweep in sweeps:
+        try:
+            temps = sweep["temp-sweep"]
+        except KeyError:
+            raise MeasureError("leak: a sweep has no temperature column") from None
+        if "temp-sweep" in joined and (len(temps) != len(joined["temp-sweep"])
+                                       or numpy.max(numpy.abs(temps - joined["temp-sweep"])) > 1e-6):
+            raise MeasureError("leak: the sweeps do not share their temperatures")
+        joined.update(sweep)
+    return joined
+
+
+def leakage_sweep(corner, netlist_text):
+    """Leakage of a cell in each state, and of each block of the macro, in each power mode.
 
     One DC sweep of temperature from hot to cold, each point an operating point: a transient
     would still be charging the cells' inner nodes when cold. The cells' state is set by
     .nodeset at the hot start, where the operating point converges at once, and each later
-    point starts from the one before; every cell is checked at every point.
+    point starts from the one before; every cell is checked at every point. The sequencer, and
+    the pin buffers with the decoder, have sweeps of their own over the same temperatures, as
+    the operating points of those blocks need gmin stepping, which drops every hint.
     """
     vdd = corner.vdd
     lines = [SUPPLIES]
@@ -408,42 +590,47 @@ def leakage_sweep(corner):
         clamp = "0" if mode == "active" else "{vdd}"
         clamp_n = "{vdd}" if mode == "active" else "0"
 
-        # the decoder holds every select high while VDDP is up
-        select = "wl_high" if up else "pin_low"
+        # The decoder holds every select high while VDDP is up. Each column's closed WWLB and
+        # RWLB have their own source, so the gate current of its cells counts with them.
         lines.append(f"""* {mode}: VDDP {vddp}, READY_N {ready_n}, CLAMP {clamp}
 vready_n_{mode} ready_n_{mode} 0 {ready_n}
 vclamp_{mode} clamp_{mode} 0 {clamp}
 vclamp_n_{mode} clamp_n_{mode} 0 {clamp_n}
-vhdr_n_{mode} hdr_n_{mode} 0 {"0" if up else "{vdd}"}""")
+vhdr_n_{mode} hdr_n_{mode} 0 {"0" if up else "{vdd}"}
+vselect_{mode} select_{mode} 0 {vddp}""")
         for x in (1, 0):
             name = f"bit{x}_{mode}"
             pins = dict(PINS_IDLE, ready_n=f"ready_n_{mode}", q=f"q_{name}", vdd=f"vdd_{name}", vddp=f"vddp_{name}")
+            probe = {"rbl": f"rbl_{name}", "so": f"so_{name}", "vddc": f"vddc_{name}"}
             lines.append(f"""vvddc_{name} vddc_{name} 0 {{vdd}}
 vvdd_{name} vdd_{name} 0 {{vdd}}
 vvddp_{name} vddp_{name} 0 {vddp}
-{column(name, pins, probe={"rbl": f"rbl_{name}", "so": f"so_{name}", "vddc": f"vddc_{name}"})}
+vwl_high_{name} wl_high_{name} 0 {{vdd}}
+{column(name, pins, probe=probe).replace("wl_high", f"wl_high_{name}")}
 {cells_state(name, [x] * ROWS, ".nodeset")}""")
         lines.append(f"""vvdd_drv_{mode} vdd_drv_{mode} 0 {{vdd}}
 vvddp_drv_{mode} vddp_drv_{mode} 0 {vddp}
-xdrv_{mode} {select} {select} re_{mode} re_n_{mode} we_{mode} we_n_{mode} vdd_drv_{mode} vddp_drv_{mode} 0 sitcrl_wldrv
+xdrv_{mode} select_{mode} select_{mode} re_{mode} re_n_{mode} we_{mode} we_n_{mode} vdd_drv_{mode} vddp_drv_{mode} 0 sitcrl_wldrv
 vvdd_clamp_{mode} vdd_clamp_{mode} 0 {{vdd}}
 xclamp_{mode} re_{mode} re_n_{mode} we_{mode} we_n_{mode} clamp_{mode} clamp_n_{mode} wwl_{mode} wwlb_{mode}
 + rwl_{mode} rwlb_{mode} vdd_clamp_{mode} 0 sitcrl_wlclamp
 vvdd_hdr_{mode} vdd_hdr_{mode} 0 {{vdd}}
 xhdr_{mode} hdr_n_{mode} vdd_hdr_{mode} vddp_hdr_{mode} 0 sitcrl_header
 """)
-    sources = [f"{kind}_{mode}" for mode in MODES
-               for kind in ("vvddc_bit1", "vvddc_bit0", "vvdd_bit1", "vvdd_bit0", "vvddp_bit1", "vvddp_bit0",
-                            "vvdd_drv", "vvddp_drv", "vvdd_clamp", "vvdd_hdr")]
+    sources = [f"{kind}_{mode}" for mode in MODES for kind in LEAK_SOURCES]
     probes = [f"v(xbit{x}_{mode}.xcell{row}_x)" for mode in MODES for x in (1, 0) for row in range(ROWS)]
     hot, cold = max(corner.temps), min(corner.temps)
-    control = f"""dc temp {hot:g} {cold:g} -{SWEEP_STEP:g}
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata leak.txt {" ".join(f"i({source})" for source in sources)} {" ".join(probes)}"""
-    run_deck(corner, "leak", hot, "\n".join(lines), control)
-    return leak_figures(read_sweep(corner.folder / "leak.txt", falling=True), vdd, leakage_grid(corner.temps))
+    run_deck(corner, "leak", hot, "\n".join(lines), sweep_control(hot, cold, "leak.txt", sources, probes))
+    sweep = join_sweeps(read_sweep(corner.folder / "leak.txt", falling=True),
+                        sequencer_sweep(corner, netlist_text, hot, cold),
+                        logic_sweep(corner, netlist_text, hot, cold))
+    return leak_figures(sweep, vdd, leakage_grid(corner.temps))
+
+
+def leak_probes():
+    """Every cell's X and the sequencer's pins in each mode, as the leakage sweep writes them."""
+    cells = [f"v(xbit{x}_{mode}.xcell{row}_x)" for mode in MODES for x in (1, 0) for row in range(ROWS)]
+    return cells + [f"v(seq_{pin}_{mode})" for mode in MODES for pin in SEQ_PINS[mode]]
 
 
 def leak_figures(sweep, vdd, grid):
@@ -452,31 +639,50 @@ def leak_figures(sweep, vdd, grid):
     The law's error is that of the standby total with X = 1 in every cell, between the grid's
     temperatures, against the sweep.
     """
-    probes = [f"v(xbit{x}_{mode}.xcell{row}_x)" for mode in MODES for x in (1, 0) for row in range(ROWS)]
     try:
         temps = sweep["temp-sweep"]
-        for probe in probes:
-            x = 1 if probe.startswith("v(xbit1") else 0
-            worst = numpy.max(numpy.abs(sweep[probe] - x * vdd))
+        for probe in leak_probes():
+            if probe.startswith("v(xbit"):
+                level = 1 if probe.startswith("v(xbit1") else 0
+                what = "cell"
+            else:
+                pin, mode = probe[6:-1].rsplit("_", 1)
+                level = SEQ_PINS[mode][pin]
+                what = "sequencer pin"
+            worst = numpy.max(numpy.abs(sweep[probe] - level * vdd))
             if worst > 0.1 * vdd:
-                raise MeasureError(f"leak: cell {probe} strays {worst:.3g} V from its level in the sweep")
+                raise MeasureError(f"leak: {what} {probe} strays {worst:.3g} V from its level in the sweep")
 
         # A source's branch current flows into its positive node, so a drawn current is -i.
         # VDDP counts while the header is on; in standby what reaches VDDP comes from VDD and
-        # counts there.
+        # counts there. A source that holds an input high stands in for the block that drives
+        # it from VDD, and the gate current it draws counts with the block it feeds (each source
+        # of READY_N feeds two columns); one that holds an input low only sinks current drawn
+        # elsewhere.
         def drawn(source, mode):
             return -sweep[f"i({source}_{mode})"] * 1e9
+
+        def high(source, mode):
+            return drawn(source, mode) if source in SEQ_HIGH[mode] else 0.0
 
         curves = {}
         for mode in MODES:
             up = 1.0 if mode != "standby" else 0.0
-            curves[f"leak_cell_x1_{mode}_na"] = drawn("vvddc_bit1", mode) / ROWS
-            curves[f"leak_cell_x0_{mode}_na"] = drawn("vvddc_bit0", mode) / ROWS
-            curves[f"leak_colper_{mode}_na"] = sum(
-                drawn(f"vvdd_bit{x}", mode) + up * drawn(f"vvddp_bit{x}", mode) for x in (1, 0)) / 2
-            curves[f"leak_wldrv_{mode}_na"] = drawn("vvdd_drv", mode) + up * drawn("vvddp_drv", mode)
-            curves[f"leak_wlclamp_{mode}_na"] = drawn("vvdd_clamp", mode)
-            curves[f"leak_header_{mode}_na"] = drawn("vvdd_hdr", mode)
+            for x in (1, 0):
+                curves[f"leak_cell_x{x}_{mode}_na"] = (drawn(f"vvddc_bit{x}", mode)
+                                                       + drawn(f"vwl_high_bit{x}", mode)) / ROWS
+            curves[f"leak_colper_{mode}_na"] = (sum(
+                drawn(f"vvdd_bit{x}", mode) + up * drawn(f"vvddp_bit{x}", mode) for x in (1, 0))
+                + high("vready_n", mode)) / 2
+            curves[f"leak_wldrv_{mode}_na"] = (drawn("vvdd_drv", mode)
+                                               + up * (drawn("vvddp_drv", mode) + drawn("vselect", mode)))
+            curves[f"leak_wlclamp_{mode}_na"] = (drawn("vvdd_clamp", mode) + high("vclamp", mode)
+                                                 + high("vclamp_n", mode))
+            curves[f"leak_header_{mode}_na"] = drawn("vvdd_hdr", mode) + high("vhdr_n", mode)
+            curves[f"leak_seq_{mode}_na"] = drawn("vvdd_seq", mode)
+            curves[f"leak_ctrl_{mode}_na"] = (drawn("vvdd_ctrl", mode) + up * drawn("vvddp_ctrl", mode)
+                                              + high("vready", mode))
+            curves[f"leak_rowdec_{mode}_na"] = drawn("vvdd_dec", mode) + up * drawn("vvddp_dec", mode)
     except KeyError as error:
         raise MeasureError(f"leak: no vector {error}") from None
     for name, curve in curves.items():
@@ -504,7 +710,10 @@ def macro_leak_na(figures, mode):
             + COLUMNS * figures[f"leak_colper_{mode}_na"]
             + ROWS * figures[f"leak_wldrv_{mode}_na"]
             + ROWS * figures[f"leak_wlclamp_{mode}_na"]
-            + figures[f"leak_header_{mode}_na"])
+            + figures[f"leak_header_{mode}_na"]
+            + figures[f"leak_seq_{mode}_na"]
+            + figures[f"leak_ctrl_{mode}_na"]
+            + figures[f"leak_rowdec_{mode}_na"])
 
 
 def write_runs(corner, c_vddp_col_ff):
@@ -674,7 +883,7 @@ def fit(corner):
         by_temp[temp] = figures
         params[f"temp_c_{tag}"] = temp
         params.update({f"{name}_{tag}": value for name, value in figures.items() if name != "c_vddp_col_ff"})
-    leakage, law_error = leakage_sweep(corner)
+    leakage, law_error = leakage_sweep(corner, netlist)
     params["leak_temp_count"] = len(leakage)
     for index, temp in enumerate(sorted(leakage)):
         tag = f"l{index}"
@@ -693,7 +902,7 @@ def compare(corner):
         params_path,
         f"Generated by python3 -m sitcrl_sim.model_access (bench model_access, copied here by make "
         f"model-params) at corner {corner.name}, {corner.process}, {corner.vdd:g} V, from the extracted "
-        "column and the schematics of the header and word-line blocks. Do not edit.",
+        "column, the schematics of the other blocks and the sequencer's kit-cell netlist. Do not edit.",
         params)
     model = run_model(corner, params_path, corner.temp)
     measured = column_access(corner, corner.temp)

@@ -52,11 +52,12 @@ def test_access_takes_the_slower_polarity(binary):
 def test_leakage_of_each_mode(binary):
     found = figures(binary, CASES / "model_params_round.txt", "+temp=27")
 
-    # 240 bits hold X = 1 or are unknown, 16 hold X = 0
+    # 240 bits hold X = 1 or are unknown, 16 hold X = 0; the header, sequencer, pin buffers and
+    # decoder count once
     assert found["model_leak_isolated_ua"] == pytest.approx(
-        1e-3 * (240 * 0.01 + 16 * 0.008 + 16 * (0.3 + 0.2 + 0.1) + 2.0), rel=1e-5)
+        1e-3 * (240 * 0.01 + 16 * 0.008 + 16 * (0.3 + 0.2 + 0.1) + 2.0 + 0.7 + 0.4 + 0.9), rel=1e-5)
     assert found["model_leak_standby_ua"] == pytest.approx(
-        1e-3 * (240 * 0.01 + 16 * 0.004 + 16 * (0.15 + 0.1 + 0.05) + 1.0), rel=1e-5)
+        1e-3 * (240 * 0.01 + 16 * 0.004 + 16 * (0.15 + 0.1 + 0.05) + 1.0 + 0.35 + 0.2 + 0.45), rel=1e-5)
 
 
 def test_temperature_law_between_fitted_points(binary):
@@ -73,7 +74,12 @@ def test_standby_grows_by_e_over_30_degrees(binary):
         if words and words[0] == "model_sweep" and words[1] != "temp_c":
             sweep[int(words[1])] = [float(word) for word in words[2:]]
     assert sorted(sweep) == list(range(-40, 126, 5))
+
+    # access, then active, isolated and standby leakage
+    assert all(len(values) == 4 for values in sweep.values())
     assert sweep[55][2] / sweep[25][2] == pytest.approx(math.e, rel=1e-5)
+    assert sweep[55][3] / sweep[25][3] == pytest.approx(math.e, rel=1e-5)
+    assert sweep[25][3] < sweep[25][2]
     assert sweep[125][0] < sweep[-40][0]
 
 

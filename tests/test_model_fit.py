@@ -257,13 +257,32 @@ def test_leak_figures_of_known_exponentials():
     figures, law_error = model_access.leak_figures(sweep, VDD, [-40.0, 27.0, 125.0])
     growth = math.exp((27.0 - 25.0) / 30.0)
     at_27 = figures[27.0]
-    assert at_27["leak_cell_x1_standby_na"] == pytest.approx(3 * 1.6e-3 * growth, rel=1e-6)
-    assert at_27["leak_cell_x0_active_na"] == pytest.approx(1.2e-3 * growth, rel=1e-6)
+
+    # a cell with the gate current of its closed WWLB and RWLB
+    assert at_27["leak_cell_x1_standby_na"] == pytest.approx((3 * 1.6e-3 + 0.4e-3) * growth, rel=1e-6)
+    assert at_27["leak_cell_x0_active_na"] == pytest.approx((1.2e-3 + 0.2e-3) * growth, rel=1e-6)
+    # a column's periphery, with half of the READY_N source's current while READY_N is high
     assert at_27["leak_colper_active_na"] == pytest.approx(0.3 * growth, rel=1e-6)
-    assert at_27["leak_colper_standby_na"] == pytest.approx(0.2 * growth, rel=1e-6)
-    assert at_27["leak_wldrv_isolated_na"] == pytest.approx(0.2 * growth, rel=1e-6)
+    assert at_27["leak_colper_standby_na"] == pytest.approx(0.205 * growth, rel=1e-6)
+
+    # VDDP and the selects count while VDDP is up, VDD alone in standby
+    assert at_27["leak_wldrv_isolated_na"] == pytest.approx(0.22 * growth, rel=1e-6)
     assert at_27["leak_wldrv_standby_na"] == pytest.approx(0.15 * growth, rel=1e-6)
-    assert at_27["leak_header_standby_na"] == pytest.approx(2.0 * growth, rel=1e-6)
+    assert at_27["leak_ctrl_isolated_na"] == pytest.approx(0.45 * growth, rel=1e-6)
+    assert at_27["leak_ctrl_standby_na"] == pytest.approx(0.05 * growth, rel=1e-6)
+    assert at_27["leak_rowdec_active_na"] == pytest.approx(0.63 * growth, rel=1e-6)
+    assert at_27["leak_rowdec_standby_na"] == pytest.approx(0.03 * growth, rel=1e-6)
+
+    # the gate current of the sequencer's outputs that are high counts with their loads: CLAMP_N
+    # and READY when active, READY_N and CLAMP when isolated, and HDR_N too in standby
+    assert at_27["leak_wlclamp_active_na"] == pytest.approx(0.14 * growth, rel=1e-6)
+    assert at_27["leak_wlclamp_isolated_na"] == pytest.approx(0.12 * growth, rel=1e-6)
+    assert at_27["leak_header_isolated_na"] == pytest.approx(2.0 * growth, rel=1e-6)
+    assert at_27["leak_header_standby_na"] == pytest.approx(2.08 * growth, rel=1e-6)
+    assert at_27["leak_ctrl_active_na"] == pytest.approx(0.61 * growth, rel=1e-6)
+    assert at_27["leak_seq_standby_na"] == pytest.approx(1.0 * growth, rel=1e-6)
+    assert model_access.macro_leak_na(at_27, "standby") == pytest.approx(
+        (256 * 5.2e-3 + 16 * 0.205 + 16 * 0.15 + 16 * 0.12 + 2.08 + 1.0 + 0.05 + 0.03) * growth, rel=1e-6)
     assert law_error < 1e-6
 
 
@@ -278,6 +297,57 @@ def test_leak_law_error_of_a_floor():
 def test_leak_figures_refuse_a_cell_that_strays():
     with pytest.raises(MeasureError):
         model_access.leak_figures(read_sweep(CASES / "model_leak_stray.txt", falling=True), VDD, [-40.0, 125.0])
+
+
+def test_leak_figures_refuse_a_sequencer_out_of_its_state():
+    with pytest.raises(MeasureError):
+        model_access.leak_figures(read_sweep(CASES / "model_leak_seq_awake.txt", falling=True), VDD, [-40.0, 125.0])
+
+
+def test_join_sweeps_of_one_grid():
+    temps = numpy.array([-40.0, 27.0, 125.0])
+    joined = model_access.join_sweeps({"temp-sweep": temps, "i(a)": temps * 2},
+                                      {"temp-sweep": temps.copy(), "i(b)": temps * 3})
+    assert joined["i(b)"][2] == pytest.approx(375.0)
+    assert joined["i(a)"][0] == pytest.approx(-80.0)
+
+
+@pytest.mark.parametrize("other", [numpy.array([-40.0, 27.0]), numpy.array([-40.0, 28.0, 125.0])])
+def test_join_sweeps_refuses_other_temperatures(other):
+    with pytest.raises(MeasureError):
+        model_access.join_sweeps({"temp-sweep": numpy.array([-40.0, 27.0, 125.0])}, {"temp-sweep": other})
+
+
+def test_nodeset_lines_keep_the_sequencers_own_nodes():
+    text = "\n".join(["* Intermediate Transient Solution", ".ic v(vdd) = 1.2", ".ic v(clk_hint) = 0",
+                      ".ic v(xseq_active.xready_reg.net5) = 1.19999", ".ic v(seq_ready_n_standby) = 1.2",
+                      ".ic v(xseq_standby.x_04_.xn0.n.x#dbody) = 0.1"])
+    lines = model_access.nodeset_lines(text).splitlines()
+    assert lines == [".nodeset v(xseq_active.xready_reg.net5)=1.19999", ".nodeset v(seq_ready_n_standby)=1.2"]
+
+
+@pytest.mark.parametrize("text", [".ic v(seq_ready_active) = 1.2\n", ".ic v(xseq_active.net5) = nan\n"])
+def test_nodeset_lines_refuse_no_or_a_garbled_sequencer_node(text):
+    with pytest.raises(MeasureError):
+        model_access.nodeset_lines(text)
+
+
+def test_block_nets_of_the_pin_buffers_and_decoder():
+    assert model_access.control_net("READY", "isolated") == "ready_isolated"
+    assert model_access.control_net("D15", "active") == "pin_low"
+    assert model_access.control_net("AB3", "active") == "ab3_active"
+    assert model_access.decoder_net("A3", "standby") == "ab3_standby"
+    assert model_access.decoder_net("RDEG", "active") == "rdeg_active"
+    assert model_access.decoder_net("WSEL_N0", "active") == "dec_wsel_n0_active"
+    with pytest.raises(MeasureError):
+        model_access.decoder_net("CLK", "active")
+
+
+def test_subckt_ports_join_continuations_and_refuse_a_missing_block():
+    text = ".subckt sitcrl_seq CLK RST_N PD\n+ HDR_N VDD VSS\nX1 a b VDD VSS sg13g2_inv_1\n.ends\n"
+    assert model_access.subckt_ports(text, "sitcrl_seq") == ["CLK", "RST_N", "PD", "HDR_N", "VDD", "VSS"]
+    with pytest.raises(MeasureError):
+        model_access.subckt_ports(text, "sitcrl_ctrl")
 
 
 def test_leak_sweep_must_fall():

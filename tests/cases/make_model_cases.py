@@ -111,13 +111,23 @@ def column_table(rise_ns=1.2):
 # Leakage sweep from 125 C down to -40 C. Every current is its value at 25 C times
 # exp((T - 25 C) / 30 C), or with floor=True the cells' current has a 5 pA floor as well.
 # At 25 C a cell draws 1.6 pA x (mode + 1) and 1.2 pA, a column's periphery (VDD and VDDP
-# sources together) 0.3 nA, a driver 0.2 nA, a clamp 0.1 nA and the header 2 nA.
+# sources together) 0.3 nA, a driver 0.2 nA, a clamp 0.1 nA, the header 2 nA, the sequencer
+# 1 nA, the pin buffers 0.05 nA on VDD and 0.4 nA on VDDP, the decoder 0.03 and 0.6 nA. The
+# sources of inputs held high draw 0.4 and 0.2 pA a cell (WWLB and RWLB), 0.02 nA (the
+# driver's selects), and 0.01, 0.02, 0.04, 0.08 and 0.16 nA (READY_N, CLAMP, CLAMP_N, HDR_N and
+# READY), in every mode, whether that input is high there or not.
 LEAK_SOURCES = {"vvddc_bit1": 16 * 1.6e-12, "vvddc_bit0": 16 * 1.2e-12, "vvdd_bit1": 0.2e-9,
-                "vvdd_bit0": 0.2e-9, "vvddp_bit1": 0.1e-9, "vvddp_bit0": 0.1e-9, "vvdd_drv": 0.15e-9,
-                "vvddp_drv": 0.05e-9, "vvdd_clamp": 0.1e-9, "vvdd_hdr": 2e-9}
+                "vvdd_bit0": 0.2e-9, "vvddp_bit1": 0.1e-9, "vvddp_bit0": 0.1e-9, "vwl_high_bit1": 16 * 0.4e-12,
+                "vwl_high_bit0": 16 * 0.2e-12, "vvdd_drv": 0.15e-9, "vvddp_drv": 0.05e-9, "vselect": 0.02e-9,
+                "vvdd_clamp": 0.1e-9, "vvdd_hdr": 2e-9, "vready_n": 0.01e-9, "vclamp": 0.02e-9,
+                "vclamp_n": 0.04e-9, "vhdr_n": 0.08e-9, "vvdd_seq": 1e-9, "vvdd_ctrl": 0.05e-9,
+                "vvddp_ctrl": 0.4e-9, "vvdd_dec": 0.03e-9, "vvddp_dec": 0.6e-9, "vready": 0.16e-9}
+# the sequencer's pins in each mode, in units of VDD
+SEQ_PINS = {"active": {"ready": 1, "hdr_n": 0, "clamp": 0}, "isolated": {"ready": 0, "hdr_n": 0, "clamp": 1},
+            "standby": {"ready": 0, "hdr_n": 1, "clamp": 1}}
 
 
-def leak_table(floor=False, stray=False):
+def leak_table(floor=False, stray=False, awake=False):
     temps = numpy.arange(125.0, -40.5, -5.0)
     growth = numpy.exp((temps - 25.0) / 30.0)
     names, columns = ["temp-sweep"], [temps]
@@ -138,6 +148,14 @@ def leak_table(floor=False, stray=False):
                     level[temps < 0] = 0.0
                 names.append(f"v(xbit{x}_{mode}.xcell{row}_x)")
                 columns.append(level)
+    # with awake=True the standby sequencer's header gate falls below 0 C
+    for mode in MODES:
+        for pin, level in SEQ_PINS[mode].items():
+            wave = numpy.full_like(temps, level * VDD)
+            if awake and mode == "standby" and pin == "hdr_n":
+                wave[temps < 0] = 0.0
+            names.append(f"v(seq_{pin}_{mode})")
+            columns.append(wave)
     return table(names, columns)
 
 
@@ -187,7 +205,8 @@ def params(drop=None, extra=None):
         for name, value in access.items():
             scale = 2.0 ** (index - 1) if name.startswith("i_") else 1.0
             lines.append(f"{name}_t{index} {value * scale:g}")
-    per_block = {"cell_x1": 0.01, "cell_x0": 0.008, "colper": 0.3, "wldrv": 0.2, "wlclamp": 0.1, "header": 2.0}
+    per_block = {"cell_x1": 0.01, "cell_x0": 0.008, "colper": 0.3, "wldrv": 0.2, "wlclamp": 0.1, "header": 2.0,
+                 "seq": 0.7, "ctrl": 0.4, "rowdec": 0.9}
     leak_temps = (-40, -10, 20, 27, 50, 80, 110, 125)
     lines.append(f"leak_temp_count {len(leak_temps)}")
     for index, temp in enumerate(leak_temps):
@@ -219,6 +238,7 @@ def main():
         "model_leak.txt": leak_table(),
         "model_leak_floor.txt": leak_table(floor=True),
         "model_leak_stray.txt": leak_table(stray=True),
+        "model_leak_seq_awake.txt": leak_table(awake=True),
         "model_column_flat.spice": column_netlist(),
         "model_column_hierarchical.spice": column_netlist(hierarchical=True),
         "model_params_round.txt": params(),
