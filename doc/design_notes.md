@@ -158,6 +158,32 @@ curve near 0 C, where the cells' leakage flattens cold. Leakage is now fitted ev
 the corner's temperature, and the law is within 1.3 to 2.2% of the sweep at every corner
 (figure standby_law_error_pct).
 
+### Model's standby current left out the sequencer and half the macro
+The model gave 0.104 uA at fast, 25 C and 3.94 uA at 125 C in standby, against 0.228 and 4.82
+uA from the standby bench (extracted column, X = 1 in every cell). Its leakage summed only the
+cells, the column peripheries, the word-line drivers and clamps, and the header. Runs of the
+standby deck at fast, 27 C and 125 C with a source on each block's VDD pin (outside CI) showed
+what the rest draws over the bench's window: the sequencer's kit cells on VDD 34 and 646 nA,
+the pin buffers and decoder 34 nA at 125 C through their n-wells (both sit on VDDP, which the
+header has dropped), and the gate current that the sequencer's CLAMP, READY_N and HDR_N drive
+into the 16 clamps, the 16 Q gates and the header. The model_access bench now also sweeps the
+sequencer (its kit-cell netlist), the pin buffers and the decoder in each power mode, and
+counts each input source held high with the block it feeds. The sequencer's registers hold
+either state with CLK stopped, and their operating point needs gmin stepping, which drops
+`.nodeset` hints, so a 22 ns transient walks one sequencer for each mode through reset and its
+CLK edges, and its last point (`wrnodev`) hints every node of the sequencer's sweep. The model
+of fast standby with X = 1 in every cell is now 0.147 uA at 27 C and 4.68 uA at 125 C, 35%
+and 3% below the bench (model_access at fast, `make model-params`).
+
+The gap at 27 C is not leakage. When the header turns off, the periphery's nodes that were
+high (decoder selects, word-line driver outputs, SO, WBL) fall only to about 0.3 V through
+their PMOS, and then drift down by subthreshold current; at 27 C that takes microseconds, and
+their capacitance to VDD draws current all the while. The bench's window, 40 ns after VDDP
+falls to the end of the run at 345 ns, catches I(VDD) at 259 nA at 200 ns and 197 nA at 345 ns,
+still falling. The same deck run on to 3 us (5 ns largest step, a diagnostic outside CI) settles
+to 152 nA, within 4% of the model. At 125 C those nodes settle in the first 100 ns, and the
+window's mean is 2% above the run's last point.
+
 ## Simulation cost
 
 The sign-off must stay within 200 CPU minutes, so that a machine with 2 cores finishes CI in
@@ -180,11 +206,14 @@ CPU minutes of one run of each bench at one corner, with the extracted column, f
 | crl_mc, one sample | fs, -40 C, nominal | 33 | 3.9 |
 | col_mask | typical | 2 | 0.3 |
 | keeper, col_access | each corner | DC, 1 | under 0.1 |
-| model_access, ngspice and Icarus | typical, slow, fast | 3 DC, 3 AC, 6 short transients, 1 DC sweep | 0.83, 0.71, 0.71 |
+| model_access, ngspice and Icarus | typical, slow, fast | 3 DC, 3 AC, 7 short transients, 3 DC sweeps | 0.93, 0.90, 0.69 |
 
-Of model_access's time, ngspice takes 0.64, 0.53 and 0.53 CPU minutes at typical, slow and fast
+Of model_access's time, ngspice takes 0.69, 0.67 and 0.49 CPU minutes at typical, slow and fast
 (figures cpu_s and ngspice_cpu_s of the runs of `make model-params`), the rest is Icarus and
-Python.
+Python. The sweeps of the sequencer, pin buffers and decoder, with the sequencer's hint run, take
+0.16, 0.14 and 0.10 of those minutes; the column's leakage sweep alone, 0.08, 0.09 and 0.06.
+Before they were added, the bench took 0.83, 0.71 and 0.71 CPU minutes, on a more loaded
+machine.
 
 A pattern run costs about 26 ms of device evaluation for each Newton iteration of its 4,600
 PSP transistors, and a write cycle needs about 258 time points of 3.7 iterations each, most of
