@@ -1,0 +1,216 @@
+# sitcrl datasheet
+
+sitcrl is a 16-word by 16-bit static RAM hard macro with a write mask on every bit, for IHP
+SG13G2. It runs from 1.08 to 1.32 V and from -40 to 125 C, and uses sg13_lv MOS devices only.
+
+Each bit is a 12T ratio-less cell. The cell holds its bit in a loop of an inverter and a
+tri-state inverter. A write opens that loop with the write word lines and drives the new value
+in through an n and p transfer-gate pair, so no device has to overpower another inside the cell.
+A read turns on a push-pull tri-state inverter onto a static read bit line (RBL), with no
+precharge. Each column has a sense inverter on RBL, a weak keeper that holds RBL between reads,
+a write driver on the write bit line (WBL), and a mux that feeds the write driver from either
+the data pin or the column's own read data. A masked column takes the second path, so its cell
+is rewritten with its own value while the write word lines are open.
+
+The periphery runs from its own rail (VDDP) behind a header switch. In standby the header is
+off and isolation clamps on the array rail (VDD) hold every word line off, so the array keeps
+its data while the periphery's rail is discharged.
+
+## Where the figures come from
+
+Every figure below names the sign-off run that made it and its source:
+
+- extracted: a transistor-level run of the whole macro (or of one column) in ngspice, with the
+  drawn column extracted with its wiring capacitance and the other blocks as schematics;
+- model: the real-number SystemVerilog model, with parameters fitted from block runs at the
+  same corner.
+
+| corner | process | VDD | temperature |
+|---|---|---|---|
+| typical | tt | 1.20 V | 27 C |
+| slow | ss | 1.08 V | -40 C |
+| fast | ff | 1.32 V | 125 C |
+| sf | sf | 1.08 V | -40 C |
+| fs | fs | 1.08 V | 125 C |
+
+Where a figure is given at another temperature of a corner (slow at 125 C, fast at 27 C), the
+run kept that corner's process and supply.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| A[3:0] | input | word address, stable while RDE, LBE or WRE is high |
+| D[15:0] | input | write data |
+| M[15:0] | input | write mask, 1 keeps bit i during a write |
+| RDE | input | read phase, opens the read word lines of row A |
+| LBE | input | loop-back phase of a write, masked columns feed their own read data to the write driver |
+| WRE | input | write phase, opens the write word lines of row A |
+| Q[15:0] | output | read data (see below) |
+| CLK | input | sequencer clock, 50 MHz |
+| RST_N | input | asynchronous reset of the sequencer into standby |
+| PD | input | power-down request, sampled on the rising edge of CLK |
+| READY | output | 1 while the periphery is up and the clamps are released |
+| VDD, VSS | supply | array rail and ground |
+
+RDE, LBE and WRE are ignored while READY is 0. In every run of this datasheet each input is
+driven through a kit buffer with 100 ps edges, and each Q drives one kit buffer input and 10 fF.
+
+### What Q shows
+
+Q is gated by READY. While READY is 0, Q is held at 0, and it is below 10% of VDD from 1 ns
+after READY falls until READY rises again (row wake_q_low, 0.0004 x VDD at worst over the five corners, wake, extracted).
+
+While READY is 1, Q follows the column's sense inverter at all times, not only during a read.
+Note the following cases:
+
+- Right after READY rises, Q shows whatever state the keeper last held on RBL. This is not a
+  stored word. Read the word that you need before you use Q.
+- During a read, Q changes to the addressed word within the read access time after RDE.
+- After RDE falls, the keeper holds RBL, so Q keeps the last word read until the next read or
+  write.
+- During a write, Q first shows the old word of the addressed row, because every write starts
+  as a read. Once the write word lines open, the unmasked bits change to the written data
+  before RDE falls. Masked bits keep showing their stored value.
+
+## Operation
+
+Each 20 ns cycle starts on a rising edge of CLK. Drive the phases from your own clock edges as
+in the table. A read raises RDE only. A write raises RDE, LBE and WRE.
+
+| event | time after the rising CLK edge |
+|---|---|
+| A, D and M change | 0.3 ns |
+| RDE rises, falls | 1.0 ns, 19.0 ns |
+| LBE rises, falls (writes only) | 7.0 ns, 17.5 ns |
+| WRE rises, falls (writes only) | 9.0 ns, 16.0 ns |
+| Q sampled (reads) | 18.5 ns |
+
+### Mask behaviour
+
+A write opens the read word lines of row A first, so every column reads its cell onto RBL.
+When LBE rises, each column whose mask bit is 1 switches its write driver from D to its own
+sense output. WBL then carries the cell's own value, and when WRE opens the write word lines
+the masked cell is written with the bit that it already holds. Columns whose mask bit is 0
+write D. Because RWL and LBE rise before WWL and fall after it, a masked cell is always driven
+by its own column loop while its own loop is open.
+
+The loop-back window is the 2.0 ns from LBE rising (7.0 ns) to WRE rising (9.0 ns). WBL of a
+masked column must settle within it.
+
+| figure | value | limit | run and source |
+|---|---|---|---|
+| loop-back settle, LBE 50% to WBL 90%, worst of five corners | 1.27 ns at slow | 2.0 ns | pattern, extracted |
+| masked cells flipped, 20 mismatch samples, slow, -40 C | 0 | 0 | crl_mc, extracted |
+| shortest time a masked cell's loop is fully open, 20 samples | 6.45 ns | at least 3.0 ns | crl_mc, extracted |
+
+Figure 1 shows two write cycles of row 0 in one column at slow, each with the same D. The
+first is masked: WBL swings to the cell's own value when LBE rises, and X0 is kept. The second
+is unmasked, and X0 takes the new value. Q shows the stored bit from the first read and changes
+only after the unmasked write has flipped the cell (col_mask at slow, extracted).
+
+![read and masked write of one column at slow, -40 C](column_slow.png)
+
+## Timing
+
+| figure | slow, -40 C | slow, 125 C | limit | run and source |
+|---|---|---|---|---|
+| read access, RWL 50% to Q 50% | 2.71 ns | 2.70 ns | 5 ns | access, extracted |
+| read access, RDE 50% to Q 50% | 3.56 ns | 3.54 ns | none | access, extracted |
+
+The read access from RDE adds the address decoder and word-line driver to the access from RWL.
+Sample Q at 18.5 ns after the rising CLK edge, as in the phase table, and no earlier than the
+RDE-to-Q access after RDE rises.
+
+The write window is the 7.0 ns for which WRE is high. A cell takes far less: from WWL 50% to
+X within 10% of its new level, the slower of a write of 0 and of 1 takes 0.19 ns at slow,
+-40 C (model_access, extracted column, the model's write time).
+
+The cell's read pull-up and pull-down drive RBL against the column's keeper. The keeper's
+current is at most 0.095 of the cell's read current over the swing to the sense
+inverter's trip point (keeper bench, extracted, the worst of sf and fs at -40 C and 125 C; the
+project holds it at or below 0.25).
+
+## Power modes
+
+| mode | how you enter it | current or power | run and source |
+|---|---|---|---|
+| active | READY = 1, the masked checkerboard pattern at 50 MHz | 102 uW at typical | pattern, extracted |
+| isolated | PD = 1 for one rising CLK edge, then CLK held low | 0.11 uA at typical, 7.3 uA at fast | model |
+| standby | PD = 1 for two rising CLK edges, then CLK held low | 0.228 uA at fast, 27 C, 4.82 uA at fast, 125 C | standby, extracted |
+
+The active power is the average from the VDD source over whole cycles of the pattern, which
+writes a checkerboard, rewrites its inverse with alternate columns masked, and reads all 16
+words. The same pattern draws 80.7 uW at slow, 81.0 uW at sf, 86.3 uW at fs and 146 uW at
+fast (pattern, extracted). While active, VDDP stays within 0.045 x VDD of VDD at every corner
+(pattern, extracted).
+
+The standby figures are taken with a 1 in every cell, the data of highest leakage, and
+averaged from 40 ns after VDDP has fallen below 10% of VDD to the end of the run. The specification's limits are 1.5 uA at fast, 1.32 V, 27 C, and 20 uA at 125 C. At 27 C
+the periphery's nodes are still discharging through that window, so the figure is above the
+settled leakage, which the model puts at 0.147 uA at fast, 27 C. At 125 C the two agree within
+3% (model 4.68 uA).
+
+The isolated figures are the model's static leakage with CLK held low, at each corner's own
+temperature.
+
+In standby you can lower VDD to 0.8 V. All 256 bits were kept with
+VDD at 0.8 V in standby and then restored to 1.08 V, at slow, -40 C (retention, extracted).
+Raise VDD back to its operating range before you release PD.
+
+## Wake-up sequence
+
+To enter standby:
+
+1. Finish the last access and drive RDE, LBE and WRE low.
+2. Raise PD. The first rising CLK edge with PD high drops READY and closes the clamps.
+3. Give a second rising CLK edge with PD still high. It turns the header off.
+4. Stop CLK low if you like. CLK must give these two rising edges with PD high before it stops,
+   or the macro stays in its isolated mode with the periphery powered.
+
+To wake up, drop PD and run CLK. The first rising edge that samples PD low turns the header on.
+The fourth such edge releases the clamps and raises READY. Start accesses in the cycle after
+the one in which READY rose.
+
+| figure | value | limit | run and source |
+|---|---|---|---|
+| PD falling to READY rising, worst clock alignment, slow | 80.5 ns | 100 ns | wake, extracted |
+| bits changed by power-down and wake-up, every corner | 0 | 0 | wake, extracted |
+| first read after READY, bit errors, every corner | 0 | 0 | wake, extracted |
+| largest word-line excursion through power-down and wake-up | 0.0054 x VDD | 0.1 x VDD | wake, extracted |
+
+A reset (RST_N low) puts the sequencer straight into standby, whatever its state. Figure 2
+shows a power-down and a wake-up at typical (wake, extracted). The current spikes are the
+clock's edges on the sequencer and the header's turn-on.
+
+![wake-up at typical](wake_typical.png)
+
+## Area
+
+| item | size |
+|---|---|
+| cell, drawn boundary | 4.525 um x 2.82 um = 12.76 um2 |
+| column, 16 cells and the periphery | 4.525 um x 60.29 um = 272.8 um2 |
+| column, bounding box with the n-well overhang | 299.9 um2 |
+
+The figures are read off the drawn column (`make layout`). The column is drawn under ordinary
+logic rules, with the periphery at the right of the picture.
+
+![sitcrl_col layout](../layout/sitcrl_col.png)
+
+## Curves over temperature
+
+The model gives the read access and the standby current between the corners' own
+temperatures (Figure 3). Its parameters are fitted by the model_access bench at each corner
+from block runs of the extracted column and of the schematics of the other blocks, at the
+corner's supply only. Access figures are fitted at -40, 27 and 125 C and interpolated linearly,
+and leakage is fitted every 15 C and interpolated exponentially. The model's access lies within
+1.2% of the extracted column's at each corner's own temperature (model_access).
+
+| corner | model access, RWL to Q | extracted column | error |
+|---|---|---|---|
+| typical | 1.462 ns | 1.479 ns | 1.15% |
+| slow | 2.689 ns | 2.722 ns | 1.21% |
+| fast | 0.982 ns | 0.993 ns | 1.11% |
+
+![model access and standby current over temperature](model_temperature.png)
