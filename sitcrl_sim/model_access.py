@@ -131,14 +131,7 @@ def column(name, pins, rows=None, probe=None):
     if probe is not None:
         nets += [probe["rbl"], probe["so"], probe["vddc"]]
         subckt = PROBE
-    words = [f"x{name}"] + nets + [subckt]
-    text, row = [], words[0]
-    for word in words[1:]:
-        if len(row) + len(word) > 100:
-            text.append(row)
-            row = "+"
-        row += " " + word
-    return "\n".join(text + [row])
+    return card([f"x{name}"] + nets + [subckt])
 
 
 def cells_state(instance, data, card=".ic"):
@@ -435,7 +428,11 @@ def subckt_ports(netlist_text, subckt):
 
 def instance(name, subckt, ports, nets):
     """One instance line with each port tied to nets(PORT)."""
-    words = [f"x{name}"] + [nets(port.upper()) for port in ports] + [subckt]
+    return card([f"x{name}"] + [nets(port.upper()) for port in ports] + [subckt])
+
+
+def card(words):
+    """Words of one SPICE card, continued on '+' lines within 100 characters."""
     text, row = [], words[0]
     for word in words[1:]:
         if len(row) + len(word) > 100:

@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_sweep_table_columns():
-    sweep = read_sweep_table(CASES / "model_sweep_two.txt")
+    sweep = read_sweep_table(CASES / "sweep_two.txt")
     assert sweep["temp_c"] == [-40.0, 125.0]
     assert sweep["i_standby_ua"] == [0.003, 0.5]
     assert sweep["t_access_ns"][1] == 1.5
@@ -18,7 +18,7 @@ def test_sweep_table_columns():
 
 def test_sweep_table_short_row_fails():
     with pytest.raises(ValueError, match="fields"):
-        read_sweep_table(CASES / "model_sweep_short_row.txt")
+        read_sweep_table(CASES / "sweep_short_row.txt")
 
 
 def test_missing_sweep_folder_fails(tmp_path):

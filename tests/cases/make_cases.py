@@ -1,8 +1,10 @@
 """Writer of the wrdata test inputs.
 
-Every .txt file in this folder is written by this script (python3 tests/cases/make_cases.py)
-in the layout that ngspice 45 gives wrdata under wr_singlescale and wr_vecnames. The .json
-files beside them are hand-made.
+Writes the waves_*, access_*, bits_*, crossing_*, decode_*, leakage_* and wordline_* tables of
+this folder (python3 tests/cases/make_cases.py) in the layout that ngspice 45 gives wrdata
+under wr_singlescale and wr_vecnames. The keeper_*, col_mask_* and model_* files come from
+make_column_cases.py and make_model_cases.py; the .json files, the seq_* reports and logs and the
+sweep_* tables are hand-made.
 """
 
 from pathlib import Path

@@ -11,25 +11,13 @@ from pathlib import Path
 
 import numpy
 
+from make_cases import pwl, table
+
 HERE = Path(__file__).resolve().parent
 NS = 1e-9
 VDD = 1.2
 ROWS = 16
 MODES = ("active", "isolated", "standby")
-
-
-def table(names, columns):
-    """Text of one wrdata table."""
-    lines = ["".join(f" {name:<15}" for name in names)]
-    for row in zip(*columns):
-        lines.append("".join(f"{value: .8e} " for value in row))
-    return "\n".join(lines) + "\n"
-
-
-def pwl(times, corners):
-    """Samples of a piecewise-linear wave given by (time, value) corners."""
-    corner_times, corner_values = zip(*corners)
-    return numpy.interp(times, corner_times, corner_values)
 
 
 # DC sweep: SO falls linearly from VDD at 0.4 V to 0 at 0.6 V, so it meets v_out = v_in at
