@@ -84,32 +84,13 @@ netgen, Yosys with `read_slang`, OpenROAD with the stock flow under `$FLOW_HOME`
 `.ci/run` installs make and pip with apt, checks that the other tools are present, and runs
 `make check` from a clean build. `make seq-flow` takes the sequencer through the stock flow alone.
 
-## Pins
+## Datasheet
 
-| pin | direction | function |
-|---|---|---|
-| A[3:0] | input | word address, stable while RDE, LBE or WRE is high |
-| D[15:0] | input | write data |
-| M[15:0] | input | write mask, 1 keeps bit i during a write |
-| RDE | input | read phase, opens the read word lines of row A |
-| LBE | input | loop-back phase of a write, masked columns feed their own read data to the write driver |
-| WRE | input | write phase, opens the write word lines of row A |
-| Q[15:0] | output | read data, 0 while READY is 0; otherwise it follows the sense stage, so it holds the last word read between reads and shows the keeper's last state as READY rises (the datasheet gives every case) |
-| CLK | input | sequencer clock, 50 MHz |
-| RST_N | input | asynchronous reset of the sequencer into the powered-down state |
-| PD | input | power-down request, sampled on the rising edge of CLK |
-| READY | output | 1 when the periphery is up, the clamps are released and accesses are allowed |
-| VDD, VSS | supply | array rail and ground |
-
-Each 20 ns cycle starts on a rising CLK edge. A, D and M change 0.3 ns after it, RDE is high
-from 1.0 to 19.0 ns, and a write also raises LBE from 7.0 to 17.5 ns and WRE from 9.0 to
-16.0 ns. Every write starts as a read. RDE, LBE and WRE are ignored while READY is 0.
-
-To enter standby, hold PD high for two rising CLK edges: the first closes the clamps and drops
-READY, the second turns the header off. Only then may CLK stop (held low). If the clock stops
-after the first edge, the macro stays in its isolated state with the periphery powered. After
-PD falls, READY rises on the fourth rising edge that samples PD low; accesses may start in the
-cycle after the one in which READY rose.
+`doc/datasheet.md` is written for an integrator. It gives the pins and what Q shows between
+reads and after wake-up, the mask and its loop-back window, the cycle's phases and the read
+access, the power modes with their currents, the wake-up sequence, the area and the plots.
+`make plots` redraws its plots: a masked and an unmasked write of one column at slow, a
+power-down and wake-up at typical, and the model's access and standby current over temperature.
 
 ## The drawn column
 
@@ -201,6 +182,6 @@ write access and the leakage of the three power modes over temperature for the d
 | `benches/` | plain ngspice decks of every bench; `generate_decks.py` and `generate_column_decks.py` type out the whole-macro and column ones |
 | `sitcrl_sim/` | stimulus writer, waveform reader, measurements, each bench's figures, the model's fit and comparison bench, the sequencer flow's figures, and the CPU-time sum of a sign-off run |
 | `model/` | the real-number model, its testbench and its generated parameter files |
-| `tests/` | pytest tests of the measurements, the stimulus writer and the rule script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurements, the stimulus writer and the rule script, the sequencer's Icarus bench in `tests/seq/`, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copy of the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet and its plots, design review table and design notes |
