@@ -13,7 +13,7 @@ SEQUENCES := pattern access standby wake retention decode
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq))
 STIMULI := $(addprefix build/stim/,$(addsuffix _expect.json,$(SEQUENCES) crl_mc))
 
-.PHONY: all setup netlists stim generated check test signoff clean fault-wwlb $(BENCHES)
+.PHONY: all setup netlists stim generated check test signoff clean $(BENCHES)
 
 all: setup netlists stim
 
@@ -75,10 +75,6 @@ check: test signoff
 
 clean:
 	rm -rf build
-
-# planted faults run outside CI, results recorded in doc/design_notes.md
-fault-wwlb:
-	tests/faults/run_fault.sh tests/faults/wwlb_high.patch crl_mc slow open_ns 3.0
 
 # --- layout -----------------------------------------------------------------
 # the drawn column (16 cells and the periphery) from its Magic Tcl script

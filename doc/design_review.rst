@@ -76,8 +76,9 @@ yet, the item stands in ``signoff/pending``.
      - crl_mc reports the shortest full-open time of the far cell's loop and adds one unmasked
        control write with D = X; word lines come through sitcrl_wldrv and sitcrl_wlclamp.
      - ``crl_mc.open_ns`` and ``crl_mc.control_flips`` (rows crl_loop_open,
-       crl_control_write). The deck copy with WWLB held high is ``make fault-wwlb``, run outside
-       CI, and its result is in the design notes.
+       crl_control_write, and crl_fs_cold_loop_open and crl_slow_hot_loop_open on the crossing
+       runs). The fault wwlb_high holds the far word's WWLB high in a copy of the deck and must
+       fail crl_fs_cold_loop_open.
    * - R10
      - Inner nets probed by the benches are labelled only inside sitcrl_cell, so a layout fault
        voids its run.

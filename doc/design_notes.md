@@ -337,13 +337,14 @@ word-line labels mirrored twice, and LVS refuses it (RWL15 lacks an NMOS gate an
 gate).
 
 ### Planted WWLB fault
-`make fault-wwlb` applies `tests/faults/wwlb_high.patch` (the far word's WWLB held high by a
-kit buffer) to a copy of the project and runs the nominal crl_mc sample at slow. The run gave
-open_ns = 0 (the row crl_loop_open asks for at least 3 ns) and control_flips = 0 (the row
-crl_control_write asks for exactly 1), so the deck catches a loop that never opens. It is not
-a `[[fault]]` entry of the sign-off, because such an entry would rerun all 20 mismatch samples.
-It was run on the first crl_mc deck and not again on the two-pass deck, to which its patch
-still applies.
+`tests/faults/wwlb_high.patch` holds the far word's WWLB high with a kit buffer in the crl_mc
+deck. A first run of it, on the first crl_mc deck at slow, gave open_ns = 0 and
+control_flips = 0, but as a `[[fault]]` aimed at crl_loop_open it would have rerun all 20
+mismatch samples, so it ran outside CI. The crossing runs now carry their own open-time rows
+(crl_fs_cold_loop_open and crl_slow_hot_loop_open, at least 3 ns), and the fault is aimed at the
+first, one nominal run. On the two-pass deck at fs, -40 C the patched copy gave open_ns = 0 and
+control_flips = 0 with flips = 0 and 16 words opposite on WBL and RBL, so only the open-time and
+control rows see the slip. The clean run gives 6.58 ns.
 
 ## Sequencer flow
 
