@@ -64,8 +64,9 @@ after READY falls until READY rises again (row wake_q_low, 0.0004 x VDD at worst
 While READY is 1, Q follows the column's sense inverter at all times, not only during a read.
 Note the following cases:
 
-- Right after READY rises, Q shows whatever state the keeper last held on RBL. This is not a
-  stored word. Read the word that you need before you use Q.
+- Right after READY rises, Q shows the level that the keeper holds on RBL, which is the level
+  it settled to as the periphery powered up, or its last level after the isolated mode. This
+  is not a stored word. Read the word that you need before you use Q.
 - During a read, Q changes to the addressed word within the read access time after RDE.
 - After RDE falls, the keeper holds RBL, so Q keeps the last word read until the next read or
   write.
