@@ -37,7 +37,8 @@ in `signoff/pending`.
 These figures come from one whole `signoff run` of `signoff/sitcrl.toml` and
 `signoff/sitcrl_col.toml`, made by `.ci/run` in a clean clone with an empty HOME. Every
 whole-macro and column run simulates the drawn column as extracted by Magic, with its wiring
-capacitance, and the other blocks as schematics. "Worst" is the worst corner or sample.
+capacitance, and the other blocks as schematics. The model's figures come from the real-number
+model with parameters fitted at the same corner. "Worst" is the worst corner or sample.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
@@ -49,6 +50,7 @@ capacitance, and the other blocks as schematics. "Worst" is the worst corner or 
 | column read access, column bench | 5 ns at slow | 2.73 ns | slow, 125 C | col_access |
 | masked-column retention, flips in 20 mismatch samples | 0 | 0 | slow, -40 C | crl_mc |
 | masked cell's loop fully open, shortest | at least 3.0 ns | 6.45 ns | slow, sample 9 | crl_mc |
+| the same on the crossing runs | at least 3.0 ns | 6.47 ns | slow, 125 C | crl_mc |
 | keeper current over the cell's read current | 0.25 | 0.095 | fs, -40 C | keeper |
 | standby current, all bits held at X = 1 | 1.5 uA at fast, 27 C | 0.228 uA | fast, 27 C | standby |
 | standby current, stretch | 20 uA at fast, 125 C | 4.82 uA | fast, 125 C | standby |
@@ -59,13 +61,18 @@ capacitance, and the other blocks as schematics. "Worst" is the worst corner or 
 | bits lost with VDD at 0.8 V in standby, stretch | 0 | 0 | slow, -40 C | retention |
 | unique words and lone mask bits, bit errors | 0 | 0 | typical | decode |
 | word lines open outside the addressed row | 0 | 0 | typical | decode |
+| model read access against the extracted column | 15% at typical | 1.15% | typical | model_access |
+| the same at slow and fast | 15% | 1.21% | slow | model_access |
+| keeper over read current in the model's fit | 0.25 | 0.054 | typical | model_access |
+| sequencer bench and reset test, failed checks | 0 | 0 | Icarus | seq_bench |
+| sequencer setup slack, routed, 5% derate, 50 MHz | at least 0 | 14.53 ns | slow | seq_flow |
+| sequencer hold slack, routed, 5% derate | at least 0 | 0.185 ns | fast | seq_flow |
+| sequencer detailed-route violations | 0 | 0 | | seq_flow |
 
-The run took 43 minutes on 8 cores and spent 261 CPU minutes in ngspice (the design notes
-give each bench's share). The real-number model and its comparison with the extracted column,
-the sequencer's own bench and flow, the model's planted fault and the datasheet were not built
-at that run and stood in `signoff/pending`, so it ended SIGNOFF OPEN for `sitcrl` and SIGNOFF
-PASS for `sitcrl_col`. The sign-off's CPU time is over the 200 minutes that a 2-core machine
-needs to finish CI in 120 minutes, and stays listed as cpu_budget.
+Both configurations ended SIGNOFF PASS. The run took 41 minutes on 8 cores and spent 244 CPU
+minutes in ngspice (the design notes give each bench's share). That is over the 200 CPU minutes
+within which a 2-core machine would finish CI in its 120 minutes, so the CPU budget stays open
+in `signoff/pending` as cpu_budget, with the cuts that were tried.
 
 ## Set-up
 
