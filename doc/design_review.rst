@@ -141,7 +141,7 @@ yet, the item stands in ``signoff/pending``.
        120 minutes.
      - Breaks CI on a smaller machine
      - Cycle and saved-node cuts; solver and tolerance trials, each cross-checked.
-     - Not met: 261 CPU minutes against 200 in the last whole run, recorded in the design notes
+     - Not met: 243 CPU minutes against 200 in the last whole run, recorded in the design notes
        (``signoff/pending``, cpu_budget).
    * - R20
      - Q shows the keeper's last state as READY rises and holds the last read between reads.

@@ -69,8 +69,9 @@ model with parameters fitted at the same corner. "Worst" is the worst corner or 
 | sequencer hold slack, routed, 5% derate | at least 0 | 0.185 ns | fast | seq_flow |
 | sequencer detailed-route violations | 0 | 0 | | seq_flow |
 
-Both configurations ended SIGNOFF PASS. The run took 41 minutes on 8 cores and spent 244 CPU
-minutes in ngspice (the design notes give each bench's share). That is over the 200 CPU minutes
+Both configurations ended SIGNOFF PASS. The run took 45 minutes on 8 cores and spent 243 CPU
+minutes in ngspice, and about 1 more in the sequencer's flow (the design notes give each bench's
+share). That is over the 200 CPU minutes
 within which a 2-core machine would finish CI in its 120 minutes, so the CPU budget stays open
 in `signoff/pending` as cpu_budget, with the cuts that were tried.
 

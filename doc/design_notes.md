@@ -198,23 +198,31 @@ run records ngspice's analysis time (`rusage time`, CPU seconds) in its log, and
 `python3 -m sitcrl_sim.cpu_time build/signoff/sitcrl build/signoff/sitcrl_col` sums them.
 
 The last whole sign-off, made by `.ci/run` in a clean clone on 8 cores with every whole-macro
-and column run on the extracted column, took 43 minutes of wall time and spent 261 CPU minutes
-in ngspice:
+and column run on the extracted column, ended SIGNOFF PASS for both configurations. It took 45
+minutes of wall time and spent 243 CPU minutes in ngspice:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| pattern | 5 | 117.1 |
-| crl_mc | 22 | 83.3 |
-| wake | 7 | 30.0 |
-| decode | 1 | 14.2 |
-| standby | 2 | 6.7 |
-| retention | 1 | 4.9 |
-| access | 2 | 4.4 |
-| col_mask, and its planted mask-select slip | 2 | 0.5 |
+| pattern | 5 | 105.1 |
+| crl_mc | 22 | 73.6 |
+| wake | 7 | 27.4 |
+| decode | 1 | 15.2 |
+| standby | 2 | 6.3 |
+| retention | 1 | 4.8 |
+| access | 2 | 4.0 |
+| planted WWLB fault, crl_mc at fs, -40 C | 1 | 3.1 |
+| model_access, three corners | 3 | 2.5 |
+| planted keeper fault, model_access at typical | 1 | 0.8 |
+| col_mask, and its planted mask-select slip | 2 | 0.4 |
 | keeper | 4 | 0.1 |
 | col_access (column configuration) | 2 | under 0.1 |
 
-Magic's extraction, DRC, LVS and the Python steps are not in this sum.
+The sequencer's flow took about 1 CPU minute and its Icarus bench 0.02 s. Magic's extraction,
+DRC, LVS and the Python steps are not in this sum. The run before it, without the WWLB fault,
+spent 244 CPU minutes in 41 minutes, and the one before that, on the drawn column before the
+model and the sequencer's benches, 261 in 43 minutes. The same pattern decks took 117.1, 110.8
+and 105.1 CPU minutes in these three runs, so a bench's CPU time varies by up to 10% from run to
+run on this machine.
 
 CPU minutes of one run of each bench at one corner, with the extracted column, from
 `signoff sim` on this machine:
