@@ -206,7 +206,7 @@ temperatures (Figure 3). Its parameters are fitted by the model_access bench at 
 from block runs of the extracted column and of the schematics of the other blocks, at the
 corner's supply only. Access figures are fitted at -40, 27 and 125 C and interpolated linearly,
 and leakage is fitted every 15 C and interpolated exponentially. The model's access lies within
-1.2% of the extracted column's at each corner's own temperature (model_access).
+1.21% of the extracted column's at each corner's own temperature (model_access).
 
 | corner | model access, RWL to Q | extracted column | error |
 |---|---|---|---|
