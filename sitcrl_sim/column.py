@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .stimulus import (INPUT_CHANGE, LBE_FALL, LBE_RISE, RDE_FALL, RDE_RISE, WORDS, WRE_FALL,
-                       WRE_RISE, _Track, _femto, _seconds)
+                       WRE_RISE, _Track, _femto, _seconds, pwl_source)
 
 PERIOD = 20e-9
 T0 = 5e-9
@@ -51,7 +51,6 @@ PASSES = {
 
 # D, X and Y follow the deck's parameter invert (0 or 1), so one pin file serves both passes
 LEVEL_TOKENS = {1: "{vdd*(1-invert)}", 0: "{vdd*invert}"}
-POINTS_PER_LINE = 4
 
 
 def pass_stop(cycles):
@@ -61,12 +60,8 @@ def pass_stop(cycles):
 
 def _inverted_text(track):
     """PWL source of a pin whose levels follow the parameter invert."""
-    tokens = [f"{_seconds(time)} {LEVEL_TOKENS[level]}" for time, level in track.points]
-    lines = [f"Vs_{track.name} s_{track.name} 0 PWL({tokens[0]}"]
-    for first in range(1, len(tokens), POINTS_PER_LINE):
-        lines.append("+ " + " ".join(tokens[first:first + POINTS_PER_LINE]))
-    lines[-1] += ")"
-    return "\n".join(lines)
+    return pwl_source(track.name, [f"{_seconds(time)} {LEVEL_TOKENS[level]}"
+                                   for time, level in track.points])
 
 
 def column_files(name):

@@ -83,6 +83,15 @@ class Cycle:
         return levels
 
 
+def pwl_source(name, tokens):
+    """PWL source s_NAME from its "time level" tokens, continued on '+' lines."""
+    lines = [f"Vs_{name} s_{name} 0 PWL({tokens[0]}"]
+    for first in range(1, len(tokens), POINTS_PER_LINE):
+        lines.append("+ " + " ".join(tokens[first:first + POINTS_PER_LINE]))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
 class _Track:
     """PWL points of one pin, built edge by edge."""
 
@@ -103,12 +112,8 @@ class _Track:
         self.level = level
 
     def text(self):
-        tokens = [f"{_seconds(time)} {HIGH if level else LOW}" for time, level in self.points]
-        lines = [f"Vs_{self.name} s_{self.name} 0 PWL({tokens[0]}"]
-        for first in range(1, len(tokens), POINTS_PER_LINE):
-            lines.append("+ " + " ".join(tokens[first:first + POINTS_PER_LINE]))
-        lines[-1] += ")"
-        return "\n".join(lines)
+        return pwl_source(self.name, [f"{_seconds(time)} {HIGH if level else LOW}"
+                                      for time, level in self.points])
 
 
 def pins_text(cycles, period=20e-9, edge=100e-12, t0=5e-9, reset_until=None):
