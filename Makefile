@@ -205,3 +205,18 @@ model-sweep: build/model/tb_sitcrl.vvp
 	  > build/model/sweep_$(CORNER).txt
 	@echo "wrote build/model/sweep_$(CORNER).txt"
 # --- end of real-number model ---------------------------------------------------
+
+# --- sequencer power-up without reset (outside CI) -------------------------------
+# the kit-cell netlist from the code ready_q = 1, header_on = 0 at typical; the figures go
+# to the design notes
+SEQ_POWERUP_RUN ?= build/seq-powerup
+NGSPICE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+.PHONY: seq-powerup
+seq-powerup: build/netlist/sitcrl_seq.spice
+	@mkdir -p $(SEQ_POWERUP_RUN)
+	printf 'set ngbehavior=hsa\nosdi $(NGSPICE_MODELS)/osdi/psp103.osdi\nsetcs sourcepath = ( $(NGSPICE_MODELS)/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )\n' > $(SEQ_POWERUP_RUN)/.spiceinit
+	sed -e 's|$$ROOT|$(CURDIR)|g' -e 's|$$RUN_DIR|$(abspath $(SEQ_POWERUP_RUN))|g' benches/seq_powerup.sp > $(SEQ_POWERUP_RUN)/seq_powerup.sp
+	cd $(SEQ_POWERUP_RUN) && OMP_NUM_THREADS=1 ngspice -b seq_powerup.sp > seq_powerup.log 2>&1 || { tail -20 seq_powerup.log; exit 1; }
+	@grep -E '^(ready_q_before|header_on_before|clamp_min_before|ready_max_before|hdr_n_fall|clamp_fall|ready_rise|ready_max_early) +=' $(SEQ_POWERUP_RUN)/seq_powerup.log | sort -u
+# --- end of sequencer power-up --------------------------------------------------

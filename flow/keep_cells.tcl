@@ -10,7 +10,7 @@ global_connect
 # Their drive strengths and the two-stage lag of READY behind READY_N are part of the power sequence.
 # The two kit flops stay free: the tree builder must reconnect their CLK pins (ODB-0370 on a
 # dont_touch one), and the platform's dont-use list leaves sg13g2_dfrbp_1 no other size.
-set kept_instances {hdr_buf clamp_buf clamp_n_buf ready_n_gate ready_buf1 ready_buf2 ready_buf3}
+set kept_instances {up_gate up_inv hdr_buf clamp_buf clamp_n_buf ready_n_gate ready_buf1 ready_buf2 ready_buf3}
 foreach name $kept_instances {
   if { [[ord::get_db_block] findInst $name] == "NULL" } {
     error "keep_cells: instance $name is missing from the synthesised netlist"

@@ -17,9 +17,9 @@ module sitcrl_seq (
   //   DOWN    header_on = 0
   //   ISO     header_on = 1, settle = 0
   //   S1..S3  settle = 1..3
-  //   UP      ready_q = 1
+  //   UP      ready_q = 1 with header_on = 1
   logic       header_on, header_off;
-  logic       ready_q, ready_q_n;
+  logic       ready_q;
   logic [1:0] settle;
 
   logic       header_on_next;
@@ -27,11 +27,18 @@ module sitcrl_seq (
   logic [1:0] settle_next;
 
   // Decode next state
+  // With the header off, an edge that samples PD = 0 turns it on and counts the first settle
+  // cycle whatever the other registers hold, so a code left by power-up without reset never
+  // reaches UP ahead of the full settle.
   always_comb begin
     if (PD) begin
       header_on_next = header_on && (ready_q || settle != 2'd0);
       ready_next     = 1'b0;
       settle_next    = 2'd0;
+    end else if (!header_on) begin
+      header_on_next = 1'b1;
+      ready_next     = 1'b0;
+      settle_next    = 2'd1;
     end else begin
       header_on_next = 1'b1;
       ready_next     = ready_q || settle == SETTLE_LAST;
@@ -49,32 +56,37 @@ module sitcrl_seq (
   end
 
   // Hold header and ready state in kit flops
-  // The outputs are taken from Q and Q_N directly, so no decode gate sits between a
-  // register and a pin. Q_N switches one inverter ahead of Q in sg13g2_dfrbp_1.
+  // The flops power up in any code when RST_N is high while VDD rises. The clamps and READY
+  // therefore decode ready_q AND header_on, so no code releases the clamps with the header off.
   sg13g2_dfrbp_1 header_reg (
     .CLK(CLK), .D(header_on_next), .RESET_B(RST_N), .Q(header_on), .Q_N(header_off)
   );
   sg13g2_dfrbp_1 ready_reg (
-    .CLK(CLK), .D(ready_next), .RESET_B(RST_N), .Q(ready_q), .Q_N(ready_q_n)
+    .CLK(CLK), .D(ready_next), .RESET_B(RST_N), .Q(ready_q), .Q_N()
   );
+
+  // Decode the up state
+  logic up, up_n;
+  sg13g2_nand2_1 up_gate (.A(ready_q), .B(header_on), .Y(up_n));
+  sg13g2_inv_1   up_inv  (.A(up_n), .Y(up));
 
   // Drive header gate
   sg13g2_buf_2 hdr_buf (.A(header_off), .X(HDR_N));
 
   // Drive 32 clamp gates and wire on each rail
-  sg13g2_buf_4 clamp_buf   (.A(ready_q_n), .X(CLAMP));
-  sg13g2_buf_4 clamp_n_buf (.A(ready_q),   .X(CLAMP_N));
+  sg13g2_buf_4 clamp_buf   (.A(up_n), .X(CLAMP));
+  sg13g2_buf_4 clamp_n_buf (.A(up),   .X(CLAMP_N));
 
   // Gate 16 Q outputs
-  // READY_N rises as soon as the register falls but falls only once READY has risen at the
+  // READY_N rises as soon as the up state ends but falls only once READY has risen at the
   // pin, so Q is held low at both edges of READY.
-  sg13g2_nand2_2 ready_n_gate (.A(ready_q), .B(READY), .Y(READY_N));
+  sg13g2_nand2_2 ready_n_gate (.A(up), .B(READY), .Y(READY_N));
 
   // Drive READY pin and control gates
   // READY takes two stages more than READY_N at power-down, so the Q gates are closed
   // before READY falls at the pin.
   logic ready_stage1, ready_stage2;
-  sg13g2_buf_1 ready_buf1 (.A(ready_q),      .X(ready_stage1));
+  sg13g2_buf_1 ready_buf1 (.A(up),           .X(ready_stage1));
   sg13g2_buf_1 ready_buf2 (.A(ready_stage1), .X(ready_stage2));
   sg13g2_buf_4 ready_buf3 (.A(ready_stage2), .X(READY));
 

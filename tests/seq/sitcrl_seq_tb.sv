@@ -175,6 +175,49 @@ module sitcrl_seq_tb;
 
   always @(posedge READY) ready_rose_at = $realtime;
 
+  // Keep the clamps on while the header is off
+  // Judged 10 ps after each change, so a zero-delay race between two gates is not a failure.
+  bit watch_clamp = 0;
+
+  always @(HDR_N, CLAMP, READY) begin
+    if (watch_clamp) begin
+      #0.01;
+      if (HDR_N === 1'b1 && (CLAMP !== 1'b1 || READY !== 1'b0))
+        fail($sformatf("clamps released with the header off, HDR_N CLAMP CLAMP_N READY READY_N = %b",
+                       pins()));
+    end
+  end
+
+  // Count edges since the header turned on
+  // -1 while the header is off; a large count where it came up with VDD and no edge turned it
+  // on. READY may rise only on the third edge after the one that turned the header on.
+  localparam int ON_SINCE_POWER_UP = 1000;
+  int  edges_since_on = -1;
+  bit  count_edges = 0;
+  logic hdr_n_mid, ready_mid;
+
+  always @(negedge CLK) begin
+    hdr_n_mid = HDR_N;
+    ready_mid = READY;
+  end
+
+  always @(posedge CLK) begin
+    if (count_edges) begin
+      #(EARLY_SAMPLE);
+      if (HDR_N === 1'b1)
+        edges_since_on = -1;
+      else if (hdr_n_mid === 1'b1)
+        edges_since_on = 0;
+      else if (edges_since_on >= 0 && edges_since_on < ON_SINCE_POWER_UP)
+        edges_since_on++;
+      if (ready_mid === 1'b0 && READY === 1'b1) begin
+        checks++;
+        if (edges_since_on < 3)
+          fail($sformatf("READY rose %0d edges after the header turned on, not 3", edges_since_on));
+      end
+    end
+  end
+
   // Stop a bench that hangs
   initial begin
     #(TIME_LIMIT);
@@ -311,6 +354,50 @@ module sitcrl_seq_tb;
     end
   endtask
 
+  // Load a register code as power-up without reset could leave it
+  logic       forced_header, forced_ready;
+  logic [1:0] forced_count;
+
+  // The flops take the forced next-state values on one edge. Toggling PD after the release makes
+  // the next-state logic evaluate again from the loaded code.
+  task automatic load_code(input logic header, input logic ready, input logic [1:0] count);
+    model_on = 0;
+    checking = 0;
+    count_edges = 0;
+    forced_header = header;
+    forced_ready = ready;
+    forced_count = count;
+    force dut.header_on_next = forced_header;
+    force dut.ready_next = forced_ready;
+    force dut.settle_next = forced_count;
+    @(posedge CLK);
+    #(DRIVE);
+    release dut.header_on_next;
+    release dut.ready_next;
+    release dut.settle_next;
+    PD = !PD;
+    #0.1 PD = !PD;
+    hdr_n_mid = HDR_N;
+    ready_mid = READY;
+    edges_since_on = header ? ON_SINCE_POWER_UP : -1;
+    count_edges = 1;
+  endtask
+
+  // State after the first edge from any register code
+  function automatic state_t state_after_code(input logic header, input logic ready,
+                                              input logic [1:0] count, input logic pd);
+    if (pd) begin
+      if (header && (ready || count != 2'd0))
+        return ISO;
+      return DOWN;
+    end
+    if (!header)
+      return S1;
+    if (ready || count == 2'd3)
+      return UP;
+    return state_t'(int'(S1) + int'(count));
+  endfunction
+
   // Run the cases
   initial begin
     for (int s = 0; s < 6; s++) begin
@@ -323,6 +410,8 @@ module sitcrl_seq_tb;
     case_name = "reset with unknown CLK and PD from power-up";
     #1 RST_N = 1'b0;
     #1 watch_unknown = 1;
+    watch_clamp = 1;
+    count_edges = 1;
     check("1 ns after RST_N fell at power-up");
     unknown_inputs_in_reset();
     start_clock();
@@ -458,6 +547,36 @@ module sitcrl_seq_tb;
         end
         loose = 0;
         model_on = 1;
+      end
+    end
+    progress();
+
+    // Every register code that power-up without reset can leave
+    case_name = "every register code without reset";
+    for (int code = 0; code < 16; code++) begin
+      for (int pd = 0; pd < 2; pd++) begin
+        logic header, ready;
+        logic [1:0] count;
+        logic [4:0] seen;
+        string what;
+        {header, ready, count} = code[3:0];
+        what = $sformatf("code header_on %b ready_q %b settle %0d, PD = %0d", header, ready, count, pd);
+        load_code(header, ready, count);
+        seen = pins();
+        checks++;
+        if (seen !== {!header, !(header && ready), header && ready, header && ready, !(header && ready)})
+          fail($sformatf("%s: outputs %b do not decode the code", what, seen));
+
+        // first edge, then the table
+        PD = pd[0];
+        @(posedge CLK);
+        #(DRIVE);
+        expected = state_after_code(header, ready, count, pd[0]);
+        check($sformatf("%s, after the first edge", what));
+        model_on = 1;
+        checking = 1;
+        edges(1'b1, 2);
+        await_ready(WAKE_EDGES, what);
       end
     end
     progress();

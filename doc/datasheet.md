@@ -180,7 +180,20 @@ the one in which READY rose.
 | first read after READY, bit errors, every corner | 0 | 0 | wake, extracted |
 | largest word-line excursion through power-down and wake-up | 0.0054 x VDD | 0.1 x VDD | wake, extracted |
 
-A reset (RST_N low) puts the sequencer straight into standby, whatever its state. Figure 2
+A reset (RST_N low) puts the sequencer straight into standby, whatever its state.
+
+Power-up rule: hold RST_N low while VDD rises and release it only once VDD is within its range.
+If RST_N is high while VDD rises, the sequencer's two registers and its settle count may come up
+in any code. No code releases the clamps or raises READY while the header is off (CLAMP, CLAMP_N,
+READY and READY_N decode ready_q and header_on together), so the word lines stay clamped and Q
+stays low. The first edge with PD low then turns the header on and starts the settle afresh, and
+READY rises on the third edge after it, as in a wake-up from standby. If a code comes up with the
+header on, VDDP ramps from that moment and the macro may raise READY before VDDP has settled, and
+the stored bits are undefined as after any power-up; a reset, or a power-down with PD, followed by
+a wake-up, brings it into the sequence above. The transistor run of the sequencer netlist from
+the code ready_q = 1, header_on = 0 (`make seq-powerup`, typical, outside CI) turned the header on
+at the first edge (HDR_N falling at 10.4 ns) and raised READY at 70.6 ns, the third edge after it,
+with CLAMP at VDD and READY below 0.5 mV before. Figure 2
 shows a power-down and a wake-up at typical (wake, extracted). The current spikes are the
 clock's edges on the sequencer and the header's turn-on.
 

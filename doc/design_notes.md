@@ -38,6 +38,26 @@ bench now opens the cell's write word lines too, so the write driver sets X and 
 one operating point. At typical, 125 C and at fs, -40 C the ratios equal those of the earlier
 closed-loop runs (0.0376 and 0.0947).
 
+### Clamps released by a power-up code
+Cause: both sequencer registers are sg13g2_dfrbp_1, which come up in any state when RST_N is
+high while VDD rises. CLAMP, CLAMP_N and READY were taken from ready_q alone, so the code
+ready_q = 1, header_on = 0 released the clamps and raised READY with VDDP at 0, and the next
+edge with PD low kept READY high and turned the header on with no settle. Fix: an up decode
+(nand2 of ready_q and header_on, then an inverter) drives CLAMP, CLAMP_N, READY and READY_N, and
+the next-state logic starts a fresh settle whenever an edge samples PD low with the header off.
+seq_bench now loads each of the 16 register codes without a reset, with PD low and high at the
+next edge, and checks that CLAMP stays high and READY low whenever HDR_N is high and that READY
+rises only on the third edge after the edge that turned the header on; with the old RTL it
+reports 23 failures, with the new 0 (2729 checks). The planted settle fault still gives 323
+failures. `make seq-flow` after the change: worst setup slack 14.36 ns at slow, worst hold slack
+0.174 ns at fast, 58 s user CPU.
+
+Transistor run (`make seq-powerup`, benches/seq_powerup.sp, the Yosys kit-cell netlist at
+typical, 1.20 V, 27 C, outside CI): .ic on the flops' latch nodes set ready_q = 1 (1.200 V at
+9 ns) and header_on = 0 with RST_N high and PD low. CLAMP stayed at VDD and READY under 0.5 mV
+until the first edge; HDR_N fell at 10.36 ns (the edge at 10 ns turned the header on), CLAMP fell
+at 70.42 ns and READY rose at 70.60 ns, on the third edge after it. The run took 26 s of CPU.
+
 ## Layout
 
 ### Contacts and gate pads too close to the gates
