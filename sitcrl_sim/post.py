@@ -120,12 +120,16 @@ def pattern():
         raise measure.MeasureError("pattern: no masked write to time the loop-back on")
     _, settle = measure.worst(settles)
 
-    droop = measure.droop(t, waves["v(xdut.vddp)"], vdd, window["t_start"], window["t_stop"])
+    # VDDP at the farthest column's write driver, behind the strap and its own rail, and at the
+    # header's output
+    droop = measure.droop(t, waves["v(xdut.vddp_c15)"], vdd, window["t_start"], window["t_stop"])
+    droop_header = measure.droop(t, waves["v(xdut.vddp)"], vdd, window["t_start"], window["t_stop"])
 
     print(f"errors = {errors}")
     print(f"power_uw = {current * vdd * 1e6:.3f}")
     print(f"lbe_settle_ns = {settle * 1e9:.4f}")
     print(f"vddp_droop_frac = {droop:.5f}")
+    print(f"vddp_droop_header_frac = {droop_header:.5f}")
 
 
 def access():

@@ -24,6 +24,41 @@ CORNER_STUB = 10.0
 ROW_BLOCK = 8.0
 PIN_STUB = 5.0
 
+# VDDP resistance, which capacitance-only extraction leaves out; sheet resistances from the
+# kit's tech LEF (RPERSQ): Metal1 0.135 ohm, Metal2 0.103 ohm a square
+M1_OHM_SQ = 0.135
+M2_OHM_SQ = 0.103
+# each column's VDDP rail as drawn: Metal1 0.16 um wide, 10.06 um from the centre of its port
+# (0.20 um to 0.60 um above the rail's bottom end) to its top end over the write driver, so
+# 62.9 squares; the whole rail is put in series with the column's VDDP, the worst place for
+# the write driver at the rail's far end
+RAIL_WIDTH = 0.16
+RAIL_LENGTH = 10.06
+# the strap from the header along the column bottoms, Metal2 2.0 um wide as planned: 30 um from
+# the header's output past the decoder to column 0, then one column pitch to each next column
+STRAP_WIDTH = 2.0
+STRAP_FEED = 30.0
+
+
+def resistor(name, a, b, ohm_sq, length, width):
+    """A wire resistor from its sheet resistance and drawn size, with the computation beside it."""
+    squares = length / width
+    return f"{name} {a} {b} {ohm_sq * squares:.4g} $ {length:g} um / {width:g} um = {squares:.4g} sq x {ohm_sq:g} ohm"
+
+
+def vddp_network():
+    """Header output to each column's VDDP port through the strap and the column's own rail."""
+    out = [
+        "* VDDP strap and rails (extraction is capacitance only, so their resistance is here)",
+        resistor("rstrap0", "VDDP", "VDDP_S0", M2_OHM_SQ, STRAP_FEED, STRAP_WIDTH),
+    ]
+    for col in range(1, BITS):
+        out.append(resistor(f"rstrap{col}", f"VDDP_S{col - 1}", f"VDDP_S{col}", M2_OHM_SQ, COLUMN_PITCH,
+                            STRAP_WIDTH))
+    for col in range(BITS):
+        out.append(resistor(f"rrail{col}", f"VDDP_S{col}", f"VDDP_C{col}", M1_OHM_SQ, RAIL_LENGTH, RAIL_WIDTH))
+    return out
+
 
 def bus(name, width):
     return " ".join(f"{name}{i}" for i in range(width - 1, -1, -1))
@@ -129,7 +164,7 @@ def main():
             f"WWL{row} WWLB{row} RWL{row} RWLB{row} VDD VSS sitcrl_wlclamp",
             *row_loads(row),
         ]
-    out += ["", "* columns"]
+    out += ["", *vddp_network(), "", "* columns, each on its own end of the VDDP rail"]
     wordlines = [bus("WWL", WORDS), bus("WWLB", WORDS), bus("RWL", WORDS), bus("RWLB", WORDS)]
     for col in range(BITS):
         out += [
@@ -137,7 +172,7 @@ def main():
             f"+ {wordlines[1]}",
             f"+ {wordlines[2]}",
             f"+ {wordlines[3]}",
-            f"+ DB{col} MB{col} LBEG READY_N Q{col} VDD VDDP VSS sitcrl_col",
+            f"+ DB{col} MB{col} LBEG READY_N Q{col} VDD VDDP_C{col} VSS sitcrl_col",
         ]
     out += ["", ".ends sitcrl", ""]
     path = HERE / "sitcrl.spice"
