@@ -33,7 +33,8 @@ module sitcrl (
   // _tN) and leakage on a finer one (_lN)
   localparam int V_TRIP = 0, I_READ_UP = 1, I_KEEP_UP = 2, I_READ_DOWN = 3, I_KEEP_DOWN = 4,
                  C_RBL_UP = 5, C_RBL_DOWN = 6, T_SENSE_UP = 7, T_OUT_UP = 8, T_SENSE_DOWN = 9,
-                 T_OUT_DOWN = 10, LEAK = 11;
+                 T_OUT_DOWN = 10, I_NET_UP = 11, I_NET_DOWN = 12, C_MILLER = 13, I_TRIP_UP = 14,
+                 I_TRIP_DOWN = 15, LEAK = 16;
   localparam int ACTIVE = 0, ISOLATED = 1, STANDBY = 2, MODES = 3;
   localparam int CELL_X1 = 0, CELL_X0 = 1, COLPER = 2, WLDRV = 3, WLCLAMP = 4, HEADER = 5, SEQ = 6, CTRL = 7,
                  ROWDEC = 8, BLOCKS = 9;
@@ -43,7 +44,7 @@ module sitcrl (
   string access_names [0:LEAK-1] = '{
     "v_trip_v", "i_read_up_ua", "i_keep_up_ua", "i_read_down_ua", "i_keep_down_ua",
     "c_rbl_up_ff", "c_rbl_down_ff", "t_sense_up_ns", "t_out_up_ns", "t_sense_down_ns",
-    "t_out_down_ns"};
+    "t_out_down_ns", "i_net_up_ua", "i_net_down_ua", "c_miller_ff", "i_trip_up_ua", "i_trip_down_ua"};
   string mode_names [0:MODES-1] = '{"active", "isolated", "standby"};
   string block_names [0:BLOCKS-1] = '{"cell_x1", "cell_x0", "colper", "wldrv", "wlclamp", "header", "seq",
                                        "ctrl", "rowdec"};
@@ -163,7 +164,8 @@ module sitcrl (
     share = (TEMP_C - temps[g * MAX_TEMPS + i]) / (temps[g * MAX_TEMPS + i + 1] - temps[g * MAX_TEMPS + i]);
     low = fitted[quantity * MAX_TEMPS + i];
     high = fitted[quantity * MAX_TEMPS + i + 1];
-    if (quantity >= I_READ_UP && quantity <= I_KEEP_DOWN || quantity >= LEAK)
+    if (quantity >= I_READ_UP && quantity <= I_KEEP_DOWN || quantity == I_NET_UP || quantity == I_NET_DOWN ||
+        quantity == I_TRIP_UP || quantity == I_TRIP_DOWN || quantity >= LEAK)
       return low * $exp(share * $ln(high / low));
     return low + share * (high - low);
   endfunction
@@ -171,16 +173,24 @@ module sitcrl (
   // --- access equation ------------------------------------------------------------
 
   // RWL 50% to Q 50%, in ns (fF x V / uA):
-  //   t_access = C_rbl * |V_trip - V_start| / (I_read - I_keep) + t_sense + t_out
+  //   t_access = C_rbl * |V_trip - V_start| / I_net + C_miller * VDD / 2 / I_trip + t_sense + t_out
+  //   I_net = |V_trip - V_start| / integral dV / (I_read(V) - I_keep(V)), over the swing
+  // so the bit-line term is the integral of C dV / (I_read(V) - I_keep(V)) with C at its swing
+  // average. t_sense is measured with RBL driven by a source, so it holds no feedback: in a
+  // read, SO's swing to its 50% point, where t_sense ends, couples C_miller * VDD / 2 back onto
+  // RBL, which the cell's net current at the trip, I_trip, must supply first.
   // A read of X = 1 pulls RBL up from 0, a read of X = 0 pulls it down from VDD.
   function automatic real access_ns(input bit rbl_rising);
-    real c_rbl, v_trip, v_start, i_read, i_keep, t_sense, t_out;
+    real c_rbl, v_trip, v_start, i_read, i_keep, i_net, i_trip, c_miller, t_sense, t_out;
     v_trip = at_temp(V_TRIP);
+    c_miller = at_temp(C_MILLER);
     if (rbl_rising) begin
       v_start = 0.0;
       c_rbl = at_temp(C_RBL_UP);
       i_read = at_temp(I_READ_UP);
       i_keep = at_temp(I_KEEP_UP);
+      i_net = at_temp(I_NET_UP);
+      i_trip = at_temp(I_TRIP_UP);
       t_sense = at_temp(T_SENSE_UP);
       t_out = at_temp(T_OUT_UP);
     end else begin
@@ -188,12 +198,15 @@ module sitcrl (
       c_rbl = at_temp(C_RBL_DOWN);
       i_read = at_temp(I_READ_DOWN);
       i_keep = at_temp(I_KEEP_DOWN);
+      i_net = at_temp(I_NET_DOWN);
+      i_trip = at_temp(I_TRIP_DOWN);
       t_sense = at_temp(T_SENSE_DOWN);
       t_out = at_temp(T_OUT_DOWN);
     end
     if (i_read <= i_keep) $fatal(1, "sitcrl model: the keeper (%g uA) outruns the cell (%g uA)", i_keep, i_read);
-    return c_rbl * (v_trip > v_start ? v_trip - v_start : v_start - v_trip) / (i_read - i_keep)
-           + t_sense + t_out;
+    if (i_net <= 0.0 || i_trip <= 0.0) $fatal(1, "sitcrl model: net read current %g uA, %g uA at the trip", i_net, i_trip);
+    return c_rbl * (v_trip > v_start ? v_trip - v_start : v_start - v_trip) / i_net
+           + c_miller * vdd_fit / 2.0 / i_trip + t_sense + t_out;
   endfunction
 
   // --- sequencer ------------------------------------------------------------------

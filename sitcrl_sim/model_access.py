@@ -22,7 +22,7 @@ PROBE = "sitcrl_col_probe"
 FIT_TEMPS = (-40.0, 27.0, 125.0)
 AC_FREQUENCY = 1e7
 AC_POINTS = 7
-WIRE_LOAD = "19f"
+LINE_LOADS = ROOT / "build/stim/line_loads.inc"
 MODES = ("active", "isolated", "standby")
 SWEEP_STEP = 1.0
 LEAK_STEP = 15.0
@@ -264,8 +264,19 @@ def dc_figures(sweep, vdd):
     for label, read, keep in (("up", read_up, keep_up), ("down", read_down, keep_down)):
         if not read > keep > 0:
             raise MeasureError(f"dc: read {label} {read:.4g} A against keeper {keep:.4g} A")
-    return {"v_trip_v": trip, "i_read_up_ua": read_up * 1e6, "i_keep_up_ua": keep_up * 1e6,
-            "i_read_down_ua": read_down * 1e6, "i_keep_down_ua": keep_down * 1e6}
+
+    # The bit-line term is C dV / (I_read(V) - I_keep(V)) integrated over the swing. With C at
+    # its swing average, that is C |dV| / I_net with I_net the harmonic mean of the net current.
+    net_up_h = model_fit.swing_harmonic(v, net_up, 0.0, trip)
+    net_down_h = model_fit.swing_harmonic(v, net_down, vdd, trip)
+    figures = {"v_trip_v": trip, "i_read_up_ua": read_up * 1e6, "i_keep_up_ua": keep_up * 1e6,
+               "i_read_down_ua": read_down * 1e6, "i_keep_down_ua": keep_down * 1e6,
+               "i_net_up_ua": net_up_h * 1e6, "i_net_down_ua": net_down_h * 1e6,
+               "i_trip_up_ua": float(numpy.interp(trip, v, net_up)) * 1e6,
+               "i_trip_down_ua": float(numpy.interp(trip, v, net_down)) * 1e6}
+    curves = {"v": numpy.asarray(v, dtype=float), "net_up": numpy.asarray(net_up, dtype=float),
+              "net_down": numpy.asarray(net_down, dtype=float)}
+    return figures, curves
 
 
 def ac_runs(corner, temp, tag, trip, vddp_load=False):
@@ -287,6 +298,13 @@ vrbl_down rbl_down 0 dc {{vdd}} ac 1
 {column("up", dict(PINS_IDLE, q="q_up", vddp="vddp"), probe={"rbl": "rbl_up", "so": "so_high", "vddc": "vdd"})}
 {column("down", dict(PINS_IDLE, q="q_down", vddp="vddp"), probe={"rbl": "rbl_down", "so": "so_low", "vddc": "vdd"})}
 """
+    body += f"""
+* RBL held at the sense trip and SO forced with a small signal: the charge that SO's swing
+* couples back onto RBL through the sense stage and the keeper
+vrbl_miller rbl_miller 0 {trip:.6f}
+vso_miller so_miller 0 dc 0 ac 1
+{column("miller", dict(PINS_IDLE, q="q_miller", vddp="vddp"), probe={"rbl": "rbl_miller", "so": "so_miller", "vddc": "vdd"})}
+"""
     if vddp_load:
         body += f"""
 * a third column for the VDDP load, RBL held by its keeper
@@ -298,11 +316,14 @@ vvddp_ac vddp_ac 0 dc {{vdd}} ac 1
         up, down = share * trip, trip + share * (vdd - trip)
         steps.append(f"""alter vrbl_up dc = {up:.6f}
 alter vrbl_down dc = {down:.6f}
+alter vso_miller dc = {share * vdd:.6f}
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 let c_up = imag(i(vrbl_up))
 let c_down = imag(i(vrbl_down))
+let c_miller = imag(i(vrbl_miller))
 echo "rbl_up_imag {up:.6f} $&c_up"
-echo "rbl_down_imag {down:.6f} $&c_down\"""")
+echo "rbl_down_imag {down:.6f} $&c_down"
+echo "miller_imag {share * vdd:.6f} $&c_miller\"""")
         if vddp_load:
             steps.append(f"""let c_vddp = imag(i(vvddp_ac))
 echo "vddp_imag {share:.6f} $&c_vddp\"""")
@@ -315,45 +336,75 @@ def ac_figures(log, vddp_load):
 
     C_rbl is every device and wire capacitance on RBL with the word lines closed: the 16
     cells' read drains, the sense gates, the keeper and the coupling to neighbouring nets.
+    C_miller is the capacitance from SO to RBL with RBL at the trip, averaged over SO's swing.
+    The signal there sits on SO, so the current through C_miller leaves the source that holds
+    RBL at its positive node and its sign is turned.
     """
     figures = {}
-    names = {"rbl_up": "c_rbl_up_ff", "rbl_down": "c_rbl_down_ff"}
+    names = {"rbl_up": "c_rbl_up_ff", "rbl_down": "c_rbl_down_ff", "miller": "c_miller_ff"}
     if vddp_load:
         names["vddp"] = "c_vddp_col_ff"
     for tag, figure in names.items():
         points = model_fit.parse_points(log, f"{tag}_imag")
+        sign = -1.0 if tag == "miller" else 1.0
         figures[figure] = model_fit.swing_capacitance(
-            points[:, 0], points[:, 1], AC_FREQUENCY, points[0, 0], points[-1, 0]) * 1e15
+            points[:, 0], sign * points[:, 1], AC_FREQUENCY, points[0, 0], points[-1, 0]) * 1e15
     return figures
 
 
-def sense_runs(corner, temp, tag, trip):
-    """Sense and output delays, with RBL driven by one cell of the column.
+def rbl_trajectory(curves, c_ff, v_start, v_stop, t_start, span=0.95, points=60):
+    """RBL as the model predicts it: t(V) = t_start + C * integral dV / I_net(V), as PWL pairs.
 
-    Rows 15 and 14 open in turn through word-line steps, so the sense stage sees the RBL edge
-    of a real cell, with the keeper and the sense stage's own Miller charge acting on it.
+    The trajectory runs from v_start toward v_stop until span of the swing, where I_net has
+    fallen toward 0, then steps to v_stop in 0.2 ns.
+    """
+    v, net = curves["v"], curves["net_up" if v_stop > v_start else "net_down"]
+    end = v_start + span * (v_stop - v_start)
+    volts = numpy.linspace(v_start, end, points)
+    current = numpy.interp(volts, v, net)
+    if not numpy.all(current > 0):
+        raise MeasureError(f"the net read current reaches 0 before {span:.0%} of the swing to {v_stop:.4g} V")
+    inverse = 1.0 / current
+    steps = 0.5 * (inverse[1:] + inverse[:-1]) * numpy.abs(numpy.diff(volts)) * c_ff * 1e-15
+    times = t_start + numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    pairs = list(zip(times, volts)) + [(times[-1] + 0.2e-9, v_stop)]
+    return pairs
+
+
+def pwl(pairs):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pairs) + ")"
+
+
+def sense_runs(corner, temp, tag, trip, figures, curves):
+    """Sense and output delays, with RBL driven by a source along the model's own trajectory.
+
+    No cell of the column reads and no word line opens: RBL follows dV/dt = I_net(V) / C from
+    the DC curves and the AC capacitance of this temperature, rising from 0 at the first read
+    and falling from VDD at the second. The keeper and the extracted SO and Q loads stay on the
+    nets, so t_sense and t_out come from the sense stage alone, apart from the compared read.
     """
     vdd = corner.vdd
-    rows = {15: {"rwl": "rwl15", "rwlb": "rwlb15"}, 14: {"rwl": "rwl14", "rwlb": "rwlb14"}}
+    up = rbl_trajectory(curves, figures["c_rbl_up_ff"], 0.0, vdd, SENSE_READS[0])
+    down = rbl_trajectory(curves, figures["c_rbl_down_ff"], vdd, 0.0, SENSE_READS[1])
+    if up[-1][0] >= SENSE_READS[1]:
+        raise MeasureError(f"sense: the rising trajectory takes {up[-1][0] - SENSE_READS[0]:.4g} s, "
+                           f"past the falling read at {SENSE_READS[1]:.4g} s")
+    stop = down[-1][0] + 2e-9
     body = SUPPLIES + f"""vvddp vddp 0 {{vdd}}
 
-* read word lines of rows 15 and 14, 20 ps steps
-vrwl15 rwl15 0 pwl(0 0 1n 0 1.02n {{vdd}} 7n {{vdd}} 7.02n 0)
-vrwlb15 rwlb15 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0 7n 0 7.02n {{vdd}})
-vrwl14 rwl14 0 pwl(0 0 9n 0 9.02n {{vdd}} 15n {{vdd}} 15.02n 0)
-vrwlb14 rwlb14 0 pwl(0 {{vdd}} 9n {{vdd}} 9.02n 0 15n 0 15.02n {{vdd}})
-{column("sense", dict(PINS_IDLE, q="q", vddp="vddp"), rows, probe={"rbl": "rbl", "so": "so", "vddc": "vdd"})}
+* RBL along the model's trajectory; every word line closed
+vrbl rbl 0 {pwl([(0.0, 0.0)] + up + down)}
+{column("sense", dict(PINS_IDLE, q="q", vddp="vddp"), probe={"rbl": "rbl", "so": "so", "vddc": "vdd"})}
 
 * Q into the next stage
 xload_q load_q q vbench 0 sg13g2_buf_1
 cload_q q 0 10f
 
-* Row 15 holds X = 1 and row 14 X = 0, the rest alternate. RBL starts at 0 as the keeper holds
-* it after a read of X = 0.
+* cells alternate; RBL starts at 0 with SO high
 {cells_state("sense", [row % 2 for row in range(ROWS)])}
-.ic v(rbl)=0 v(so)={{vdd}}
+.ic v(so)={{vdd}}
 """
-    control = f"""tran 0.02n 16n
+    control = f"""tran 0.02n {stop * 1e9:.3f}n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -716,6 +767,8 @@ def macro_leak_na(figures, mode):
 def write_runs(corner, c_vddp_col_ff):
     """VDDP ramp as the header turns on, word-line delay, and write time, on the column."""
     load = (COLUMNS - 1) * c_vddp_col_ff
+    if not LINE_LOADS.is_file():
+        raise MeasureError(f"{LINE_LOADS}: no such file (make all writes it from the extracted column)")
     body = SUPPLIES + f"""* The header turns on at 2 ns. VDDP carries the header's own decoupling, this column, 16
 * word-line drivers and the other 15 columns' VDDP capacitance ({load:.1f} fF, from the AC run);
 * the decoder and pin buffers are left out.
@@ -739,11 +792,12 @@ xwldrv15 rsel_n wsel_n re re_n we we_n vdd vddp 0 sitcrl_wldrv
 xwlclamp15 re re_n we we_n clamp clamp_n wwl15 wwlb15 rwl15 rwlb15 vdd 0 sitcrl_wlclamp
 {chr(10).join(f"xwldrv{row} idle idle re{row} re_n{row} we{row} we_n{row} vdd vddp 0 sitcrl_wldrv" for row in range(ROWS - 1))}
 
-* row 15's lines cross 16 columns of wire and 15 other cells' gates, as in the column read bench
-cwwl15 wwl15 0 {WIRE_LOAD}
-cwwlb15 wwlb15 0 {WIRE_LOAD}
-crwl15 rwl15 0 {WIRE_LOAD}
-crwlb15 rwlb15 0 {WIRE_LOAD}
+* row 15's lines carry the other 15 columns' wire and gates, from the extracted column
+.include {LINE_LOADS}
+cwwl15 wwl15 0 {{c_wwl_line}}
+cwwlb15 wwlb15 0 {{c_wwlb_line}}
+crwl15 rwl15 0 {{c_rwl_line}}
+crwlb15 rwlb15 0 {{c_rwlb_line}}
 {column("col", dict(PINS_IDLE, d="d", m="tie_low", lbe="tie_low", ready_n="tie_low", q="q", vddp="vddp"), {15: {"wwl": "wwl15", "wwlb": "wwlb15", "rwl": "rwl15", "rwlb": "rwlb15"}})}
 xload_q load_q q vbench 0 sg13g2_buf_1
 cload_q q 0 10f
@@ -780,9 +834,13 @@ def column_access(corner, temp, name="column"):
     rows = {15: {"rwl": "rwl15", "rwlb": "rwlb15"}, 14: {"rwl": "rwl14", "rwlb": "rwlb14"}}
     pins = {"d": "tie_low", "m": "tie_low", "lbe": "tie_low", "ready_n": "tie_low", "q": "q",
             "vdd": "vdd", "vddp": "vddp", "vss": "0"}
+    if not LINE_LOADS.is_file():
+        raise MeasureError(f"{LINE_LOADS}: no such file (make all writes it from the extracted column)")
     body = SUPPLIES + f"""vvddp vddp 0 {{vdd}}
 
-* read word lines of rows 15 and 14 through kit buffers, with their wire load
+* read word lines of rows 15 and 14 through kit buffers, loaded as in the macro: the other 15
+* columns' wire and gates on each line, from the extracted column
+.include {LINE_LOADS}
 vs_rwl15 s_rwl15 0 pwl(0 0 2n 0 2.1n {{vdd}} 8n {{vdd}} 8.1n 0)
 vs_rwlb15 s_rwlb15 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0 8n 0 8.1n {{vdd}})
 vs_rwl14 s_rwl14 0 pwl(0 0 12n 0 12.1n {{vdd}} 18n {{vdd}} 18.1n 0)
@@ -791,10 +849,10 @@ xdrv_rwl15 rwl15 s_rwl15 vbench 0 sg13g2_buf_1
 xdrv_rwlb15 rwlb15 s_rwlb15 vbench 0 sg13g2_buf_1
 xdrv_rwl14 rwl14 s_rwl14 vbench 0 sg13g2_buf_1
 xdrv_rwlb14 rwlb14 s_rwlb14 vbench 0 sg13g2_buf_1
-crwl15 rwl15 0 {WIRE_LOAD}
-crwlb15 rwlb15 0 {WIRE_LOAD}
-crwl14 rwl14 0 {WIRE_LOAD}
-crwlb14 rwlb14 0 {WIRE_LOAD}
+crwl15 rwl15 0 {{c_rwl_line}}
+crwlb15 rwlb15 0 {{c_rwlb_line}}
+crwl14 rwl14 0 {{c_rwl_line}}
+crwlb14 rwlb14 0 {{c_rwlb_line}}
 
 * closed word lines and periphery pins held by kit buffers: no write, the macro is up
 xtie_low tie_low 0 vbench 0 sg13g2_buf_1
@@ -874,9 +932,9 @@ def fit(corner):
     by_temp = {}
     for index, temp in enumerate(corner.temps):
         tag = f"t{index}"
-        figures = dc_runs(corner, temp, tag)
+        figures, curves = dc_runs(corner, temp, tag)
         figures.update(ac_runs(corner, temp, tag, figures["v_trip_v"], vddp_load=temp == corner.temp))
-        figures.update(sense_runs(corner, temp, tag, figures["v_trip_v"]))
+        figures.update(sense_runs(corner, temp, tag, figures["v_trip_v"], figures, curves))
         by_temp[temp] = figures
         params[f"temp_c_{tag}"] = temp
         params.update({f"{name}_{tag}": value for name, value in figures.items() if name != "c_vddp_col_ff"})

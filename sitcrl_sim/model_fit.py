@@ -157,6 +157,26 @@ def swing_average(v, values, v_start, v_stop):
     return float(numpy.sum(0.5 * (samples[1:] + samples[:-1]) * numpy.diff(points)) / (high - low))
 
 
+def swing_harmonic(v, values, v_start, v_stop):
+    """Harmonic mean of values over the swing: |dV| / integral dV / value, in either order.
+
+    A bit line charged by a current I(V) crosses the swing in C |dV| / harmonic mean, so this
+    is the current that the model's C |dV| / I term needs. Every value must be above 0.
+    """
+    v, values = _curve(v, values, "swing harmonic mean")
+    low, high = sorted((float(v_start), float(v_stop)))
+    if not v[0] <= low < high <= v[-1]:
+        raise MeasureError(
+            f"swing {low:.4g} to {high:.4g} V is empty or leaves the sweep {v[0]:.4g} to {v[-1]:.4g} V")
+    inner = (v > low) & (v < high)
+    points = numpy.concatenate(([low], v[inner], [high]))
+    samples = numpy.interp(points, v, values)
+    if not numpy.all(samples > 0):
+        raise MeasureError(f"the current falls to {numpy.min(samples):.4g} A inside the swing {low:.4g} to {high:.4g} V")
+    inverse = 1.0 / samples
+    return float((high - low) / numpy.sum(0.5 * (inverse[1:] + inverse[:-1]) * numpy.diff(points)))
+
+
 def swing_capacitance(bias, current_imag, frequency, v_start, v_stop):
     """Capacitance C = -Im(I) / omega at each bias, averaged over the swing.
 

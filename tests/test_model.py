@@ -36,17 +36,17 @@ def figures(binary, params, *plusargs):
 def test_access_equation_of_round_figures(binary):
     found = figures(binary, CASES / "model_params_round.txt", "+temp=27")
     assert found["model_failures"] == 0
-    assert found["model_access_fall_ns"] == pytest.approx(30 * 0.5 / 15 + 0.6, abs=1e-5)
-    assert found["model_access_rise_ns"] == pytest.approx(20 * 0.7 / 35 + 0.6, abs=1e-5)
-    assert found["model_access_ns"] == pytest.approx(1.6, abs=1e-5)
+    assert found["model_access_fall_ns"] == pytest.approx(30 * 0.5 / 15 + 1.5 * 0.6 / 12 + 0.6, abs=1e-5)
+    assert found["model_access_rise_ns"] == pytest.approx(20 * 0.7 / 35 + 1.5 * 0.6 / 30 + 0.6, abs=1e-5)
+    assert found["model_access_ns"] == pytest.approx(1.675, abs=1e-5)
     assert found["model_wake_edges"] == 4
 
 
 def test_access_takes_the_slower_polarity(binary):
     found = figures(binary, CASES / "model_params_down_slower.txt", "+temp=27")
     assert found["model_failures"] == 0
-    assert found["model_access_rise_ns"] == pytest.approx(60 * 0.7 / 35 + 0.6, abs=1e-5)
-    assert found["model_access_ns"] == pytest.approx(1.8, abs=1e-5)
+    assert found["model_access_rise_ns"] == pytest.approx(60 * 0.7 / 35 + 1.5 * 0.6 / 30 + 0.6, abs=1e-5)
+    assert found["model_access_ns"] == pytest.approx(1.83, abs=1e-5)
 
 
 def test_leakage_of_each_mode(binary):
@@ -62,7 +62,8 @@ def test_leakage_of_each_mode(binary):
 
 def test_temperature_law_between_fitted_points(binary):
     found = figures(binary, CASES / "model_params_round.txt", "+temp=76")
-    assert found["model_access_fall_ns"] == pytest.approx(30 * 0.5 / (15 * math.sqrt(2)) + 0.6, abs=1e-5)
+    assert found["model_access_fall_ns"] == pytest.approx(
+        30 * 0.5 / (15 * math.sqrt(2)) + 1.5 * 0.6 / (12 * math.sqrt(2)) + 0.6, abs=1e-5)
 
 
 def test_standby_grows_by_e_over_30_degrees(binary):

@@ -194,8 +194,15 @@ def test_column_access_refuses_a_missing_vector():
 # DC and AC fits
 
 def test_dc_figures_of_known_currents():
-    figures = model_access.dc_figures(read_sweep(CASES / "model_dc.txt"), VDD)
+    figures, curves = model_access.dc_figures(read_sweep(CASES / "model_dc.txt"), VDD)
     assert figures["v_trip_v"] == pytest.approx(TRIP, abs=1e-9)
+    # net currents 16 + 8 V uA rising and 44 - 8 V uA falling: harmonic means over each swing
+    assert figures["i_net_up_ua"] == pytest.approx(TRIP * 8.0 / math.log((16.0 + 8.0 * TRIP) / 16.0), rel=1e-4)
+    assert figures["i_net_down_ua"] == pytest.approx(
+        (VDD - TRIP) * 8.0 / math.log((44.0 - 8.0 * TRIP) / (44.0 - 8.0 * VDD)), rel=1e-4)
+    assert figures["i_trip_up_ua"] == pytest.approx(16.0 + 8.0 * TRIP, rel=1e-3)
+    assert figures["i_trip_down_ua"] == pytest.approx(44.0 - 8.0 * TRIP, rel=1e-3)
+    assert curves["v"][-1] == pytest.approx(VDD)
     assert figures["i_read_up_ua"] == pytest.approx(20.0, rel=1e-9)
     assert figures["i_keep_up_ua"] == pytest.approx(4.0 - 4.0 * TRIP, rel=1e-9)
     assert figures["i_read_down_ua"] == pytest.approx(40.0, rel=1e-9)
@@ -212,6 +219,7 @@ def test_ac_figures_of_known_capacitances():
     figures = model_access.ac_figures((CASES / "model_ac.log").read_text(), True)
     assert figures["c_rbl_up_ff"] == pytest.approx(32.0, rel=1e-6)
     assert figures["c_rbl_down_ff"] == pytest.approx(28.0, rel=1e-6)
+    assert figures["c_miller_ff"] == pytest.approx(2.0, rel=1e-6)
     assert figures["c_vddp_col_ff"] == pytest.approx(50.0, rel=1e-6)
 
 
@@ -409,3 +417,20 @@ def test_bench_refuses_a_missing_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_access.main([]) == 1
     assert "is not set" in capsys.readouterr().err
+
+
+def test_trajectory_of_a_constant_current_is_a_ramp():
+    # 10 uA into 20 fF: 2 ns a volt, to 95% of 1.2 V, then a 0.2 ns step to the rail
+    v = numpy.linspace(0.0, 1.2, 121)
+    curves = {"v": v, "net_up": numpy.full_like(v, 10e-6), "net_down": numpy.full_like(v, 10e-6)}
+    pairs = model_access.rbl_trajectory(curves, 20.0, 0.0, 1.2, 1e-9)
+    assert pairs[0] == (pytest.approx(1e-9), pytest.approx(0.0))
+    assert pairs[-2][0] == pytest.approx(1e-9 + 0.95 * 1.2 * 2e-9, rel=1e-9)
+    assert pairs[-1] == (pytest.approx(pairs[-2][0] + 0.2e-9), pytest.approx(1.2))
+
+
+def test_trajectory_refuses_a_current_that_stops():
+    v = numpy.linspace(0.0, 1.2, 121)
+    curves = {"v": v, "net_up": 10e-6 * (0.6 - v), "net_down": numpy.full_like(v, 10e-6)}
+    with pytest.raises(MeasureError):
+        model_access.rbl_trajectory(curves, 20.0, 0.0, 1.2, 1e-9)

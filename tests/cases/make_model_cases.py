@@ -39,7 +39,8 @@ def dc_table(cell_up=20e-6, lost=False):
     return table(DC_NAMES, [v, so, closed, up, down, x_up, numpy.zeros_like(v)])
 
 
-# AC echo lines: C_rbl up runs from 30 to 34 fF over its swing, down is 28 fF, VDDP 50 fF
+# AC echo lines: C_rbl up runs from 30 to 34 fF over its swing, down is 28 fF, C_miller 2 fF,
+# VDDP 50 fF
 def ac_log(vddp=True, garble=False):
     omega = 2 * math.pi * 1e7
     lines = ["Note: an AC run", ""]
@@ -48,6 +49,7 @@ def ac_log(vddp=True, garble=False):
         up, down = share * trip, trip + share * (VDD - trip)
         lines.append(f"rbl_up_imag {up:.6f} {-omega * (30e-15 + 4e-15 * share):.6e}")
         lines.append(f"rbl_down_imag {down:.6f} {-omega * 28e-15:.6e}")
+        lines.append(f"miller_imag {share * VDD:.6f} {omega * 2e-15:.6e}")
         if vddp:
             lines.append(f"vddp_imag {share:.6f} {-omega * 50e-15:.6e}")
     if garble:
@@ -187,7 +189,8 @@ def params(drop=None, extra=None):
              "t_wl_ns 0.25", "t_write_ns 0.1", "t_vddp_ramp_ns 4"]
     access = {"v_trip_v": 0.5, "i_read_up_ua": 20, "i_keep_up_ua": 5, "i_read_down_ua": 40,
               "i_keep_down_ua": 5, "c_rbl_up_ff": 30, "c_rbl_down_ff": 20, "t_sense_up_ns": 0.4,
-              "t_out_up_ns": 0.2, "t_sense_down_ns": 0.3, "t_out_down_ns": 0.3}
+              "t_out_up_ns": 0.2, "t_sense_down_ns": 0.3, "t_out_down_ns": 0.3, "i_net_up_ua": 15,
+              "i_net_down_ua": 35, "c_miller_ff": 1.5, "i_trip_up_ua": 12, "i_trip_down_ua": 30}
     for index, temp in enumerate((-40, 27, 125)):
         lines.append(f"temp_c_t{index} {temp}")
         for name, value in access.items():
