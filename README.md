@@ -8,8 +8,8 @@ tri-state inverter onto a static read bit line. A masked column rewrites its cel
 cell's own value through a static column retention loop. No write has a device overpower
 another, because the write word lines open the cell's loop first. A read does drive the read
 bit line against the column's weak keeper, whose current is at most 0.095 of the cell's read
-current over the swing to the sense trip (keeper bench, fs at -40 C, the worst of sf and fs at
-both ends of the temperature range; the limit is 0.25). A header gates the periphery rail in
+current over the swing to the sense trip (keeper bench on the schematic cell and periphery, fs
+at -40 C, the worst of sf and fs at both ends of the temperature range; the limit is 0.25). A header gates the periphery rail in
 standby while isolation clamps on the array rail hold every word line off.
 
 Only `signoff` decides whether the macro is signed off: it is a tool that this project needs
@@ -51,7 +51,7 @@ model with parameters fitted at the same corner. "Worst" is the worst corner or 
 | masked-column retention, flips in 20 mismatch samples | 0 | 0 | slow, -40 C | crl_mc |
 | masked cell's loop fully open, shortest | at least 3.0 ns | 6.45 ns | slow, sample 9 | crl_mc |
 | the same on the crossing runs | at least 3.0 ns | 6.47 ns | slow, 125 C | crl_mc |
-| keeper current over the cell's read current | 0.25 | 0.095 | fs, -40 C | keeper |
+| keeper current over the cell's read current | 0.25 | 0.095 | fs, -40 C | keeper, schematic |
 | standby current, all bits held at X = 1 | 1.5 uA at fast, 27 C | 0.228 uA | fast, 27 C | standby |
 | standby current, stretch | 20 uA at fast, 125 C | 4.82 uA | fast, 125 C | standby |
 | power-down release to READY | 100 ns at slow | 80.5 ns | slow, -40 C | wake |
@@ -63,7 +63,7 @@ model with parameters fitted at the same corner. "Worst" is the worst corner or 
 | word lines open outside the addressed row | 0 | 0 | typical | decode |
 | model read access against the extracted column | 15% at typical | 1.15% | typical | model_access |
 | the same at slow and fast | 15% | 1.21% | slow | model_access |
-| keeper over read current in the model's fit | 0.25 | 0.054 | typical | model_access |
+| keeper over read current in the model's fit | 0.25 | 0.054 | typical | model_access, extracted column |
 | sequencer bench and reset test, failed checks | 0 | 0 | Icarus | seq_bench |
 | sequencer setup slack, routed, 5% derate, 50 MHz | at least 0 | 14.53 ns | slow | seq_flow |
 | sequencer hold slack, routed, 5% derate | at least 0 | 0.185 ns | fast | seq_flow |

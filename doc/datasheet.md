@@ -129,7 +129,8 @@ X within 10% of its new level, the slower of a write of 0 and of 1 takes 0.19 ns
 
 The cell's read pull-up and pull-down drive RBL against the column's keeper. The keeper's
 current is at most 0.095 of the cell's read current over the swing to the sense
-inverter's trip point (keeper bench, extracted, the worst of sf and fs at -40 C and 125 C; the
+inverter's trip point (keeper bench on the schematic cell and periphery, the worst of sf and fs
+at -40 C and 125 C; the
 project holds it at or below 0.25).
 
 ## Power modes
