@@ -5,7 +5,9 @@ The plan of sitcrl was reviewed before design work by reading it against the spe
 the limits and the reference paper, working concrete cases by hand. A second reading of the
 plan and the specification added cases C1 to C3. Nothing in either reading was simulated. The
 first landed design was then read again with a few small decks of the reviewer's own and reruns
-of three benches, which added R13 to R20. The table keeps each finding, its severity, the fix
+of three benches, which added R13 to R20. The complete design was read by one reviewer with
+reruns of col_access and access at slow, and the stage-two plan against the drawn column, the
+top level and the sequencer's flow; those readings added R21 to R28. The table keeps each finding, its severity, the fix
 taken into the design, and the test or run that covers it. Where that test or run is not built
 yet, the item stands in ``signoff/pending``.
 
@@ -150,6 +152,67 @@ yet, the item stands in ``signoff/pending``.
        rises, between reads and during a write.
      - The datasheet's pin section and timing table; the column plot at slow shows Q during a
        read and a write.
+   * - R21
+     - The model took t_sense and t_out from a transient of the same column, rows and data as
+       the read it is compared with, so a bit-line or keeper fit off by 30% still passed.
+     - The model row judges less than it claims
+     - t_sense and t_out from a sense-stage run apart from the compared read, RBL driven by a
+       source along the model's own trajectory with the keeper and the extracted SO and Q
+       loads; the bit-line term integrated as C dV / (I_read(V) - I_keep(V)) over the DC
+       curves; a Miller term C_miller x VDD / 2 / I_trip from an AC run of SO onto RBL.
+     - model_access at typical, slow and fast (rows model_access, model_access_corners),
+       the errors in the design notes (Model's sense delay taken from the compared read); the
+       planted keeper fault (``tests/faults/keeper_short.patch``) fails row model_keeper_ratio.
+   * - R22
+     - Both sequencer registers power up in any code when RST_N is high while VDD rises; the
+       code ready_q = 1, header_on = 0 released the clamps and raised READY with VDDP at 0.
+     - Breaks a mode (power-up without reset)
+     - CLAMP, CLAMP_N, READY and READY_N decode ready_q AND header_on; an edge with PD low and
+       the header off starts a fresh settle; the datasheet asks for RST_N low while VDD rises.
+     - seq_bench case "every register code without reset" (16 codes, PD low and high), with
+       watchers on CLAMP and READY while HDR_N is high and on the settle count; the transistor
+       run ``make seq-powerup`` outside CI, in the design notes (Clamps released by a power-up
+       code).
+   * - R23
+     - The column benches loaded each word line with 22 fF, a third lighter than the macro's.
+     - A binding row judged on a lighter load
+     - ``sitcrl_sim/line_loads.py`` reads each line's wire and gate capacitance from the
+       extracted column; crl_mc, col_mask, col_access and model_access load each line with 15
+       times that column's share.
+     - crl_mc figures before and after, in the design notes (Word-line loads and CPU cuts).
+   * - R24
+     - The sequencer's flow draws a TopMetal ring on a die 6.6 times its area budget.
+     - Breaks the area budget and the abstract
+     - Its own floorplan with a small core, no ring, routing no higher than Metal3.
+     - Not yet built: a later issue draws the sequencer as a leaf (``signoff/pending``, R24).
+   * - R25
+     - Signal pins under a whole-box obstruction and power on horizontal Metal5 would leave a
+       chip flow no access to the macro.
+     - The macro cannot be connected in a chip flow
+     - Pins on Metal2 with the obstruction cut back, VDD and VSS on vertical Metal4 straps.
+     - Not yet built: the macro's abstract comes with its assembly (``signoff/pending``, R25).
+   * - R26
+     - Each column's 160 nm Metal1 VDDP rail (about 8.4 ohm) and the strap from the header never
+       reached a simulation, because extraction is capacitance only.
+     - Costs droop and loop-back margin in silicon while CI passes
+     - The rail and strap resistances, computed from the drawn and planned widths and lengths,
+       are resistors in the top level beside their computation; the droop row reads the
+       farthest column's VDDP; the header has its own droop row at fast.
+     - ``spice/generate_top.py`` (rstrap, rrail); row pattern_vddp_droop at every corner, now
+       at column 15 behind its rail; row header_vddp_droop in the periphery configuration. The
+       spread decoupling is for a later issue.
+   * - R27
+     - The flow's routed sequencer differs from the Yosys netlist that the runs simulate.
+     - Breaks the macro's LVS
+     - One sequencer netlist, the flow's final one, simulated and compared.
+     - Not yet built: a later issue draws the sequencer as a leaf (``signoff/pending``, R27).
+   * - R28
+     - A 180 CPU-minute target lies under a sign-off that spent 243.
+     - The budget as written cannot be met
+     - Structural cuts before solver settings, each cross-checked at slow, -40 C; the budget
+       stays a hard target.
+     - The CPU sum of the clean-clone run in the design notes (Simulation cost); cpu_budget in
+       ``signoff/pending`` while over.
    * - C1
      - A decoder that ignores A[3:1], two same-parity rows that open together, or swapped mask
        bits all pass the checkerboard, whose even and odd words are alike.

@@ -159,6 +159,33 @@ measured with RBL driven by a cell of the column through a word-line step, and t
 within 1.1 to 3.7% of the column in both polarities. Runs: model_access at typical, slow and
 fast, outside CI.
 
+### Model's sense delay taken from the compared read
+Cause: t_sense and t_out, 47 to 67% of the predicted access, came from a transient of the same
+column, rows and data as the read that the model is compared with, with a cell driving RBL, and
+the bit-line term used currents averaged over the swing. A bit-line or keeper fit off by 30%
+could still land inside the 15% row. Fix, in three steps, each run with model_access at
+typical, slow and fast (`signoff sim signoff/sitcrl.toml model_access --corner C`, extracted
+column, word lines loaded as in the macro):
+1. The sense stage runs apart: every word line closed and RBL driven by a source along the
+   model's own trajectory, t(V) = C_rbl x integral dV / (I_read(V) - I_keep(V)) from the DC
+   curves, with the keeper and the extracted SO and Q loads on the nets. The bit-line term is
+   that integral (I_net, the harmonic mean of the net current over the swing). The model then
+   read fast by 11.7% at typical (1.313 against 1.488 ns, Q falling), 14.6% at slow (2.347
+   against 2.749 ns) and 10.8% at fast (0.892 against 1.001 ns). Timing the column read at slow
+   split the gap: RWL 50% to RBL at the trip 1.421 ns against the model's 1.347 ns, the trip to
+   SO 50% 0.930 ns against 0.675 ns, SO to Q 0.397 ns against 0.325 ns. The sense stage, driven
+   by a source, feels none of the charge that SO's swing couples back onto RBL.
+2. A Miller term: C_miller, the capacitance from SO to RBL with RBL at the trip (an AC run with
+   the signal on SO, averaged over SO's swing: 5.4, 4.3 and 6.7 fF at typical, slow and fast,
+   mostly the long keeper's gates), and the cell's net current at the trip, I_trip. With the
+   whole swing, C_miller x VDD / I_trip, the model read slow by 8.1%, 1.1% and 16.6%.
+3. t_sense ends at SO 50%, so by then SO has swung VDD / 2: the term is C_miller x VDD / 2 /
+   I_trip. The model then reads 1.461 against 1.488 ns at typical (-1.8%), 2.533 against 2.749
+   ns at slow (-7.8%) and 1.029 against 1.001 ns at fast (+2.9%), Q falling, the slower polarity
+   at each corner.
+The keeper ratio is computed as before, so the planted keeper fault still moves row
+model_keeper_ratio. Each run spent 55 to 70 s of ngspice CPU.
+
 ### Miller charge in the small-signal C_rbl
 With SO free, the AC capacitance of RBL rose from 32 fF to about 340 fF near the trip, where
 the sense inverter's gain multiplies its gate-drain charge, and the swing average of C_rbl
