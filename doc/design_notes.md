@@ -58,6 +58,21 @@ typical, 1.20 V, 27 C, outside CI): .ic on the flops' latch nodes set ready_q = 
 until the first edge; HDR_N fell at 10.36 ns (the edge at 10 ns turned the header on), CLAMP fell
 at 70.42 ns and READY rose at 70.60 ns, on the third edge after it. The run took 26 s of CPU.
 
+### VDDP rail resistance out of every run
+Cause: extraction is capacitance only, so the 160 nm Metal1 VDDP rail inside each column and
+the strap from the header never reached a simulation, and pattern_vddp_droop read the header's
+output. Fix: `spice/generate_top.py` puts a resistor from the header's output along a Metal2
+strap (2.0 um wide as planned, 30 um to column 0, then 4.525 um a column: 1.545 ohm, then
+0.233 ohm a column) and, at each column, the column's rail as drawn (0.16 um by 10.06 um from
+its port to its top end, 62.9 squares at 0.135 ohm, 8.49 ohm) in series with the column's VDDP
+port, the kit's tech LEF giving the sheet resistances. The whole rail is in series with all of
+the column's VDDP load, which puts the write driver at the rail's far end. The droop row now
+reads column 15's VDDP behind its rail, 13.99 ohm from the header. Pattern at fast
+(`signoff sim signoff/sitcrl.toml pattern --corner fast`, extracted column, schematic header
+and row slice): 0.0475 x VDD at column 15 against 0.0447 x VDD at the header's output, limit
+0.05, 0 errors, 25.5 CPU minutes. The column's own VDDP capacitance behind its rail feeds
+most of the write driver's edge, so the rail adds only 0.003 x VDD.
+
 ## Layout
 
 ### Contacts and gate pads too close to the gates
