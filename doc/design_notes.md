@@ -67,7 +67,7 @@ strap (2.0 um wide as planned, 30 um to column 0, then 4.525 um a column: 1.545 
 its port to its top end, 62.9 squares at 0.135 ohm, 8.49 ohm) in series with the column's VDDP
 port, the kit's tech LEF giving the sheet resistances. The whole rail is in series with all of
 the column's VDDP load, which puts the write driver at the rail's far end. The droop row now
-reads column 15's VDDP behind its rail, 13.99 ohm from the header. Pattern at fast
+reads column 15's VDDP behind its rail, 13.5 ohm from the header. Pattern at fast
 (`signoff sim signoff/sitcrl.toml pattern --corner fast`, extracted column, schematic header
 and row slice): 0.0475 x VDD at column 15 against 0.0447 x VDD at the header's output, limit
 0.05, 0 errors, 25.5 CPU minutes. The column's own VDDP capacitance behind its rail feeds
