@@ -61,8 +61,8 @@ model with parameters fitted at the same corner. "Worst" is the worst corner or 
 | bits lost with VDD at 0.8 V in standby, stretch | 0 | 0 | slow, -40 C | retention |
 | unique words and lone mask bits, bit errors | 0 | 0 | typical | decode |
 | word lines open outside the addressed row | 0 | 0 | typical | decode |
-| model read access against the extracted column | 15% at typical | 1.15% | typical | model_access |
-| the same at slow and fast | 15% | 1.21% | slow | model_access |
+| model read access against the extracted column | 15% at typical | 2.0% | typical | model_access |
+| the same at slow and fast | 15% | 7.9% | slow | model_access |
 | keeper over read current in the model's fit | 0.25 | 0.054 | typical | model_access, extracted column |
 | sequencer bench and reset test, failed checks | 0 | 0 | Icarus | seq_bench |
 | sequencer setup slack, routed, 5% derate, 50 MHz | at least 0 | 14.53 ns | slow | seq_flow |
@@ -137,11 +137,15 @@ table, and adds these ports:
 Each read moves RBL from its last level to the trip of the sense inverter and then through the
 sense stage and the Q gate:
 
-    t_access = C_rbl x |V_trip - V_start| / (I_read - I_keep) + t_sense + t_out
+    t_access = C_rbl x |V_trip - V_start| / I_net + C_miller x VDD / 2 / I_trip + t_sense + t_out
+    I_net = |V_trip - V_start| / integral dV / (I_read(V) - I_keep(V)), over the swing
 
 C_rbl comes from an AC run of the extracted column, V_trip from the sense inverter's DC transfer
-curve, I_read and I_keep from a DC sweep of RBL averaged over the swing to the trip, and t_sense
-and t_out from a read of one cell into the real SO and Q loads. Leakage, with CLK stopped low,
+curve, I_net and I_trip (the net current at the trip) from a DC sweep of RBL, C_miller (SO onto
+RBL, mostly the keeper's gates) from an AC run with the signal on SO, and t_sense and t_out from
+a run of the sense stage alone: every word line closed and RBL driven by a source along the
+model's own trajectory, into the keeper and the real SO and Q loads. The model is therefore
+fitted apart from the column read that it is compared with. Leakage, with CLK stopped low,
 is the sum of the cells by stored bit, 16 column peripheries, 16 word-line drivers, 16 clamps,
 the header, the sequencer, the pin buffers and the decoder, each from a DC sweep of temperature
 in each power mode (active, isolated and standby). Dynamic power is not modelled.
@@ -154,15 +158,15 @@ this machine (signoff sim of model_access at each corner, extracted column), are
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| model access, ns | 1.462 | 2.689 | 0.982 |
-| extracted column access, ns | 1.479 | 2.722 | 0.993 |
-| error, slower polarity (limit 15%) | 1.2% | 1.2% | 1.1% |
-| error, faster polarity | 2.9% | 2.9% | 3.7% |
+| model access, ns | 1.461 | 2.533 | 1.029 |
+| extracted column access, ns | 1.490 | 2.750 | 1.013 |
+| error, slower polarity (limit 15%) | 2.0% | 7.9% | 1.6% |
+| error, faster polarity | 1.3% | 6.5% | 0.5% |
 | keeper current over read current (limit 0.25) | 0.054 | 0.100 | 0.030 |
-| model against column at 76 C, between fitted points | 2.2% | 2.2% | 0.0% |
-| model active leakage, testbench data, corner temperature, uA | 0.113 | 0.0124 | 8.03 |
-| model isolated leakage, testbench data, corner temperature, uA | 0.110 | 0.0124 | 7.30 |
-| model standby leakage, testbench data, corner temperature, uA | 0.0165 | 0.0033 | 4.62 |
+| model against column at 76 C, between fitted points | 1.8% | 5.2% | 0.8% |
+| model active leakage, testbench data, corner temperature, uA | 0.113 | 0.0124 | 8.11 |
+| model isolated leakage, testbench data, corner temperature, uA | 0.110 | 0.0124 | 7.39 |
+| model standby leakage, testbench data, corner temperature, uA | 0.0170 | 0.0034 | 4.70 |
 | leakage law against the swept standby total, worst | 1.4% | 2.2% | 1.1% |
 
 The corner temperatures are 27 C at typical, -40 C at slow and 125 C at fast. With X = 1 in every

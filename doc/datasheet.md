@@ -219,13 +219,15 @@ The model gives the read access and the standby current between the corners' own
 temperatures (Figure 3). Its parameters are fitted by the model_access bench at each corner
 from block runs of the extracted column and of the schematics of the other blocks, at the
 corner's supply only. Access figures are fitted at -40, 27 and 125 C and interpolated linearly,
-and leakage is fitted every 15 C and interpolated exponentially. The model's access lies within
-1.21% of the extracted column's at each corner's own temperature (model_access).
+and leakage is fitted every 15 C and interpolated exponentially. The sense stage is fitted on a
+run of its own, apart from the read that the model is compared with. The model's access lies
+within 7.9% of the extracted column's at each corner's own temperature (model_access, `make
+model-params`, extracted column), and reads fast at slow.
 
 | corner | model access, RWL to Q | extracted column | error |
 |---|---|---|---|
-| typical | 1.462 ns | 1.479 ns | 1.15% |
-| slow | 2.689 ns | 2.722 ns | 1.21% |
-| fast | 0.982 ns | 0.993 ns | 1.11% |
+| typical | 1.461 ns | 1.490 ns | 2.0% |
+| slow | 2.533 ns | 2.750 ns | 7.9% |
+| fast | 1.029 ns | 1.013 ns | 1.6% |
 
 ![model access and standby current over temperature](model_temperature.png)

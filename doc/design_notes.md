@@ -195,9 +195,12 @@ column, word lines loaded as in the macro):
    mostly the long keeper's gates), and the cell's net current at the trip, I_trip. With the
    whole swing, C_miller x VDD / I_trip, the model read slow by 8.1%, 1.1% and 16.6%.
 3. t_sense ends at SO 50%, so by then SO has swung VDD / 2: the term is C_miller x VDD / 2 /
-   I_trip. The model then reads 1.461 against 1.488 ns at typical (-1.8%), 2.533 against 2.749
-   ns at slow (-7.8%) and 1.029 against 1.001 ns at fast (+2.9%), Q falling, the slower polarity
-   at each corner.
+   I_trip. With the word-line loads read from the extracted column (`make model-params`, the
+   runs that wrote the committed parameter files), the model reads 1.461 against 1.490 ns at
+   typical (-2.0%), 2.533 against 2.750 ns at slow (-7.9%) and 1.029 against 1.013 ns at fast
+   (+1.6%), Q falling, the slower polarity at each corner; Q rising, -1.3%, -6.5% and +0.5%.
+   At 76 C, between fitted points, 1.8%, 5.2% and 0.8%.
+Steps 1 and 2 ran with stand-in word-line loads within 2% of the extracted ones.
 The keeper ratio is computed as before, so the planted keeper fault still moves row
 model_keeper_ratio. Each run spent 55 to 70 s of ngspice CPU.
 
