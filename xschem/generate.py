@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Periphery schematic writer.
 
-Types out the regular periphery blocks of sitcrl (rowdec, wldrv, wlclamp, header, ctrl) as
+Types out the regular periphery blocks of sitcrl (rowdec, wldrv, wlclamp, ctrl) as
 xschem schematics built from sg13_lv devices. The .sch files it writes are generated: edit
 this script, never them. Run from the project root: python3 xschem/generate.py
 """
@@ -208,40 +208,6 @@ def wlclamp():
     return s.write()
 
 
-def header():
-    s = Sheet("sitcrl_header", "sitcrl periphery header")
-    s.pins("in", ["HDR_N"])
-    s.pins("io", ["VDD", "VDDP", "VSS"])
-    s.text("HDR_N = 1 turns the header off and, once its gate is high, the VDDP pull-down on")
-    s.text("Break-before-make: the pull-down gate is NOR(HDR_N inverted, header gate inverted)")
-
-    s.inv("HDR_N", "EN", "VDD", 0.3, 0.45, note="input buffer, EN = 1 turns the periphery on")
-    s.newline()
-
-    # header gate driver: fast pull-up, slow pull-down
-    s.mos("p", "HG", "EN", "VDD", 2.0, 0.13, note="fast turn-off of the header")
-    s.mos("n", "HG", "EN", "VSS", 0.15, 1.0,
-          note="weak long-L pull-down, header gate falls over about 10 ns to limit in-rush")
-    s.newline()
-
-    # header switch, eight fingers of 5 um
-    s.mos("p", "VDDP", "HG", "VDD", 40.0, 0.13, ng=8,
-          note="header, 40 um: about 60 ohm on, sized for the VDDP droop row of the pattern run")
-    s.newline()
-
-    # break-before-make pull-down
-    s.inv("HG", "HG_N", "VDD", 0.15, 1.2, note="high-threshold sense of the header gate, NMOS weak")
-    s.nor2("EN", "HG_N", "PG", "VDD", 0.3, 0.6, note="pull-down enable only once the header gate is high")
-    s.mos("n", "VDDP", "PG", "VSS", 1.0, 0.13, note="VDDP pull-down, empties the rail within tens of ns")
-    s.newline()
-
-    # decoupling
-    for k in range(4):
-        s.mos("n", "VSS", "VDDP", "VSS", 10.0, 5.0, ng=2,
-              note="VDDP decoupling, four NMOS of 50 um2, about 3 pF in all" if k == 0 else None)
-    return s.write()
-
-
 def ctrl():
     s = Sheet("sitcrl_ctrl", "sitcrl control and pin buffers")
     inputs = ["RDE", "LBE", "WRE", "READY"] + [f"A{i}" for i in (3, 2, 1, 0)]
@@ -273,7 +239,7 @@ def ctrl():
 
 
 def main():
-    for build in (rowdec, wldrv, wlclamp, header, ctrl):
+    for build in (rowdec, wldrv, wlclamp, ctrl):
         path = build()
         print(f"generate: wrote {path.relative_to(HERE.parent)}")
     return 0
