@@ -170,14 +170,17 @@ v1 $hdr_x $track_a
 r m2 [expr {$hdr_x - 100}] 0 [expr {$hdr_x + 100}] $track_a
 
 # ---------------------------------------------------------------------------
-# header switch: eight PMOS fingers of 5 um above the drivers, one n-well with them
+# header switch: PMOS fingers of 5 um above the drivers, one n-well with them
 # ---------------------------------------------------------------------------
 
 set switch_bottom 7420
 set switch_top 12420
 set pitch [expr {$stripe + 130}]
-r pdiff $xr $switch_bottom [expr {$xr + 8 * $pitch + $stripe}] $switch_top
-for {set k 0} {$k < 9} {incr k} {
+# 12 fingers (60 um) where the schematic once had 8: with 40 um the droop row read 5.7% at fast
+set fingers 12
+set switch_right [expr {$xr + $fingers * $pitch + $stripe}]
+r pdiff $xr $switch_bottom $switch_right $switch_top
+for {set k 0} {$k <= $fingers} {incr k} {
   set sx [expr {$xr + $k * $pitch + $stripe / 2}]
   r pdc [expr {$sx - 80}] [expr {$switch_bottom + 100}] [expr {$sx + 80}] [expr {$switch_top - 100}]
   if {$k % 2 == 0} {
@@ -187,12 +190,12 @@ for {set k 0} {$k < 9} {incr k} {
     r via1 [expr {$sx - 100}] 11160 [expr {$sx + 100}] 11360
   }
 }
-for {set k 0} {$k < 8} {incr k} {
+for {set k 0} {$k < $fingers} {incr k} {
   set gx [expr {$xr + $k * $pitch + $stripe}]
   r poly $gx 6880 [expr {$gx + 130}] [expr {$switch_top + 180}]
 }
 # gate bar below the fingers, contacted under the last drain stripe
-r poly [expr {$xr + $stripe}] 6780 [expr {$xr + 7 * $pitch + $stripe + 130}] 7240
+r poly [expr {$xr + $stripe}] 6780 [expr {$switch_right - $stripe}] 7240
 set hg_x [expr {$xr + 7 * $pitch + $stripe / 2}]
 gate_pad $hg_x 7060
 v1 $hg_x 7060
@@ -204,9 +207,9 @@ r m2 [expr {$X(S4) - 100}] [expr {$track_a - 100}] [expr {$hg_x + 100}] [expr {$
 r m2 [expr {$hg_x - 100}] [expr {$track_a - 100}] [expr {$hg_x + 100}] 7060
 
 # n-well over the PMOS row and the switch, tied under the VDD rail
-r nwell [expr {$xr - 310}] [expr {$y_p - 310}] [expr {$xr + 8 * $pitch + $stripe + 310}] [expr {$switch_top + 310}]
-r nsd $xr 6330 [expr {$xr + 8 * $pitch + $stripe}] 6670
-r nsc [expr {$xr + 100}] 6420 [expr {$xr + 8 * $pitch + $stripe - 100}] 6580
+r nwell [expr {$xr - 310}] [expr {$y_p - 310}] [expr {$switch_right + 310}] [expr {$switch_top + 310}]
+r nsd $xr 6330 $switch_right 6670
+r nsc [expr {$xr + 100}] 6420 [expr {$switch_right - 100}] 6580
 
 # ---------------------------------------------------------------------------
 # rails and the VDDP output
@@ -217,11 +220,11 @@ set vss_right [expr {$X(S11) + 240}]
 r psd 0 80 $vss_right 400
 r psc 100 160 [expr {$vss_right - 100}] 320
 r m1 0 0 $vss_right $vss_top
-r m1 [expr {$xr - 100}] 6300 [expr {$xr + 8 * $pitch + $stripe + 100}] 6700
+r m1 [expr {$xr - 100}] 6300 [expr {$switch_right + 100}] 6700
 
 # VDDP leaves on the right edge, 800 wide on Metal1 and Metal2 over the whole height of the
 # switch, so the strap along the column bottoms can meet it at any height
-set edge_left [expr {$driver_right + 300}]
+set edge_left [expr {max($driver_right, $switch_right) + 300}]
 set edge_right [expr {$edge_left + 800}]
 r m1 [expr {$X(S13) - 130}] [expr {$y_n + 20}] $edge_left [expr {$y_n + 980}]
 r m1 $edge_left 700 $edge_right $switch_top
@@ -234,7 +237,7 @@ r m2 $stripe 11050 $edge_right 11470
 
 # ports
 port_at HDR_N m2 1 [expr {$hdr_x - 100}] 0 [expr {$hdr_x + 100}] 300
-port_at VDD m1 2 [expr {$xr - 100}] 6300 [expr {$xr + 8 * $pitch + $stripe + 100}] 6700
+port_at VDD m1 2 [expr {$xr - 100}] 6300 [expr {$switch_right + 100}] 6700
 port_at VDDP m2 3 $edge_left 700 $edge_right $switch_top
 port_at VSS m1 4 0 0 $vss_right $vss_top
 
