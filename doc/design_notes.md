@@ -382,3 +382,75 @@ Global connection skips a dont_touch instance (ODB-0383, a warning only), and a 
 slacks while the kept buffers' VDD and VSS stayed open. `flow/keep_cells.tcl` joins the supplies
 before it protects the cells, and `flow/seq_timing.tcl` now fails on any cell with an open
 supply pin.
+
+## Header drawn
+
+`layout/sitcrl_header.tcl` draws sitcrl_header in 31.64 um by 12.73 um (403 um2, against the
+250 um2 of the area budget). The four decoupling NMOS take 22.3 um by 11.4 um of it, and their
+200 um2 of gate alone is most of the budget. The switch is twelve PMOS fingers of 5 um above the
+gate drivers, in one n-well with the drivers' PMOS row. VDDP leaves on an edge 0.8 um wide on
+Metal1 and Metal2 at x 30.84 to 31.64 um, from y 0.70 to 12.42 um above the cell's bottom edge,
+so a strap along the column bottoms can meet it at the height of the columns' rail ends.
+
+The schematic `xschem/sitcrl_header.sch` is drawn by hand with wires and keeps the ports
+HDR_N, VDD, VDDP and VSS in that order. Two sizes changed from the earlier typed-out netlist.
+The switch went from 40 um (8 fingers) to 60 um (12 fingers) for the droop row below. Each
+decoupling NMOS is one 10 um finger where it was two of 5 um, at the same W and L, so that the
+drawn block needs three fewer source and drain stripes.
+
+The kit's DRC deck finds no violation, LVS matches 16 devices and 4 ports, and the extraction
+holds 45.8 fF of wiring (`signoff run signoff/sitcrl_periphery.toml --only drc,lvs,pex,spec,faults`).
+The project's own rule script finds 0 tie-distance and 0 wide-line-space violations. The
+planted slip `tests/faults/layout_header_gate.patch` (EN on Metal2 run across the switch gate's
+riser) is caught by LVS.
+
+### Header bench
+
+`benches/header.sp` feeds the extracted header's VDDP with 16 columns' write-driver edges at
+once, twice, and then a 2 mA step for the on-resistance. The edge current comes from a run of
+the extracted column outside CI at ff, 1.32 V, 125 C (D falling into an unmasked column, word
+lines closed): each write driver that pulls its WBL high draws 0.26 mA peak and 28.5 fC from
+VDDP in about 0.22 ns. The same run gave 38 fF of VDDP capacitance for each column (charge of a
+0.1 V step, devices included), where the extraction alone has about 1.4 fF of wiring on VDDP.
+The plan quoted 2.6 mA for each column's write edge. That figure was not seen here, and 16
+edges of 0.26 mA (4.1 mA) are what the bench applies.
+
+| corner | VDDP droop | droop, fraction of VDD | on-resistance |
+|---|---|---|---|
+| fast (ff, 1.32 V, 125 C) | 61.4 mV | 0.0465 (row header_vddp_droop, at most 0.05) | 27.4 ohm |
+| typical | 69.8 mV | 0.0582 | 35.2 ohm |
+| slow (ss, 1.08 V, -40 C) | 78.6 mV | 0.0728 | 46.3 ohm |
+
+These figures come from the extracted header, in `signoff sim signoff/sitcrl_periphery.toml
+header --corner CORNER` runs. The load is the fast edge current at every corner, so the
+typical and slow figures overstate the droop there, and only the fast row is judged. The
+droop at the header's output does not include the strap or the columns' own rails. From the
+kit's extraction values (0.088 ohm a square on Metal2), a strap 2 um wide on Metal2 from this
+edge to column 0's VDDP rail end adds 0.044 ohm for each um of its length, for example 1.3 ohm
+over 29.4 um (the 25 um row slice and 4.4 um into the column).
+
+The whole-macro rows (pattern, wake, standby) have not been rerun with the 60 um switch. Its
+off-current at standby is 1.5 times the 40 um switch's, and it takes more gate charge from
+the weak pull-down, so the VDDP ramp and the in-rush change too.
+
+CPU time in ngspice: 0.4 minutes for the column edge run, about 0.3 minutes for the header
+bench at three corners, the 40 um run and three switch widths on the schematic header. Magic,
+KLayout and netgen are not in that sum.
+
+### Header droop row missed with the 40 um switch
+The extracted header with the 40 um switch read 0.0568 of VDD at fast (41.7 ohm on). The
+schematic header with 40, 60 and 80 um switches read 0.0568, 0.0466 and 0.0394. The switch
+was widened to 60 um, the smallest of these that meets the row, to keep the area and the
+standby off-current down.
+
+### First layout failed three rules
+Magic's DRC found a Metal1 notch between the PG track and the pull-down's gate pad, active
+overhang under 0.23 um (Act.c) beside the 1 um pull-down where its VSS contact pad was only
+0.3 um tall, and the tallest driver PMOS within 0.3 um of the n-well tie (pSD.i). The PG track
+is now as tall as the pad, the contact pad matches the pull-down's width, and the tie, the VDD
+rail and the switch moved up by 0.1 um.
+
+### Wire labels named no net
+In the first hand-drawn schematic the nets EN, HG and PG were named only in the wires' own
+properties, and xschem called them net1 to net4, so the NOR gates' labelled EN and HG_N inputs
+were floating nets of their own. Label pins on those wires join them.
