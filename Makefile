@@ -90,9 +90,12 @@ build/layout/%.gds: layout/%.tcl
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# the column picture, committed beside its generator
+# the pictures, committed beside their generator
 .PHONY: picture
-picture: layout/sitcrl_col.png
+picture: layout/sitcrl_col.png layout/sitcrl_header.png
+
+layout/sitcrl_header.png: build/layout/sitcrl_header.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ --width 800 --height 330
 
 layout/sitcrl_col.png: build/layout/sitcrl_col.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --turn --width 1400 --height 160

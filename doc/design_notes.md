@@ -390,7 +390,7 @@ supply pin.
 200 um2 of gate alone is most of the budget. The switch is twelve PMOS fingers of 5 um above the
 gate drivers, in one n-well with the drivers' PMOS row. VDDP leaves on an edge 0.8 um wide on
 Metal1 and Metal2 at x 30.84 to 31.64 um, from y 0.70 to 12.42 um above the cell's bottom edge,
-so a strap along the column bottoms can meet it at the height of the columns' rail ends.
+so a strap along the column bottoms can meet it at the height of the columns' rail ends. `make picture` draws it as `layout/sitcrl_header.png`.
 
 The schematic `xschem/sitcrl_header.sch` is drawn by hand with wires and keeps the ports
 HDR_N, VDD, VDDP and VSS in that order. Two sizes changed from the earlier typed-out netlist.
@@ -423,7 +423,16 @@ edges of 0.26 mA (4.1 mA) are what the bench applies.
 
 These figures come from the extracted header, in `signoff sim signoff/sitcrl_periphery.toml
 header --corner CORNER` runs. The load is the fast edge current at every corner, so the
-typical and slow figures overstate the droop there, and only the fast row is judged. The
+typical and slow figures overstate the droop there, and only the fast row is judged. Runs of
+the extracted column outside CI gave 0.105 mA peak and 22.6 fC for each write edge at ss,
+1.08 V, -40 C, and 0.116 mA and 23.4 fC at fs, 1.08 V, 125 C. Hand-run copies of the header
+bench with those edges (schematic header, whose droop at fast agrees with the extracted one
+within 0.1 mV) read 0.0390 and 0.0431 of VDD, so fast is the worst of the three.
+
+The same bench at the crossings of the ranges, with the fast load throughout, read 0.0728 at
+slow, -40 C, 0.0634 at ff, 1.08 V, 125 C, 0.0635 and 0.0687 at sf at -40 C and 125 C, and 0.0685
+and 0.0739 at fs at -40 C and 125 C, with on-resistances from 33.8 ohm (sf, -40 C) to 48.7 ohm
+(fs, 125 C). These overstate the droop in the same way and are not rows. The
 droop at the header's output does not include the strap or the columns' own rails. From the
 kit's extraction values (0.088 ohm a square on Metal2), a strap 2 um wide on Metal2 from this
 edge to column 0's VDDP rail end adds 0.044 ohm for each um of its length, for example 1.3 ohm
@@ -433,8 +442,9 @@ The whole-macro rows (pattern, wake, standby) have not been rerun with the 60 um
 off-current at standby is 1.5 times the 40 um switch's, and it takes more gate charge from
 the weak pull-down, so the VDDP ramp and the in-rush change too.
 
-CPU time in ngspice: 0.4 minutes for the column edge run, about 0.3 minutes for the header
-bench at three corners, the 40 um run and three switch widths on the schematic header. Magic,
+CPU time in ngspice: 1.5 minutes for the three column edge runs and about 1 minute for the
+header bench (three corners, six crossings, the 40 um run, the sign-off run, three switch
+widths and two corner loads on the schematic header), 2.5 minutes in all. Magic,
 KLayout and netgen are not in that sum.
 
 ### Header droop row missed with the 40 um switch
@@ -451,6 +461,6 @@ is now as tall as the pad, the contact pad matches the pull-down's width, and th
 rail and the switch moved up by 0.1 um.
 
 ### Wire labels named no net
-In the first hand-drawn schematic the nets EN, HG and PG were named only in the wires' own
-properties, and xschem called them net1 to net4, so the NOR gates' labelled EN and HG_N inputs
-were floating nets of their own. Label pins on those wires join them.
+In the first hand-drawn schematic the nets EN, HG, PG_p and PG were named only in the wires'
+own properties, and xschem called them net1 to net4, so the NOR gates' labelled EN inputs
+were a net apart from the input buffer's output. Label pins on those wires join them.
