@@ -440,7 +440,9 @@ over 29.4 um (the 25 um row slice and 4.4 um into the column).
 
 The whole-macro rows (pattern, wake, standby) have not been rerun with the 60 um switch. Its
 off-current at standby is 1.5 times the 40 um switch's, and it takes more gate charge from
-the weak pull-down, so the VDDP ramp and the in-rush change too.
+the weak pull-down, so the VDDP ramp and the in-rush change too. col_mask at fast, which takes VDDP from the
+schematic header, still reads 0 masked and 1 unmasked flips with the 60 um switch, and a VDDP
+droop of 0.0237 of VDD.
 
 CPU time in ngspice: 1.5 minutes for the three column edge runs and about 1 minute for the
 header bench (three corners, six crossings, the 40 um run, the sign-off run, three switch
