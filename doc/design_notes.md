@@ -446,7 +446,8 @@ droop of 0.0237 of VDD.
 
 CPU time in ngspice: 1.5 minutes for the three column edge runs and about 1 minute for the
 header bench (three corners, six crossings, the 40 um run, the sign-off run, three switch
-widths and two corner loads on the schematic header), 2.5 minutes in all. Magic,
+widths and two corner loads on the schematic header), and 0.3 minutes for col_mask at fast,
+2.8 minutes in all. Magic,
 KLayout and netgen are not in that sum.
 
 ### Header droop row missed with the 40 um switch
