@@ -4,8 +4,8 @@
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out_dir
 cd $out_dir
-# start from nothing: a cell left from an earlier run would keep its instances
-foreach stale [glob -nocomplain sitcrl_*.mag] { file delete $stale }
+# start from nothing: a cell of the column left from an earlier run would keep its instances
+foreach stale [glob -nocomplain sitcrl_col*.mag sitcrl_cell*.mag sitcrl_colper*.mag] { file delete $stale }
 
 proc r {layer x1 y1 x2 y2} {
   box values [expr {$x1 / 1000.0}]um [expr {$y1 / 1000.0}]um [expr {$x2 / 1000.0}]um [expr {$y2 / 1000.0}]um
