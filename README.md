@@ -92,6 +92,16 @@ netgen, Yosys with `read_slang`, OpenROAD with the stock flow under `$FLOW_HOME`
 `.ci/run` installs make and pip with apt, checks that the other tools are present, and runs
 `make check` from a clean build. `make seq-flow` takes the sequencer through the stock flow alone.
 
+## Power-up
+
+Hold RST_N low while VDD rises. If it is high, the sequencer's registers come up in any code,
+but none of them releases the word-line clamps or raises READY while the header is off: the
+clamps and READY decode both registers, and the first clock edge with PD low turns the header on
+and counts the full settle before READY rises (seq_bench, every register code without reset; the
+transistor run `make seq-powerup`, in the design notes). A code that comes up with the header on
+lets VDDP ramp at once; a reset or a power-down and wake-up brings the macro back into its
+sequence. The datasheet gives the rule with the wake-up sequence.
+
 ## Datasheet
 
 `doc/datasheet.md` is written for an integrator. It gives the pins and what Q shows between
