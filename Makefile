@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/sitcrl.toml
 CORNER ?= typical
 
 SCHEMATICS := sitcrl_cell sitcrl_colper sitcrl_rowdec sitcrl_wldrv sitcrl_wlclamp sitcrl_header sitcrl_ctrl
-GENERATED_SCH := sitcrl_rowdec sitcrl_wldrv sitcrl_wlclamp sitcrl_header sitcrl_ctrl
+GENERATED_SCH := sitcrl_rowdec sitcrl_header sitcrl_ctrl
 BENCHES := pattern access standby wake retention decode crl_mc
 SEQUENCES := pattern access standby wake retention decode
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq))
@@ -82,9 +82,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 all: layout
-layout: build/layout/sitcrl_col.gds
+layout: build/layout/sitcrl_col.gds build/layout/sitcrl_wldrv.gds build/layout/sitcrl_wlclamp.gds
 
 build/layout/sitcrl_col.gds: layout/sitcrl_col.tcl
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# the row slice, one script a block
+build/layout/sitcrl_wldrv.gds build/layout/sitcrl_wlclamp.gds: build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
