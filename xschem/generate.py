@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Periphery schematic writer.
 
-Types out the regular periphery blocks of sitcrl (rowdec, wldrv, wlclamp, header, ctrl) as
+Types out the regular periphery blocks of sitcrl (rowdec, header, ctrl) as
 xschem schematics built from sg13_lv devices. The .sch files it writes are generated: edit
 this script, never them. Run from the project root: python3 xschem/generate.py
 """
@@ -171,43 +171,6 @@ def rowdec():
     return s.write()
 
 
-def wldrv():
-    s = Sheet("sitcrl_wldrv", "sitcrl word-line driver")
-    s.pins("in", ["RSEL_N", "WSEL_N"])
-    s.pins("out", ["RE", "RE_N", "WE", "WE_N"])
-    s.pins("io", ["VDD", "VDDP", "VSS"])
-    s.text("Each select gives a true and a complement of equal depth: INV then INV, against an on TG then INV")
-
-    for sel, true, comp in (("RSEL_N", "RE", "RE_N"), ("WSEL_N", "WE", "WE_N")):
-        # complement path: two inverters
-        s.inv(sel, f"{sel}_B", "VDDP", 0.3, 0.45, note="first stage, one NAND3 load")
-        s.inv(f"{sel}_B", comp, "VDDP", 0.6, 1.2, note="complement into two NOR inputs of the clamp")
-        # true path: always-on TG stands in for one inverter delay
-        s.tg_on(sel, f"{sel}_D", "VDDP", 0.3, 0.3, note="always-on TG, matches the first inverter's delay")
-        s.inv(f"{sel}_D", true, "VDDP", 0.6, 1.2, note="true into two NAND inputs of the clamp")
-        s.newline()
-    return s.write()
-
-
-def wlclamp():
-    s = Sheet("sitcrl_wlclamp", "sitcrl word-line clamp")
-    s.pins("in", ["RE", "RE_N", "WE", "WE_N", "CLAMP", "CLAMP_N"])
-    s.pins("out", ["WWL", "WWLB", "RWL", "RWLB"])
-    s.pins("io", ["VDD", "VSS"])
-    s.text("Last word-line stage on VDD, and the isolation clamp: WWL = NOR(WE_N, CLAMP), WWLB = NAND(WE, CLAMP_N)")
-    s.text("Each line carries 16 cells (32 gates of 0.15 x 0.13 um, about 6 fF) and about 10 fF of wire")
-
-    s.nor2("WE_N", "CLAMP", "WWL", "VDD", 0.6, 1.6,
-           note="series PMOS 1.6 um so the rise matches the WWLB fall")
-    s.newline()
-    s.nand2("WE", "CLAMP_N", "WWLB", "VDD", 1.2, 1.2, note="series NMOS 1.2 um")
-    s.newline()
-    s.nor2("RE_N", "CLAMP", "RWL", "VDD", 0.6, 1.6, note="read line, same load as WWL")
-    s.newline()
-    s.nand2("RE", "CLAMP_N", "RWLB", "VDD", 1.2, 1.2, note="read line complement")
-    return s.write()
-
-
 def header():
     s = Sheet("sitcrl_header", "sitcrl periphery header")
     s.pins("in", ["HDR_N"])
@@ -273,7 +236,7 @@ def ctrl():
 
 
 def main():
-    for build in (rowdec, wldrv, wlclamp, header, ctrl):
+    for build in (rowdec, header, ctrl):
         path = build()
         print(f"generate: wrote {path.relative_to(HERE.parent)}")
     return 0
