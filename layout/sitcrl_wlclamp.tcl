@@ -190,7 +190,8 @@ nand_gate [lindex $x0 3] RWLB CLAMP_N RWLB
 r nwell 0 1600 $width [expr {$row_h + 440}]
 
 # substrate and well ties, shared with the mirrored neighbour as in the cell
-r psd 250 -200 560 200
+# the tie is sized for the pSD minimum area of 0.25 um2
+r psd 200 -250 700 250
 r psc 320 -80 480 80
 r nsd 250 [expr {$row_h - 200}] 560 [expr {$row_h + 200}]
 r nsc 320 [expr {$row_h - 80}] 480 [expr {$row_h + 80}]

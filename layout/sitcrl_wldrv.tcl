@@ -176,7 +176,8 @@ set write [select_block 6720 WSEL_N WE_N WE]
 r nwell 0 1110 $width [expr {$row_h + 440}]
 
 # substrate tie under the VSS rail, well tie on the VDD line
-r psd 250 -200 560 200
+# the tie is sized for the pSD minimum area of 0.25 um2
+r psd 200 -250 700 250
 r psc 320 -80 480 80
 r nsd 250 2100 560 2500
 r nsc 320 2220 480 2380
