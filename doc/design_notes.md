@@ -382,3 +382,72 @@ Global connection skips a dont_touch instance (ODB-0383, a warning only), and a 
 slacks while the kept buffers' VDD and VSS stayed open. `flow/keep_cells.tcl` joins the supplies
 before it protects the cells, and `flow/seq_timing.tcl` now fails on any cell with an open
 supply pin.
+
+## Row slice drawn
+
+Each row has one `sitcrl_wldrv` and one `sitcrl_wlclamp`, drawn by `layout/sitcrl_wldrv.tcl` and
+`layout/sitcrl_wlclamp.tcl` at the 2.82 um row pitch. Both blocks share the VSS rail at the
+bottom edge, as the cells do, and mirror with their row. The driver's top rail is VDDP and the
+clamp's is VDD; each stops 0.1 um short of the shared edge. The driver's N-well is VDD, tied
+inside the block and carried on a Metal2 line over the full row height. The four word lines
+leave the clamp's right edge on Metal3 at the heights where column 0 takes them, and the
+driver hands RE_N, WE_N, WE and RE to the clamp on the same four tracks. CLAMP and CLAMP_N
+run vertically on Metal2 and join the next row by abutment. `tests/test_row_slice.py` places
+the clamp against column 0 in unmirrored and mirrored rows and checks that every port box meets
+its own track and no other.
+
+Devices wider than the row allows are folded. A series pair wider than 0.6 um is drawn as two
+stacks of half width in parallel, and the schematics show the same two stacks, so LVS compares
+like with like.
+
+| block | width | height | area at the row pitch | signoff area figure |
+|---|---|---|---|---|
+| sitcrl_wldrv | 12.5 um | 2.82 um | 35.3 um2 | 44.25 um2 |
+| sitcrl_wlclamp | 12.5 um | 2.82 um | 35.3 um2 | 44.25 um2 |
+
+The two blocks together are 25.0 um wide, which is the row slice width budget exactly. The
+signoff area figure includes the rails, ties and N-well that overhang the row edges.
+
+`signoff run signoff/sitcrl_periphery.toml --only drc,lvs,pex` finds no DRC error, an LVS match
+and a clean extraction for both blocks; the same run fails on `sitcrl_header`, which has no
+layout yet. The own rules benches find 0 LU.b violations and 0 wide-line spacing violations on
+either block. The planted fault `layout_clamp_port_swap` (the clamp's WWL and WWLB labels
+exchanged) is caught by LVS.
+
+The bench `row_slice` drives one extracted driver and clamp from the decoder's NAND3 in the
+write-cycle phase timing, with VDDP at VDD and the clamps released. Each word line runs through
+16 Metal3 sections of 1.99 ohm with the per-column line capacitance. The run used stand-in
+capacitances of 2.3 fF (WWL), 2.56 fF (WWLB), 1.9 fF (RWL) and 1.94 fF (RWLB) a column, until
+the loads from the extracted column are generated.
+
+| figure at the far column, slow, extracted row slice | value | limit |
+|---|---|---|
+| WWL and WWLB skew at the 90% points, loop opening | 26.6 ps | 50 ps |
+| WWL and WWLB skew at the 90% points, release | 58.1 ps | 50 ps, missed |
+| WWL rise and fall, 10-90 | 511 ps, 364 ps | reported |
+| WWLB fall and rise, 10-90 | 545 ps, 291 ps | reported |
+| RWL rise and fall, 10-90 | 429 ps, 307 ps | reported |
+| RWLB fall and rise, 10-90 | 416 ps, 225 ps | reported |
+
+These figures come from `signoff sim signoff/sitcrl_periphery.toml row_slice --corner slow` on the
+extracted layout. Each row slice run took 2 to 5 s of ngspice analysis time (3.3 s for the first
+extracted run, 5.0 s for the second, 2.4 s for one schematic run); the own rules benches and the
+DRC, LVS and extraction runs took seconds each.
+
+### WWL and WWLB skew at slow
+With the sizes of the typed-out schematic (WWLB NAND with 1.2 um series NMOS and 1.2 um PMOS),
+the extracted row slice opened the loop with 191.5 ps of skew at slow, because WWLB fell well
+ahead of the series-PMOS WWL rise. The NAND's series NMOS stacks are now 0.4 um each and its
+PMOS 1.5 um, which gives 26.6 ps at the opening. The release still misses its limit at 58.1 ps,
+because WWL falls through its parallel NMOS before WWLB rises. The row fails in CI until the
+NOR's NMOS is narrowed or the NAND's PMOS widened further, which needs a taller P row or a third
+finger in the clamp.
+
+### Via cuts read as one array
+The first driver layout passed Magic's DRC and matched in Magic's own extraction, yet LVS from
+the GDS joined WE with the D node of the write select. The two via2 cuts stood 0.22 um apart,
+and Magic reading the GDS took them as one via array. The WE via now stands 0.26 um from D's.
+
+### pSD area of the ties
+KLayout's deck refused the substrate ties (pSD.k, 0.25 um2 minimum area). The ties are now
+0.5 um by 0.5 um.
