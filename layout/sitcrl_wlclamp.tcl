@@ -74,31 +74,36 @@ proc poly_contact {x y} {
 }
 
 # NOR: WWL = NOR(A, C) with the series PMOS stack folded in two
-#   P: VDD A - C OUT C - A VDD     N: VSS A OUT C VSS C OUT A VSS
+#   P: VDD A - C OUT C - A VDD     N: VSS A OUT C VSS
 proc nor_gate {x0 a c out} {
   global bar n_bottom band band_y track row_h
   set n_top [expr {$n_bottom + 300}]
   set p_bottom 1730
   set p_top 2530
 
-  # N fingers 0.3 um each, two for each input: 0.6 um as in the schematic
-  diff_row ndiff $x0 $n_bottom $n_top {VSS OUT VSS OUT VSS} \
-      [dict create VSS {760 920} OUT {760 920}]
+  # one N finger of 0.3 um for each input, so WWL falls no sooner than WWLB rises at release
+  r ndiff [expr {[column_x $x0 0] - 150}] $n_bottom [expr {[column_x $x0 4] + 150}] $n_top
+  foreach k {0 2 4} {
+    set x [column_x $x0 $k]
+    r ndc [expr {$x - 80}] 760 [expr {$x + 80}] 920
+    r m1 [expr {$x - 80}] 710 [expr {$x + 80}] 970
+  }
   # P stacks 0.8 um each, two in parallel for the 1.6 um series pair
   diff_row pdiff $x0 $p_bottom $p_top {VDD - OUT - VDD} \
       [dict create VDD {1870 2030 2210 2370} OUT {1870 2030 2210 2370}]
   r nwell [expr {[column_x $x0 0] - 460}] [expr {$p_bottom - 310}] [expr {[column_x $x0 8] + 460}] [expr {$row_h + 440}]
 
   # rail straps
-  foreach k {0 4 8} { set x [column_x $x0 $k]; r m1 [expr {$x - 80}] -110 [expr {$x + 80}] 970 }
+  foreach k {0 4} { set x [column_x $x0 $k]; r m1 [expr {$x - 80}] -110 [expr {$x + 80}] 970 }
   foreach k {0 8} { set x [column_x $x0 $k]; r m1 [expr {$x - 80}] 1820 [expr {$x + 80}] 2930 }
 
   # outer fingers (A) joined under the VSS rail, contact on the first
   foreach k {1 7} { gate [column_x $x0 $k] [lindex $bar 0] [expr {$p_top + 180}] }
   r poly [expr {[column_x $x0 1] - 65}] [lindex $bar 0] [expr {[column_x $x0 7] + 65}] [lindex $bar 1]
   poly_contact [column_x $x0 1] $band_y
-  # inner fingers (C) joined by a bar in the gap
-  foreach k {3 5} { gate [column_x $x0 $k] [expr {$n_bottom - 180}] [expr {$p_top + 180}] }
+  # inner fingers (C) joined by a bar in the gap; the second is a P finger only
+  gate [column_x $x0 3] [expr {$n_bottom - 180}] [expr {$p_top + 180}]
+  gate [column_x $x0 5] [expr {$band_y - 150}] [expr {$p_top + 180}]
   r poly [expr {[column_x $x0 3] - 65}] [expr {$band_y - 150}] [expr {[column_x $x0 5] + 65}] [expr {$band_y + 150}]
   poly_contact [column_x $x0 4] $band_y
 
@@ -111,12 +116,10 @@ proc nor_gate {x0 a c out} {
   v1 [column_x $x0 8] $band_y
 
   # output onto its word-line track
-  foreach k {2 6} {
-    set x [column_x $x0 $k]
-    v1 $x 840
-    m2v $x 840 $track($out)
-    v2 $x $track($out)
-  }
+  set x [column_x $x0 2]
+  v1 $x 840
+  m2v $x 840 $track($out)
+  v2 $x $track($out)
   set x [column_x $x0 4]
   v1 $x 2100
   m2v $x 2100 $track($out)
