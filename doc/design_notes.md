@@ -396,9 +396,11 @@ run vertically on Metal2 and join the next row by abutment. `tests/test_row_slic
 the clamp against column 0 in unmirrored and mirrored rows and checks that every port box meets
 its own track and no other.
 
-Devices wider than the row allows are folded. A series pair wider than 0.6 um is drawn as two
-stacks of half width in parallel, and the schematics show the same two stacks, so LVS compares
-like with like.
+Devices wider than the row allows are folded. A series pair is drawn as two stacks of half
+width in parallel, and the schematics show the same two stacks, so LVS compares like with like.
+The clamp's sizes differ from the earlier typed-out schematic: WWLB and RWLB NANDs have 1.5 um
+PMOS and series NMOS stacks of 0.4 um, and the WWL and RWL NORs have 0.3 um NMOS, for the skew
+below.
 
 | block | width | height | area at the row pitch | signoff area figure |
 |---|---|---|---|---|
@@ -422,26 +424,31 @@ the loads from the extracted column are generated.
 
 | figure at the far column, slow, extracted row slice | value | limit |
 |---|---|---|
-| WWL and WWLB skew at the 90% points, loop opening | 26.6 ps | 50 ps |
-| WWL and WWLB skew at the 90% points, release | 58.1 ps | 50 ps, missed |
-| WWL rise and fall, 10-90 | 511 ps, 364 ps | reported |
+| WWL and WWLB skew at the 90% points, loop opening | 41.8 ps | 50 ps |
+| WWL and WWLB skew at the 90% points, release | 20.7 ps | 50 ps |
+| WWL rise and fall, 10-90 | 502 ps, 707 ps | reported |
 | WWLB fall and rise, 10-90 | 545 ps, 291 ps | reported |
-| RWL rise and fall, 10-90 | 429 ps, 307 ps | reported |
+| RWL rise and fall, 10-90 | 420 ps, 594 ps | reported |
 | RWLB fall and rise, 10-90 | 416 ps, 225 ps | reported |
 
 These figures come from `signoff sim signoff/sitcrl_periphery.toml row_slice --corner slow` on the
-extracted layout. Each row slice run took 2 to 5 s of ngspice analysis time (3.3 s for the first
-extracted run, 5.0 s for the second, 2.4 s for one schematic run); the own rules benches and the
-DRC, LVS and extraction runs took seconds each.
+extracted layout. The same bench outside the row's corner gave 3.9 ps (opening) and 2.0 ps
+(release) at typical, and 59.9 ps and 11.1 ps at fast, 125 C. The fast opening is over 50 ps, but
+the budget states the skew at slow only, so no row judges it.
+
+The eight row slice runs (five extracted, three schematic while sizing) took 35 s of ngspice
+analysis time together, 2.4 s to 5.9 s each. The own rules benches and the DRC, LVS and
+extraction runs took seconds each.
 
 ### WWL and WWLB skew at slow
 With the sizes of the typed-out schematic (WWLB NAND with 1.2 um series NMOS and 1.2 um PMOS),
 the extracted row slice opened the loop with 191.5 ps of skew at slow, because WWLB fell well
-ahead of the series-PMOS WWL rise. The NAND's series NMOS stacks are now 0.4 um each and its
-PMOS 1.5 um, which gives 26.6 ps at the opening. The release still misses its limit at 58.1 ps,
-because WWL falls through its parallel NMOS before WWLB rises. The row fails in CI until the
-NOR's NMOS is narrowed or the NAND's PMOS widened further, which needs a taller P row or a third
-finger in the clamp.
+ahead of the series-PMOS WWL rise. With the NAND's series NMOS stacks at 0.4 um each and its
+PMOS at 1.5 um the opening came to 26.6 ps, but the release missed at 58.1 ps, because WWL fell
+through its 0.6 um parallel NMOS before WWLB rose. Each NOR input now has one 0.3 um NMOS
+finger, which gives 41.8 ps at the opening and 20.7 ps at the release. RWL shares the NOR's
+layout, so its fall is slower too (594 ps); the read ends with RDE at 19 ns, far from any
+other phase.
 
 ### Via cuts read as one array
 The first driver layout passed Magic's DRC and matched in Magic's own extraction, yet LVS from
