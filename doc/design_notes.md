@@ -436,6 +436,12 @@ extracted layout. The same bench outside the row's corner gave 3.9 ps (opening) 
 (release) at typical, and 59.9 ps and 11.1 ps at fast, 125 C. The fast opening is over 50 ps, but
 the budget states the skew at slow only, so no row judges it.
 
+With the resized clamp schematic, the column benches that instantiate the row slice still pass
+at slow: col_mask gives 0 masked and 1 unmasked flip, and crl_mc (nominal, no mismatch samples)
+gives 0 flips, 16 words with RBL opposite, a loop open time of 6.53 ns at -40 C and 6.47 ns at
+125 C, and an X margin of 0.533 V. These runs took 22.6 s (col_mask) and 283 s (crl_mc, both
+temperatures) of ngspice analysis time. The 20-sample mismatch runs were not rerun.
+
 The eight row slice runs (five extracted, three schematic while sizing) took 35 s of ngspice
 analysis time together, 2.4 s to 5.9 s each. The own rules benches and the DRC, LVS and
 extraction runs took seconds each.
