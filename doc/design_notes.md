@@ -532,3 +532,85 @@ rail and the switch moved up by 0.1 um.
 In the first hand-drawn schematic the nets EN, HG, PG_p and PG were named only in the wires'
 own properties, and xschem called them net1 to net4, so the NOR gates' labelled EN inputs
 were a net apart from the input buffer's output. Label pins on those wires join them.
+
+## Row slice drawn
+
+Each row has one `sitcrl_wldrv` and one `sitcrl_wlclamp`, drawn by `layout/sitcrl_wldrv.tcl` and
+`layout/sitcrl_wlclamp.tcl` at the 2.82 um row pitch. Both blocks share the VSS rail at the
+bottom edge, as the cells do, and mirror with their row. The driver's top rail is VDDP and the
+clamp's is VDD; each stops 0.1 um short of the shared edge. The driver's N-well is VDD, tied
+inside the block and carried on a Metal2 line over the full row height. The four word lines
+leave the clamp's right edge on Metal3 at the heights where column 0 takes them, and the
+driver hands RE_N, WE_N, WE and RE to the clamp on the same four tracks. CLAMP and CLAMP_N
+run vertically on Metal2 and join the next row by abutment. `tests/test_row_slice.py` places
+the clamp against column 0 in unmirrored and mirrored rows and checks that every port box meets
+its own track and no other.
+
+Devices wider than the row allows are folded. A series pair is drawn as two stacks of half
+width in parallel, and the schematics show the same two stacks, so LVS compares like with like.
+The clamp's sizes differ from the earlier typed-out schematic: WWLB and RWLB NANDs have 1.5 um
+PMOS and series NMOS stacks of 0.4 um, and the WWL and RWL NORs have 0.3 um NMOS, for the skew
+below.
+
+| block | width | height | area at the row pitch | signoff area figure |
+|---|---|---|---|---|
+| sitcrl_wldrv | 12.5 um | 2.82 um | 35.3 um2 | 44.25 um2 |
+| sitcrl_wlclamp | 12.5 um | 2.82 um | 35.3 um2 | 44.25 um2 |
+
+The two blocks together are 25.0 um wide, which is the row slice width budget exactly. The
+signoff area figure includes the rails, ties and N-well that overhang the row edges.
+
+`signoff run signoff/sitcrl_periphery.toml --only drc,lvs,pex` finds no DRC error, an LVS match
+and a clean extraction for both blocks; the same run fails on `sitcrl_header`, which has no
+layout yet. The own rules benches find 0 LU.b violations and 0 wide-line spacing violations on
+either block. The planted fault `layout_clamp_port_swap` (the clamp's WWL and WWLB labels
+exchanged) is caught by LVS.
+
+The bench `row_slice` drives one extracted driver and clamp from the decoder's NAND3 in the
+write-cycle phase timing, with VDDP at VDD and the clamps released. Each word line runs through
+16 Metal3 sections of 1.99 ohm with the per-column line capacitance. The run used stand-in
+capacitances of 2.3 fF (WWL), 2.56 fF (WWLB), 1.9 fF (RWL) and 1.94 fF (RWLB) a column, until
+the loads from the extracted column are generated.
+
+| figure at the far column, slow, extracted row slice | value | limit |
+|---|---|---|
+| WWL and WWLB skew at the 90% points, loop opening | 41.8 ps | 50 ps |
+| WWL and WWLB skew at the 90% points, release | 20.7 ps | 50 ps |
+| WWL rise and fall, 10-90 | 502 ps, 707 ps | reported |
+| WWLB fall and rise, 10-90 | 545 ps, 291 ps | reported |
+| RWL rise and fall, 10-90 | 420 ps, 594 ps | reported |
+| RWLB fall and rise, 10-90 | 416 ps, 225 ps | reported |
+
+These figures come from `signoff sim signoff/sitcrl_periphery.toml row_slice --corner slow` on the
+extracted layout. The same bench outside the row's corner gave 3.9 ps (opening) and 2.0 ps
+(release) at typical, and 59.9 ps and 11.1 ps at fast, 125 C. The fast opening is over 50 ps, but
+the budget states the skew at slow only, so no row judges it.
+
+With the resized clamp schematic, the column benches that instantiate the row slice still pass
+at slow: col_mask gives 0 masked and 1 unmasked flip, and crl_mc (nominal, no mismatch samples)
+gives 0 flips, 16 words with RBL opposite, a loop open time of 6.53 ns at -40 C and 6.47 ns at
+125 C, and an X margin of 0.533 V. These runs took 22.6 s (col_mask) and 283 s (crl_mc, both
+temperatures) of ngspice analysis time. The 20-sample mismatch runs were not rerun.
+
+The eight row slice runs (five extracted, three schematic while sizing) took 35 s of ngspice
+analysis time together, 2.4 s to 5.9 s each. The own rules benches and the DRC, LVS and
+extraction runs took seconds each.
+
+### WWL and WWLB skew at slow
+With the sizes of the typed-out schematic (WWLB NAND with 1.2 um series NMOS and 1.2 um PMOS),
+the extracted row slice opened the loop with 191.5 ps of skew at slow, because WWLB fell well
+ahead of the series-PMOS WWL rise. With the NAND's series NMOS stacks at 0.4 um each and its
+PMOS at 1.5 um the opening came to 26.6 ps, but the release missed at 58.1 ps, because WWL fell
+through its 0.6 um parallel NMOS before WWLB rose. Each NOR input now has one 0.3 um NMOS
+finger, which gives 41.8 ps at the opening and 20.7 ps at the release. RWL shares the NOR's
+layout, so its fall is slower too (594 ps); the read ends with RDE at 19 ns, far from any
+other phase.
+
+### Via cuts read as one array
+The first driver layout passed Magic's DRC and matched in Magic's own extraction, yet LVS from
+the GDS joined WE with the D node of the write select. The two via2 cuts stood 0.22 um apart,
+and Magic reading the GDS took them as one via array. The WE via now stands 0.26 um from D's.
+
+### pSD area of the ties
+KLayout's deck refused the substrate ties (pSD.k, 0.25 um2 minimum area). The ties are now
+0.5 um by 0.5 um.
