@@ -15,8 +15,9 @@ vbench vbench 0 {vdd}
 vvddp vddp 0 {vdd}
 
 * read word lines of rows 15 and 14, the two farthest from the periphery, each through a kit
-* buffer; the line crosses 16 columns (72 um of Metal3, 14.5 fF) and 15 other cells' read
-* gates (4.5 fF)
+* buffer; each line carries the other 15 columns' share of its wire and read gates, from the
+* extracted column
+.include $ROOT/build/stim/line_loads.inc
 vs_rwl15 s_rwl15 0 pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0)
 vs_rwlb15 s_rwlb15 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 8n 0 8.1n {vdd})
 vs_rwl14 s_rwl14 0 pwl(0 0 12n 0 12.1n {vdd} 18n {vdd} 18.1n 0)
@@ -25,10 +26,10 @@ xdrv_rwl15 rwl15 s_rwl15 vbench 0 sg13g2_buf_1
 xdrv_rwlb15 rwlb15 s_rwlb15 vbench 0 sg13g2_buf_1
 xdrv_rwl14 rwl14 s_rwl14 vbench 0 sg13g2_buf_1
 xdrv_rwlb14 rwlb14 s_rwlb14 vbench 0 sg13g2_buf_1
-crwl15 rwl15 0 19f
-crwlb15 rwlb15 0 19f
-crwl14 rwl14 0 19f
-crwlb14 rwlb14 0 19f
+crwl15 rwl15 0 {c_rwl_line}
+crwlb15 rwlb15 0 {c_rwlb_line}
+crwl14 rwl14 0 {c_rwl_line}
+crwlb14 rwlb14 0 {c_rwlb_line}
 
 * the closed word lines, held by kit buffers
 xtie_low wl_low 0 vbench 0 sg13g2_buf_1
@@ -69,11 +70,6 @@ let half = vdd_value / 2
 * X = 1 read: Q falls; X = 0 read: Q rises
 meas tran t_fall trig v(rwl15) val=$&half rise=1 targ v(q) val=$&half fall=1 td=2n
 meas tran t_rise trig v(rwl14) val=$&half rise=1 targ v(q) val=$&half rise=1 td=12n
-* stored data unchanged by the reads
-meas tran x15_end find v(xcol.xcell15.x) at=21n
-meas tran x14_end find v(xcol.xcell14.x) at=21n
-meas tran x3_end find v(xcol.xcell3.x) at=21n
-meas tran y3_end find v(xcol.xcell3.y) at=21n
 let t_fall_ns = t_fall * 1e9
 let t_rise_ns = t_rise * 1e9
 let t_worst = t_fall_ns
@@ -83,19 +79,10 @@ end
 echo "t_access_fall_ns = $&t_fall_ns"
 echo "t_access_rise_ns = $&t_rise_ns"
 echo "t_access_ns = $&t_worst"
-let flips = 0
-if x15_end < half
-  let flips = flips + 1
-end
-if x14_end > half
-  let flips = flips + 1
-end
-if x3_end < half
-  let flips = flips + 1
-end
-if y3_end > half
-  let flips = flips + 1
-end
-echo "read_flips = $&flips"
+* the stored bits after both reads are counted by the post script, which refuses a missing vector
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata col_access.txt v(xcol.xcell15.x) v(xcol.xcell14.x) v(xcol.xcell3.x) v(xcol.xcell3.y)
 .endc
 .end

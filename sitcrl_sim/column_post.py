@@ -146,6 +146,36 @@ def col_mask():
     print(f"vddp_droop_frac = {droop:.4f}")
 
 
+# col_access: the cells whose bits the two reads must leave as they were, and the time after both
+COL_ACCESS_BITS = (("x", 15, 1), ("x", 14, 0), ("x", 3, 1), ("y", 3, 0))
+COL_ACCESS_END = 21e-9
+
+
+def cell_node(waves, row, node):
+    """X or Y of one cell, under the extracted column's flat name or the schematic's."""
+    names = [name for name in (f"v(xcol.xcell{row}_{node})", f"v(xcol.xcell{row}.{node})") if name in waves]
+    if len(names) != 1:
+        raise measure.MeasureError(
+            f"{waves.source}: {len(names)} vectors for {node.upper()} of cell {row}, one needed")
+    return waves[names[0]]
+
+
+def col_access():
+    """Bits that the column's two reads flipped; every vector must be there and at a level."""
+    vdd = supply()
+    waves = read_wrdata(run_dir() / "col_access.txt")
+    t = waves["time"]
+    if t[-1] < COL_ACCESS_END:
+        raise measure.MeasureError(f"col_access: the run stops at {t[-1]:.4g} s, before {COL_ACCESS_END:.4g} s")
+    flips = 0
+    for node, row, stored in COL_ACCESS_BITS:
+        value = level(float(numpy.interp(COL_ACCESS_END, t, cell_node(waves, row, node))), vdd)
+        if value is None:
+            raise measure.MeasureError(f"col_access: {node.upper()} of cell {row} is between levels after the reads")
+        flips += value != stored
+    print(f"read_flips = {flips}")
+
+
 def read_sweep(path, falling=False):
     """Read an ngspice wrdata table of a DC sweep (wr_singlescale, wr_vecnames).
 
@@ -239,6 +269,7 @@ def keeper():
 
 BENCHES = {
     "crl_mc": crl_mc,
+    "col_access": col_access,
     "col_mask": col_mask,
     "keeper": keeper,
 }

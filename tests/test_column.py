@@ -191,3 +191,24 @@ def test_cell_x_refuses_both_names_or_none():
         column_post.cell_x(waves, 0)
     with pytest.raises(MeasureError):
         column_post.cell_x(Waves({"time": [0, 1]}, "none"), 0)
+
+
+def test_col_access_counts_no_flip_when_the_reads_keep_the_bits(tmp_path, monkeypatch, capsys):
+    figures = run_post(tmp_path, monkeypatch, capsys, "col_access", {"col_access_good.txt": "col_access.txt"})
+    assert figures == {"read_flips": 0}
+
+
+def test_col_access_counts_a_flipped_bit(tmp_path, monkeypatch, capsys):
+    figures = run_post(tmp_path, monkeypatch, capsys, "col_access", {"col_access_flipped.txt": "col_access.txt"})
+    assert figures == {"read_flips": 1}
+
+
+def test_col_access_refuses_a_missing_vector(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasureError, match="Y of cell 3"):
+        run_post(tmp_path, monkeypatch, capsys, "col_access", {"col_access_no_y.txt": "col_access.txt"})
+
+
+def test_col_access_fails_without_its_wave_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert column_post.main(["col_access"]) == 1
