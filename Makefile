@@ -53,6 +53,16 @@ build/netlist/sitcrl_seq.spice: rtl/sitcrl_seq.sv syn/sitcrl_seq.ys syn/verilog_
 	  --kit-spice $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
 	  --liberty build/seq/sg13g2_stdcell_typ.lib --ports "CLK RST_N PD HDR_N CLAMP CLAMP_N READY READY_N"
 
+# word-line loads of the column benches, from signoff's extraction of the drawn column
+MOS_PARAMS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib
+stim: build/stim/line_loads.inc
+
+build/extracted/sitcrl_col.spice: build/layout/sitcrl_col.gds build/netlist/sitcrl_col.spice signoff/sitcrl_col.toml
+	signoff extract signoff/sitcrl_col.toml sitcrl_col
+
+build/stim/line_loads.inc: build/extracted/sitcrl_col.spice sitcrl_sim/line_loads.py
+	$(PYTHON) -m sitcrl_sim.line_loads $< $(MOS_PARAMS) $@
+
 # bench stimulus
 build/stim/%_expect.json: sitcrl_sim/stimulus.py sitcrl_sim/sequences.py sitcrl_sim/column.py signoff/sitcrl.toml
 	$(PYTHON) -m sitcrl_sim.stimulus $* build/stim

@@ -81,9 +81,9 @@ def column_harness():
         ".ic " + " ".join(f"v(rbl_side{col})={'{vdd}' if col % 2 else 0}" for col in SIDE_COLUMNS[:8]),
         ".ic " + " ".join(f"v(rbl_side{col})={'{vdd}' if col % 2 else 0}" for col in SIDE_COLUMNS[8:]),
         "",
-        "* word lines through the row drivers on VDDP and the clamps on VDD",
-        "* 13 fF of wire as in the top level, and 15 columns x 2 gates x 0.3 fF = 9 fF",
-        ".param c_line = 22f",
+        "* word lines through the row drivers on VDDP and the clamps on VDD; each line carries",
+        "* the other 15 columns' share of its wire and cell gates, from the extracted column",
+        ".include $ROOT/build/stim/line_loads.inc",
     ]
     for row in range(16):
         out += [
@@ -92,10 +92,10 @@ def column_harness():
             f"xwldrv{row} rsel_n{row} wsel_n{row} re{row} re_n{row} we{row} we_n{row} vdd vddp 0 sitcrl_wldrv",
             f"xwlclamp{row} re{row} re_n{row} we{row} we_n{row} clamp clamp_n "
             f"wwl{row} wwlb{row} rwl{row} rwlb{row} vdd 0 sitcrl_wlclamp",
-            f"cwwl{row} wwl{row} 0 {{c_line}}",
-            f"cwwlb{row} wwlb{row} 0 {{c_line}}",
-            f"crwl{row} rwl{row} 0 {{c_line}}",
-            f"crwlb{row} rwlb{row} 0 {{c_line}}",
+            f"cwwl{row} wwl{row} 0 {{c_wwl_line}}",
+            f"cwwlb{row} wwlb{row} 0 {{c_wwlb_line}}",
+            f"crwl{row} rwl{row} 0 {{c_rwl_line}}",
+            f"crwlb{row} rwlb{row} 0 {{c_rwlb_line}}",
         ]
     return out
 
