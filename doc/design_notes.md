@@ -382,3 +382,100 @@ Global connection skips a dont_touch instance (ODB-0383, a warning only), and a 
 slacks while the kept buffers' VDD and VSS stayed open. `flow/keep_cells.tcl` joins the supplies
 before it protects the cells, and `flow/seq_timing.tcl` now fails on any cell with an open
 supply pin.
+
+## Word-line loads and CPU cuts
+
+### Column benches loaded their word lines a third too lightly
+crl_mc and col_mask put a fixed 22 fF on each word line ("13 fF of wire as in the top level"),
+and col_access 19 fF on each read line, but the line's wire lies inside the 16 columns, not in
+the top level. `make stim` now runs `signoff extract` on the drawn column and
+`sitcrl_sim/line_loads.py` on its netlist, and writes `build/stim/line_loads.inc`: one
+column's share of each line (every extracted capacitor on the net, far plate to ground, plus
+the gate capacitance of the cell transistors on it, W (L / toxo + 2 lov / toxovo) x eps from
+the kit's typical sg13_lv cards, the heaviest of the 16 rows) as `c_wwl_col` to `c_rwlb_col`,
+and 15 times that as `c_wwl_line` to `c_rwlb_line`, which the three column decks put on each
+line beside their own extracted column. One column holds 2.69 fF on WWL (1.87 fF wire, two
+gates 0.82 fF), 2.96 on WWLB, 1.89 on RWL and 1.91 on RWLB, so a line of the macro carries
+43, 47, 30 and 31 fF, where the benches had 25 (crl_mc) and 19 (col_access). WWL and WWLB come
+out above the review's 37 and 41 fF because the 0.70 fF between WWL and WWLB of a row counts
+on both lines.
+
+crl_mc, nominal column (no mismatch sample), extracted column, `signoff sim ... crl_mc --samples
+0`; before is the deck with 22 fF, after the deck with the extracted loads:
+
+| corner | flips, control, WBL and RBL opposite | open time, ns | X margin, V | VDDP droop | CPU minutes |
+|---|---|---|---|---|---|
+| slow, -40 C, before | 0, 1, 16, 16 | 6.5549 | 0.5298 | 0.0257 | 3.9 |
+| slow, -40 C, after | 0, 1, 16, 16 | 6.3143 | 0.5345 | 0.0257 | 3.7 |
+| slow, 125 C, before | 0, 1, 16, 16 | 6.4737 | 0.5290 | 0.0279 | 3.5 |
+| slow, 125 C, after | 0, 1, 16, 16 | 6.2632 | 0.5341 | 0.0279 | 3.4 |
+| sf, -40 C, before | 0, 1, 16, 16 | 6.6606 | 0.5326 | 0.0268 | 3.7 |
+| sf, -40 C, after | 0, 1, 16, 16 | 6.4881 | 0.5357 | 0.0268 | 3.5 |
+| fs, 125 C, before | 0, 1, 16, 16 | 6.5649 | 0.5263 | 0.0278 | 3.1 |
+| fs, 125 C, after | 0, 1, 16, 16 | 6.3854 | 0.5321 | 0.0278 | 3.4 |
+
+The heavier lines take 0.17 to 0.24 ns (3 to 4%) off the far cell's open time and leave every
+row met (at least 3 ns, no flips, one control flip, 16 words opposite). The 20 mismatch samples
+at slow were not rerun with the new loads. col_access at slow on the extracted column alone
+(column configuration) now gives 2.7502 ns at -40 C and 2.7532 ns at 125 C, against the
+review's 2.724 and 2.727 ns on 19 fF, with read_flips = 0; col_mask at typical gives 0 masked
+and 1 unmasked flip.
+
+### col_access could not fail on its flips
+The deck counted the stored bits after its reads with `meas ... find` and `if`, and printed
+read_flips = 0 when the vectors were not there. It now writes the four cell nodes with
+`wrdata`, and `column_post col_access` counts the flips, under the flat or the schematic name,
+and stops on a missing file, a missing vector, a run that ends early or a node between levels.
+
+### Attempts toward the 180-minute budget
+
+The last whole sign-off spent 243 CPU minutes, with pattern at typical taking 27.6 on this
+machine; scaled to a pattern of 21 minutes that is 185, 5 over the budget. A pattern at typical
+run on this branch (`signoff sim signoff/sitcrl.toml pattern --corner typical`, extracted
+column, deck unchanged) took 24.6 CPU minutes and gave 0 errors, 102.15 uW, a loop-back settle
+of 0.7797 ns and a droop of 0.0418 x VDD, so a pattern's CPU time still moves by 10% or more
+from run to run here. The extracted word-line loads above left crl_mc's CPU time within that
+spread (3.7 against 3.9 minutes at slow, -40 C; 3.4 against 3.1 at fs, 125 C).
+
+1. crl_mc's 15 stand-in peripheries as two groups (tried, not taken). The 8 side columns with
+   D high and the 7 with D low see the same nets and stimulus, so each group was made one
+   periphery with m = 8 or m = 7 on every kit transistor (the kit's MOS subcircuits pass m to
+   the model's multiplier: one NMOS with m = 8 drew exactly 8 times the current of one with
+   m = 1 in a DC check), its bit-line and Q loads times 8 or 7. The netlist was written from the
+   periphery's schematic at build time. At slow, -40 C (nominal, extracted loads) it took 177 s
+   against 220 s (20% less), and at slow, 125 C 160 s against 203 s (21% less), with the same
+   bits (0 flips, 1 control flip, 16 and 16 words opposite) and the same open time (6.3143 and
+   6.2632 ns) and X margin (0.5345 and 0.5341 V) to the last digit. The VDDP droop, printed
+   beside them, was 0.0276 against 0.0257 x VDD at -40 C and 0.0292 against 0.0279 at 125 C:
+   7% and 5% apart, over the 2% that a cut may move a figure. VDDP in the two runs agrees
+   within 1 mV except at the sharp dip 0.2 ns after an LBE rise (32.7 ns). Both decks were then
+   run at slow, -40 C with a 0.05 ns largest step (scratch copies outside the project): the same
+   bits, open time 6.3033 ns and X margin 0.5347 V in both, droop 0.02697 (15 peripheries)
+   against 0.02762 x VDD (groups), 2.4% apart, in 366 s against 239 s. With 15 peripheries the
+   0.2 ns step reads the dip 4.5% shallow (0.02575), the groups 0.3% (0.02755), so most of the
+   first gap was the step, but 0.65 mV (2.4%) remains, with the groups on the heavy side. The
+   cut is not taken while a figure moves by more than 2%.
+2. `method=trap` (not made). The trial recorded under "Simulation cost" (12% less on a
+   shortened pattern at slow, -40 C, same bits, power 1.0% and settle 0.9% off) was on the
+   pattern deck, which this change does not touch. The decode deck, which it may touch, has no
+   cross-check of its own at slow, -40 C, and two decode runs there did not fit in this work.
+3. decode's 36 cycles (none cut). Four cycles wake the macro (READY rises on the fourth edge),
+   16 writes put a word of its own at every address with one lone mask bit each, and 16 reads
+   bring every word back through the pins; each write and each read is also one access of the
+   word-line row. Dropping any of them leaves an address unwritten, unread or a mask bit
+   untested. A later cut could read each row's old word at Q during its own write cycle (the
+   masked loop-back opens RWL there) and compare the written words in the cells at the end,
+   which would replace the 16 read cycles; it changes what decode_errors reads and needs its
+   own runs.
+4. Start order (not made). signoff's configuration has no key for the order in which runs
+   start (`signoff help settings`), and the order of the `[[bench]]` entries changes no CPU
+   time, which is what this budget counts.
+
+So the sign-off stays at about 243 CPU minutes, 185 scaled, and the budget stays pending. The
+grouped peripheries of attempt 1 would take about 15 CPU minutes off crl_mc's 22 runs and its
+planted-fault run (77 minutes), which would bring the scaled sum near 174, if its droop figure
+can be shown to agree.
+
+CPU spent on this work, all with one ngspice thread (`python3 -m sitcrl_sim.cpu_time` on each
+run folder): crl_mc nominal runs 43.9 minutes (before, after, the grouped trial and the two
+0.05 ns runs), one pattern at typical 24.6, col_access and col_mask under 1.
