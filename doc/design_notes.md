@@ -415,7 +415,11 @@ crl_mc, nominal column (no mismatch sample), extracted column, `signoff sim ... 
 | fs, 125 C, after | 0, 1, 16, 16 | 6.3854 | 0.5321 | 0.0278 | 3.4 |
 
 The heavier lines take 0.17 to 0.24 ns (3 to 4%) off the far cell's open time and leave every
-row met (at least 3 ns, no flips, one control flip, 16 words opposite). The 20 mismatch samples
+row met (at least 3 ns, no flips, one control flip, 16 words opposite). At fs, -40 C, the row
+crl_fs_cold_*, the new deck gives 0 flips, 1 control flip, 16 and 16 words opposite, 6.3283 ns
+and 0.5331 V (the last recorded clean run gave 6.58 ns); the planted WWLB fault, its patch
+moved onto the new deck, gives open_ns = 0 and control_flips = 0 there in a patched copy, so
+crl_fs_cold_loop_open still sees it. The 20 mismatch samples
 at slow were not rerun with the new loads. col_access at slow on the extracted column alone
 (column configuration) now gives 2.7502 ns at -40 C and 2.7532 ns at 125 C, against the
 review's 2.724 and 2.727 ns on 19 fF, with read_flips = 0; col_mask at typical gives 0 masked
@@ -477,5 +481,6 @@ planted-fault run (77 minutes), which would bring the scaled sum near 174, if it
 can be shown to agree.
 
 CPU spent on this work, all with one ngspice thread (`python3 -m sitcrl_sim.cpu_time` on each
-run folder): crl_mc nominal runs 43.9 minutes (before, after, the grouped trial and the two
-0.05 ns runs), one pattern at typical 24.6, col_access and col_mask under 1.
+run folder): crl_mc nominal runs 51.9 minutes (before, after, fs at -40 C clean and with the
+planted fault, the grouped trial and the two 0.05 ns runs), one pattern at typical 24.6,
+col_access and col_mask under 1.
