@@ -19,7 +19,6 @@ BITS = 16
 FF_PER_UM = 0.2
 COLUMN_PITCH = 4.525
 ROW_PITCH = 2.82
-CLAMP_STUB = 2.0
 CORNER_STUB = 10.0
 ROW_BLOCK = 8.0
 PIN_STUB = 5.0
@@ -76,9 +75,8 @@ def wire_loads():
     out = [
         "* estimated wire loads at 0.2 fF/um of minimum-width metal beside its neighbour tracks,",
         "* as on the bit lines of sitcrl_col, from the drawn 4.525 um by 2.82 um cell",
-        "* word lines run across each drawn column and are extracted with it, so only the stub",
-        "* from the clamp to the array edge is estimated here",
-        f".param c_wordline = {FF_PER_UM * CLAMP_STUB:.2f}f",
+        "* word lines run across each drawn column and the drawn row slice and are extracted with",
+        "* them, so none is estimated here",
         "* CLAMP, CLAMP_N and READY_N: 16 rows or columns, about 75 um of wire with the stubs, 15 fF",
         ".param c_control = 15f",
         "* VDDP: the rail around the periphery and into 16 columns, about 450 um, 90 fF",
@@ -116,18 +114,15 @@ def wire_loads():
 
 
 def row_loads(row):
-    """Wires inside one row of the periphery and along its word lines."""
+    """Wires from the decoder, not yet drawn, to one row slice.
+
+    The row slice is drawn: RE, RE_N, WE and WE_N pass from the driver to the clamp by
+    abutment, and the clamp's word lines meet column 0 by abutment, so their wire is in the
+    extracted blocks and no estimate stands here.
+    """
     return [
         wire(f"crsel_n{row}", f"RSEL_N{row}", ROW_BLOCK),
         wire(f"cwsel_n{row}", f"WSEL_N{row}", ROW_BLOCK),
-        wire(f"cre{row}", f"RE{row}", ROW_BLOCK),
-        wire(f"cre_n{row}", f"RE_N{row}", ROW_BLOCK),
-        wire(f"cwe{row}", f"WE{row}", ROW_BLOCK),
-        wire(f"cwe_n{row}", f"WE_N{row}", ROW_BLOCK),
-        f"cwwl{row} WWL{row} VSS {{c_wordline}}",
-        f"cwwlb{row} WWLB{row} VSS {{c_wordline}}",
-        f"crwl{row} RWL{row} VSS {{c_wordline}}",
-        f"crwlb{row} RWLB{row} VSS {{c_wordline}}",
     ]
 
 
