@@ -257,8 +257,8 @@ window's mean is 2% above the run's last point.
 
 ## Simulation cost
 
-The sign-off must stay within 200 CPU minutes, so that a machine with 2 cores finishes CI in
-its 120 minutes. It does not yet, and the item stands in `signoff/pending` as cpu_budget. Each
+The sign-off must stay within 180 CPU minutes where pattern at typical takes about 21, so that a
+machine with 2 cores finishes CI in its 120 minutes on slower hardware too. It does not yet, and the item stands in `signoff/pending` as cpu_budget. Each
 run records ngspice's analysis time (`rusage time`, CPU seconds) in its log, and
 `python3 -m sitcrl_sim.cpu_time build/signoff/sitcrl build/signoff/sitcrl_col` sums them.
 
@@ -561,29 +561,30 @@ The two blocks together are 25.0 um wide, which is the row slice width budget ex
 signoff area figure includes the rails, ties and N-well that overhang the row edges.
 
 `signoff run signoff/sitcrl_periphery.toml --only drc,lvs,pex` finds no DRC error, an LVS match
-and a clean extraction for both blocks; the same run fails on `sitcrl_header`, which has no
-layout yet. The own rules benches find 0 LU.b violations and 0 wide-line spacing violations on
+and a clean extraction for both blocks. With the header merged, `signoff run
+signoff/sitcrl_periphery.toml` ended SIGNOFF PASS for the three blocks (a run of the merged
+tree on this machine, before the clean-clone CI). The own rules benches find 0 LU.b violations and 0 wide-line spacing violations on
 either block. The planted fault `layout_clamp_port_swap` (the clamp's WWL and WWLB labels
 exchanged) is caught by LVS.
 
 The bench `row_slice` drives one extracted driver and clamp from the decoder's NAND3 in the
 write-cycle phase timing, with VDDP at VDD and the clamps released. Each word line runs through
-16 Metal3 sections of 1.99 ohm with the per-column line capacitance. The run used stand-in
-capacitances of 2.3 fF (WWL), 2.56 fF (WWLB), 1.9 fF (RWL) and 1.94 fF (RWLB) a column, until
-the loads from the extracted column are generated.
+16 Metal3 sections of 1.99 ohm with the per-column line capacitance of the extracted column
+(`build/stim/line_loads.inc`: 2.692 fF WWL, 2.960 fF WWLB, 1.888 fF RWL, 1.914 fF RWLB).
 
 | figure at the far column, slow, extracted row slice | value | limit |
 |---|---|---|
-| WWL and WWLB skew at the 90% points, loop opening | 41.8 ps | 50 ps |
-| WWL and WWLB skew at the 90% points, release | 20.7 ps | 50 ps |
-| WWL rise and fall, 10-90 | 502 ps, 707 ps | reported |
-| WWLB fall and rise, 10-90 | 545 ps, 291 ps | reported |
-| RWL rise and fall, 10-90 | 420 ps, 594 ps | reported |
-| RWLB fall and rise, 10-90 | 416 ps, 225 ps | reported |
+| WWL and WWLB skew at the 90% points, loop opening | 42.2 ps | 50 ps |
+| WWL and WWLB skew at the 90% points, release | 14.1 ps | 50 ps |
+| WWL rise and fall, 10-90 | 578 ps, 812 ps | reported |
+| WWLB fall and rise, 10-90 | 621 ps, 331 ps | reported |
+| RWL rise and fall, 10-90 | 418 ps, 591 ps | reported |
+| RWLB fall and rise, 10-90 | 411 ps, 223 ps | reported |
 
-These figures come from `signoff sim signoff/sitcrl_periphery.toml row_slice --corner slow` on the
-extracted layout. The same bench outside the row's corner gave 3.9 ps (opening) and 2.0 ps
-(release) at typical, and 59.9 ps and 11.1 ps at fast, 125 C. The fast opening is over 50 ps, but
+These figures come from `signoff run signoff/sitcrl_periphery.toml` on the merged tree, on the
+extracted layout. While sizing, the bench ran with stand-in capacitances of 2.3, 2.56, 1.9 and
+1.94 fF a column and gave 41.8 ps and 20.7 ps at slow; with those stand-ins it gave 3.9 ps
+(opening) and 2.0 ps (release) at typical, and 59.9 ps and 11.1 ps at fast, 125 C. The fast opening is over 50 ps, but
 the budget states the skew at slow only, so no row judges it.
 
 With the resized clamp schematic, the column benches that instantiate the row slice still pass
