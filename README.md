@@ -129,6 +129,27 @@ edges so that the pSD of two abutted columns keeps its 0.31 um space.
 
 ![sitcrl_col layout, periphery at the right](layout/sitcrl_col.png)
 
+## The drawn periphery
+
+The row slice and the header are drawn, each by a short Magic Tcl script of its own, and judged
+alone by `signoff/sitcrl_periphery.toml` (DRC, LVS, extraction, the project's own rules, a
+planted layout slip for each, and one row on each block alone). Every whole-macro run of
+`signoff/sitcrl.toml` simulates them as extracted, beside the extracted column.
+
+| block | script | drawn size | signoff area figure | row on the block alone |
+|---|---|---|---|---|
+| sitcrl_wldrv, word-line driver, one a row | `layout/sitcrl_wldrv.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | |
+| sitcrl_wlclamp, clamp, one a row | `layout/sitcrl_wlclamp.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | WWL and WWLB skew at the far column, slow: 42.2 ps (limit 50 ps), row_slice |
+| sitcrl_header | `layout/sitcrl_header.tcl` | 31.64 um x 12.73 um = 402.8 um2 | 403.2 um2 | VDDP droop under 16 write edges, fast: 0.0465 x VDD (limit 0.05), header |
+
+The row slice is 25.0 um wide, its budget, and 16 rows of it take 1,128 um2. The header is over
+its 250 um2 budget: its four decoupling NMOS alone hold 200 um2 of gate, and its switch was
+widened from 40 um to 60 um to meet its droop row (the design notes give the runs). The
+signoff area figure includes rails, ties and n-well that overhang the drawn edges. The figures
+come from `signoff run signoff/sitcrl_periphery.toml` on this machine.
+
+![sitcrl_header layout](layout/sitcrl_header.png)
+
 ## Real-number model
 
 `model/sitcrl.sv` is a real-number SystemVerilog model of the macro with its pins, for Icarus.

@@ -208,8 +208,13 @@ clock's edges on the sequencer and the header's turn-on.
 | column, 16 cells and the periphery | 4.525 um x 60.29 um = 272.8 um2 |
 | column, bounding box with the n-well overhang | 299.9 um2 |
 
-The figures are read off the drawn column (`make layout`). The column is drawn under ordinary
-logic rules, with the periphery at the right of the picture.
+| word-line driver, one a row | 12.5 um x 2.82 um = 35.3 um2 |
+| word-line clamp, one a row | 12.5 um x 2.82 um = 35.3 um2 |
+| header | 31.64 um x 12.73 um = 402.8 um2 |
+
+The figures are read off the drawn blocks (`make layout`). The decoder, the column control and
+the sequencer are not drawn yet, so the macro's own outline is not given here. The column is
+drawn under ordinary logic rules, with the periphery at the right of the picture.
 
 ![sitcrl_col layout](../layout/sitcrl_col.png)
 
