@@ -708,6 +708,15 @@ spread (3.7 against 3.9 minutes at slow, -40 C; 3.4 against 3.1 at fs, 125 C).
    start (`signoff help settings`), and the order of the `[[bench]]` entries changes no CPU
    time, which is what this budget counts.
 
+5. `method=trap` on the pattern deck (tried, not taken). The whole pattern at slow, -40 C, on
+   the merged tree with the extracted row slice and header, once with the deck's gear and once
+   with trap (`signoff sim signoff/sitcrl.toml pattern --corner slow`, the trap deck in a scratch
+   worktree): 26.2 against 29.5 CPU minutes (11% less), 0 errors in both, power 81.36 against
+   81.18 uW (0.2%), droop at column 15 0.02648 against 0.02661 x VDD (0.5%), but loop-back
+   settle 1.2176 against 1.2881 ns, 5.5% apart. The shortened 10-cycle trial recorded under
+   "Simulation cost" had moved the settle by 0.9%; on the whole pattern trap moves it by more
+   than the 2% a cut may, so the deck keeps gear.
+
 So the sign-off stays at about 243 CPU minutes, 185 scaled, and the budget stays pending. The
 grouped peripheries of attempt 1 would take about 15 CPU minutes off crl_mc's 22 runs and its
 planted-fault run (77 minutes), which would bring the scaled sum near 174, if its droop figure
