@@ -39,23 +39,34 @@ STRAP_WIDTH = 2.0
 STRAP_FEED = 30.0
 
 
-def resistor(name, a, b, ohm_sq, length, width):
-    """A wire resistor from its sheet resistance and drawn size, with the computation beside it."""
-    squares = length / width
-    return f"{name} {a} {b} {ohm_sq * squares:.4g} $ {length:g} um / {width:g} um = {squares:.4g} sq x {ohm_sq:g} ohm"
+def squares(length, width):
+    return length / width
 
 
 def vddp_network():
-    """Header output to each column's VDDP port through the strap and the column's own rail."""
+    """Header output to each column's VDDP port: one resistor a column, its whole path.
+
+    Each column's resistor is the strap from the header to that column plus the column's own
+    rail, so the far column sees the full path's resistance. The strap's segments are not
+    shared between columns here: chained sub-ohm segments stopped ngspice on a time step too
+    small at the header's output (design notes, VDDP rail resistance out of every run), so the
+    drop that the other columns' current adds along a shared strap is left to the design notes.
+    """
+    feed = M2_OHM_SQ * squares(STRAP_FEED, STRAP_WIDTH)
+    step = M2_OHM_SQ * squares(COLUMN_PITCH, STRAP_WIDTH)
+    rail = M1_OHM_SQ * squares(RAIL_LENGTH, RAIL_WIDTH)
     out = [
         "* VDDP strap and rails (extraction is capacitance only, so their resistance is here)",
-        resistor("rstrap0", "VDDP", "VDDP_S0", M2_OHM_SQ, STRAP_FEED, STRAP_WIDTH),
+        f"* strap feed {STRAP_FEED:g} um / {STRAP_WIDTH:g} um = {squares(STRAP_FEED, STRAP_WIDTH):.4g} sq x "
+        f"{M2_OHM_SQ:g} ohm = {feed:.4g} ohm, Metal2",
+        f"* strap a column {COLUMN_PITCH:g} um / {STRAP_WIDTH:g} um = {squares(COLUMN_PITCH, STRAP_WIDTH):.4g} sq x "
+        f"{M2_OHM_SQ:g} ohm = {step:.4g} ohm, Metal2",
+        f"* column rail {RAIL_LENGTH:g} um / {RAIL_WIDTH:g} um = {squares(RAIL_LENGTH, RAIL_WIDTH):.4g} sq x "
+        f"{M1_OHM_SQ:g} ohm = {rail:.4g} ohm, Metal1",
     ]
-    for col in range(1, BITS):
-        out.append(resistor(f"rstrap{col}", f"VDDP_S{col - 1}", f"VDDP_S{col}", M2_OHM_SQ, COLUMN_PITCH,
-                            STRAP_WIDTH))
     for col in range(BITS):
-        out.append(resistor(f"rrail{col}", f"VDDP_S{col}", f"VDDP_C{col}", M1_OHM_SQ, RAIL_LENGTH, RAIL_WIDTH))
+        total = feed + col * step + rail
+        out.append(f"rvddp{col} VDDP VDDP_C{col} {total:.4g} $ feed + {col} x strap + rail")
     return out
 
 
