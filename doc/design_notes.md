@@ -61,17 +61,30 @@ at 70.42 ns and READY rose at 70.60 ns, on the third edge after it. The run took
 ### VDDP rail resistance out of every run
 Cause: extraction is capacitance only, so the 160 nm Metal1 VDDP rail inside each column and
 the strap from the header never reached a simulation, and pattern_vddp_droop read the header's
-output. Fix: `spice/generate_top.py` puts a resistor from the header's output along a Metal2
-strap (2.0 um wide as planned, 30 um to column 0, then 4.525 um a column: 1.545 ohm, then
-0.233 ohm a column) and, at each column, the column's rail as drawn (0.16 um by 10.06 um from
-its port to its top end, 62.9 squares at 0.135 ohm, 8.49 ohm) in series with the column's VDDP
-port, the kit's tech LEF giving the sheet resistances. The whole rail is in series with all of
-the column's VDDP load, which puts the write driver at the rail's far end. The droop row now
-reads column 15's VDDP behind its rail, 13.5 ohm from the header. Pattern at fast
-(`signoff sim signoff/sitcrl.toml pattern --corner fast`, extracted column, schematic header
-and row slice): 0.0475 x VDD at column 15 against 0.0447 x VDD at the header's output, limit
-0.05, 0 errors, 25.5 CPU minutes. The column's own VDDP capacitance behind its rail feeds
-most of the write driver's edge, so the rail adds only 0.003 x VDD.
+output. Fix: `spice/generate_top.py` puts, between the header's output and each column's VDDP
+port, the resistance of that column's whole path: a Metal2 strap 2.0 um wide as planned (30 um
+to column 0, 1.545 ohm, then 4.525 um a column, 0.233 ohm) and the column's rail as drawn (0.16
+um by 10.06 um from its port to its top end, 62.9 squares at 0.135 ohm, 8.49 ohm), the kit's
+tech LEF giving the sheet resistances: 10.03 ohm at column 0 to 13.53 ohm at column 15. The
+whole rail is in series with all of the column's VDDP load, which puts the write driver at the
+rail's far end. The droop row now reads column 15's VDDP behind its path.
+
+The first version chained the strap: one 1.545 ohm feed, then fifteen 0.233 ohm segments with
+each column's rail hanging off its own node, so the columns share the strap's current. Pattern
+at fast on that chain (`signoff sim signoff/sitcrl.toml pattern --corner fast`, extracted
+column, schematic header and row slice): 0.0475 x VDD at column 15 against 0.0447 x VDD at the
+header's output, limit 0.05, 0 errors, 25.5 CPU minutes; at typical and at slow, -40 C, with the
+extracted header and row slice, 0.0338 and 0.0266 x VDD. In the clean-clone CI run the chain
+stopped pattern at sf (406 ns) and decode at typical (234 ns) on a time step too small at the
+header's output. Decode at typical to 250 ns from the CI run's own deck, outside CI: the chain
+failed again, and failed with the header's schematic in place of its extraction and with 3.5
+fF and 0.5 fF of strap capacitance at its nodes; without the resistors, and with one resistor a
+column carrying its whole path, it ran through. The top level now has one resistor a column.
+It leaves out the drop that the other columns' current adds along a shared strap: by hand,
+with the header bench's 0.26 mA edge from each column at fast (Header drawn), 16 x 0.26 mA
+through the feed and the shared segments would add about 12 mV, 0.009 x VDD at 1.32 V, at
+column 15, which the chained fast run above holds. The strap is not drawn yet; its drawn width
+and the spread decoupling of the next issue settle it.
 
 ## Layout
 
