@@ -198,9 +198,10 @@ yet, the item stands in ``signoff/pending``.
      - The rail and strap resistances, computed from the drawn and planned widths and lengths,
        are resistors in the top level beside their computation; the droop row reads the
        farthest column's VDDP; the header has its own droop row at fast.
-     - ``spice/generate_top.py`` (rstrap, rrail); row pattern_vddp_droop at every corner, now
-       at column 15 behind its rail; row header_vddp_droop in the periphery configuration. The
-       spread decoupling is for a later issue.
+     - ``spice/generate_top.py`` (rvddp, one resistor a column carrying its whole path; the
+       shared strap's extra drop is estimated in the design notes); row pattern_vddp_droop at
+       every corner, now at column 15 behind its path; row header_vddp_droop in the periphery
+       configuration. The spread decoupling is for a later issue.
    * - R27
      - The flow's routed sequencer differs from the Yosys netlist that the runs simulate.
      - Breaks the macro's LVS
