@@ -9,6 +9,10 @@ edit this script, never it. Run from the project root: python3 spice/generate_to
 import pathlib
 import sys
 
+HERE_ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(HERE_ROOT))
+from sitcrl_sim import vddp_path  # noqa: E402
+
 HERE = pathlib.Path(__file__).resolve().parent
 WORDS = 16
 BITS = 16
@@ -23,50 +27,28 @@ CORNER_STUB = 10.0
 ROW_BLOCK = 8.0
 PIN_STUB = 5.0
 
-# VDDP resistance, which capacitance-only extraction leaves out; sheet resistances from the
-# kit's tech LEF (RPERSQ): Metal1 0.135 ohm, Metal2 0.103 ohm a square
-M1_OHM_SQ = 0.135
-M2_OHM_SQ = 0.103
-# each column's VDDP rail as drawn: Metal1 0.16 um wide, 10.06 um from the centre of its port
-# (0.20 um to 0.60 um above the rail's bottom end) to its top end over the write driver, so
-# 62.9 squares; the whole rail is put in series with the column's VDDP, the worst place for
-# the write driver at the rail's far end
-RAIL_WIDTH = 0.16
-RAIL_LENGTH = 10.06
-# the strap from the header along the column bottoms, Metal2 2.0 um wide as planned: 30 um from
-# the header's output past the decoder to column 0, then one column pitch to each next column
-STRAP_WIDTH = 2.0
-STRAP_FEED = 30.0
-
-
-def squares(length, width):
-    return length / width
 
 
 def vddp_network():
-    """Header output to each column's VDDP port: one resistor a column, its whole path.
+    """Header output to each column's VDDP port: one 0 V source a column, for its current.
 
-    Each column's resistor is the strap from the header to that column plus the column's own
-    rail, so the far column sees the full path's resistance. The strap's segments are not
-    shared between columns here: chained sub-ohm segments stopped ngspice on a time step too
-    small at the header's output (design notes, VDDP rail resistance out of every run), so the
-    drop that the other columns' current adds along a shared strap is left to the design notes.
+    The path's resistance (strap from the header to that column and the column's own rail) is
+    computed in sitcrl_sim/vddp_path.py and applied to the recorded current afterwards: resistor
+    elements here, chained or one a column, stopped ngspice on a time step too small at the
+    header's output (design notes, VDDP rail resistance out of every run).
     """
-    feed = M2_OHM_SQ * squares(STRAP_FEED, STRAP_WIDTH)
-    step = M2_OHM_SQ * squares(COLUMN_PITCH, STRAP_WIDTH)
-    rail = M1_OHM_SQ * squares(RAIL_LENGTH, RAIL_WIDTH)
     out = [
-        "* VDDP strap and rails (extraction is capacitance only, so their resistance is here)",
-        f"* strap feed {STRAP_FEED:g} um / {STRAP_WIDTH:g} um = {squares(STRAP_FEED, STRAP_WIDTH):.4g} sq x "
-        f"{M2_OHM_SQ:g} ohm = {feed:.4g} ohm, Metal2",
-        f"* strap a column {COLUMN_PITCH:g} um / {STRAP_WIDTH:g} um = {squares(COLUMN_PITCH, STRAP_WIDTH):.4g} sq x "
-        f"{M2_OHM_SQ:g} ohm = {step:.4g} ohm, Metal2",
-        f"* column rail {RAIL_LENGTH:g} um / {RAIL_WIDTH:g} um = {squares(RAIL_LENGTH, RAIL_WIDTH):.4g} sq x "
-        f"{M1_OHM_SQ:g} ohm = {rail:.4g} ohm, Metal1",
+        "* VDDP to each column: 0 V sources whose currents give the drop along the strap and rail",
+        f"* strap feed {vddp_path.STRAP_FEED:g} um / {vddp_path.STRAP_WIDTH:g} um x "
+        f"{vddp_path.M2_OHM_SQ:g} ohm = {vddp_path.feed_ohms():.4g} ohm, Metal2",
+        f"* strap a column {vddp_path.COLUMN_PITCH:g} um / {vddp_path.STRAP_WIDTH:g} um x "
+        f"{vddp_path.M2_OHM_SQ:g} ohm = {vddp_path.step_ohms():.4g} ohm, Metal2",
+        f"* column rail {vddp_path.RAIL_LENGTH:g} um / {vddp_path.RAIL_WIDTH:g} um x "
+        f"{vddp_path.M1_OHM_SQ:g} ohm = {vddp_path.rail_ohms():.4g} ohm, Metal1",
     ]
     for col in range(BITS):
-        total = feed + col * step + rail
-        out.append(f"rvddp{col} VDDP VDDP_C{col} {total:.4g} $ feed + {col} x strap + rail")
+        out.append(f"vvddp{col} VDDP VDDP_C{col} 0 $ path {vddp_path.path_ohms(col):.4g} ohm, "
+                   "applied to this current afterwards")
     return out
 
 
