@@ -195,13 +195,17 @@ yet, the item stands in ``signoff/pending``.
      - Each column's 160 nm Metal1 VDDP rail (about 8.4 ohm) and the strap from the header never
        reached a simulation, because extraction is capacitance only.
      - Costs droop and loop-back margin in silicon while CI passes
-     - The rail and strap resistances, computed from the drawn and planned widths and lengths,
-       are resistors in the top level beside their computation; the droop row reads the
-       farthest column's VDDP; the header has its own droop row at fast.
-     - ``spice/generate_top.py`` (rvddp, one resistor a column carrying its whole path; the
-       shared strap's extra drop is estimated in the design notes); row pattern_vddp_droop at
-       every corner, now at column 15 behind its path; row header_vddp_droop in the periphery
-       configuration. The spread decoupling is for a later issue.
+     - The rail and strap resistances, computed from the drawn and planned widths and lengths
+       (``sitcrl_sim/vddp_path.py``); the droop row reads the farthest column's VDDP; the header
+       has its own droop row at fast. Resistor elements at the header's output stopped ngspice,
+       so each column hangs on a 0 V source and the path's drop is applied to its recorded
+       current.
+     - ``spice/generate_top.py`` (vvddp, one 0 V source a column, the path's resistance beside
+       it); row pattern_vddp_droop at every corner, read at column 15's far end as V(VDDP) minus
+       13.53 ohm times column 15's current; row header_vddp_droop in the periphery configuration.
+       Partly built (``signoff/pending``, R26): the drop's feedback on the columns' timing and
+       the shared strap's extra drop, estimated in the design notes, are not simulated. The
+       spread decoupling is for a later issue.
    * - R27
      - The flow's routed sequencer differs from the Yosys netlist that the runs simulate.
      - Breaks the macro's LVS

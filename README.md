@@ -34,46 +34,54 @@ in `signoff/pending`.
 
 ## Results
 
-These figures come from one whole `signoff run` of `signoff/sitcrl.toml` and
-`signoff/sitcrl_col.toml`, made by `.ci/run` in a clean clone with an empty HOME. Every
-whole-macro and column run simulates the drawn column as extracted by Magic, with its wiring
-capacitance, and the other blocks as schematics. The model's figures come from the real-number
-model with parameters fitted at the same corner. "Worst" is the worst corner or sample.
+These figures come from the latest whole `signoff run` of `signoff/sitcrl.toml`, made by
+`.ci/run` in a clean clone with an empty HOME. Every whole-macro run simulates the drawn column,
+row slice and header as extracted by Magic, with their wiring capacitance, and the decoder,
+control block and sequencer as schematics. That run ended SIGNOFF FAIL: decode stopped at
+294.4 ns on a time step too small at the header's output, so its two rows have no figure, and
+make stopped before `signoff/sitcrl_col.toml` and `signoff/sitcrl_periphery.toml`. The column
+row and the periphery rows below come from earlier runs, named beside them. The model's figures
+come from the real-number model with parameters fitted at the same corner. "Worst" is the worst
+corner or sample.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
 | masked checkerboard, bit errors | 0 | 0 | all five corners | pattern |
-| active power in the 50 MHz pattern | 300 uW at typical | 102.1 uW | typical | pattern |
-| loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 1.27 ns | slow | pattern |
-| VDDP droop while active | 0.05 x VDD | 0.045 x VDD | fast | pattern |
-| read access, RWL 50% to Q 50% | 5 ns at slow | 2.71 ns | slow, -40 C | access |
-| column read access, column bench | 5 ns at slow | 2.73 ns | slow, 125 C | col_access |
+| active power in the 50 MHz pattern | 300 uW at typical | 102.6 uW | typical | pattern |
+| loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 1.29 ns | slow | pattern |
+| VDDP droop while active, at column 15's write driver | 0.05 x VDD | 0.035 x VDD | fast | pattern |
+| read access, RWL 50% to Q 50% | 5 ns at slow | 2.86 ns | slow, -40 C | access |
+| column read access, column bench (earlier run, before the drawn row slice) | 5 ns at slow | 2.73 ns | slow, 125 C | col_access |
 | masked-column retention, flips in 20 mismatch samples | 0 | 0 | slow, -40 C | crl_mc |
-| masked cell's loop fully open, shortest | at least 3.0 ns | 6.45 ns | slow, sample 9 | crl_mc |
-| the same on the crossing runs | at least 3.0 ns | 6.47 ns | slow, 125 C | crl_mc |
+| masked cell's loop fully open, shortest | at least 3.0 ns | 6.17 ns | slow, sample 10 | crl_mc |
+| the same on the crossing runs | at least 3.0 ns | 6.14 ns | slow, 125 C | crl_mc |
 | keeper current over the cell's read current | 0.25 | 0.095 | fs, -40 C | keeper, schematic |
-| standby current, all bits held at X = 1 | 1.5 uA at fast, 27 C | 0.228 uA | fast, 27 C | standby |
-| standby current, stretch | 20 uA at fast, 125 C | 4.82 uA | fast, 125 C | standby |
-| power-down release to READY | 100 ns at slow | 80.5 ns | slow, -40 C | wake |
+| standby current, all bits held at X = 1 | 1.5 uA at fast, 27 C | 0.231 uA | fast, 27 C | standby |
+| standby current, stretch | 20 uA at fast, 125 C | 5.20 uA | fast, 125 C | standby |
+| power-down release to READY | 100 ns at slow | 80.8 ns | slow, -40 C | wake |
 | bits changed by power-down and wake-up | 0 | 0 | all five corners | wake |
 | first read after READY, bit errors | 0 | 0 | all five corners | wake |
-| word-line excursion through power-down and wake-up | 0.1 x VDD | 0.0056 x VDD | fast, 27 C | standby |
+| word-line excursion through power-down and wake-up | 0.1 x VDD | 0.0087 x VDD | sf | wake |
 | bits lost with VDD at 0.8 V in standby, stretch | 0 | 0 | slow, -40 C | retention |
-| unique words and lone mask bits, bit errors | 0 | 0 | typical | decode |
-| word lines open outside the addressed row | 0 | 0 | typical | decode |
+| unique words and lone mask bits, bit errors | 0 | no figure: the run stopped | typical | decode |
+| word lines open outside the addressed row | 0 | no figure: the run stopped | typical | decode |
 | model read access against the extracted column | 15% at typical | 2.0% | typical | model_access |
 | the same at slow and fast | 15% | 7.9% | slow | model_access |
 | keeper over read current in the model's fit | 0.25 | 0.054 | typical | model_access, extracted column |
 | sequencer bench and reset test, failed checks | 0 | 0 | Icarus | seq_bench |
-| sequencer setup slack, routed, 5% derate, 50 MHz | at least 0 | 14.53 ns | slow | seq_flow |
-| sequencer hold slack, routed, 5% derate | at least 0 | 0.185 ns | fast | seq_flow |
+| sequencer setup slack, routed, 5% derate, 50 MHz | at least 0 | 14.36 ns | slow | seq_flow |
+| sequencer hold slack, routed, 5% derate | at least 0 | 0.174 ns | fast | seq_flow |
 | sequencer detailed-route violations | 0 | 0 | | seq_flow |
 
-Both configurations ended SIGNOFF PASS. The run took 45 minutes on 8 cores and spent 243 CPU
-minutes in ngspice, and about 1 more in the sequencer's flow (the design notes give each bench's
-share). That is over the 200 CPU minutes
+The VDDP droop row reads column 15's write driver, the farthest from the header: the header's
+output less 13.53 ohm of strap and rail times the column's recorded current (the design notes
+give why the resistance is not an element of the runs, and `signoff/pending` holds R26 as
+partly built).
+
+The sitcrl configuration of that run took 85 minutes on 8 cores and spent 525.6 CPU minutes in
+ngspice, 240.7 scaled to a pattern at typical of 21 minutes. That is over the 180 CPU minutes
 within which a 2-core machine would finish CI in its 120 minutes, so the CPU budget stays open
-in `signoff/pending` as cpu_budget, with the cuts that were tried.
+in `signoff/pending` as cpu_budget, with the cuts that were tried (design notes, Simulation cost).
 
 ## Set-up
 

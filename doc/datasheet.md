@@ -21,7 +21,10 @@ its data while the periphery's rail is discharged.
 Every figure below names the sign-off run that made it and its source:
 
 - extracted: a transistor-level run of the whole macro (or of one column) in ngspice, with the
-  drawn column extracted with its wiring capacitance and the other blocks as schematics;
+  drawn column, row slice and header extracted with their wiring capacitance and the decoder,
+  control block and sequencer as schematics. The macro's figures come from the latest
+  clean-clone sign-off run, which ended SIGNOFF FAIL on the decode run alone (README, Results);
+  the figures of the column's own benches come from an earlier run;
 - model: the real-number SystemVerilog model, with parameters fitted from block runs at the
   same corner.
 
@@ -101,9 +104,9 @@ masked column must settle within it.
 
 | figure | value | limit | run and source |
 |---|---|---|---|
-| loop-back settle, LBE 50% to WBL 90%, worst of five corners | 1.27 ns at slow | 2.0 ns | pattern, extracted |
+| loop-back settle, LBE 50% to WBL 90%, worst of five corners | 1.29 ns at slow | 2.0 ns | pattern, extracted |
 | masked cells flipped, 20 mismatch samples, slow, -40 C | 0 | 0 | crl_mc, extracted |
-| shortest time a masked cell's loop is fully open, 20 samples | 6.45 ns | at least 3.0 ns | crl_mc, extracted |
+| shortest time a masked cell's loop is fully open, 20 samples | 6.17 ns | at least 3.0 ns | crl_mc, extracted |
 
 Figure 1 shows two write cycles of row 0 in one column at slow, each with the same D. The
 first is masked: WBL swings to the cell's own value when LBE rises, and X0 is kept. The second
@@ -116,8 +119,8 @@ only after the unmasked write has flipped the cell (col_mask at slow, extracted)
 
 | figure | slow, -40 C | slow, 125 C | limit | run and source |
 |---|---|---|---|---|
-| read access, RWL 50% to Q 50% | 2.71 ns | 2.70 ns | 5 ns | access, extracted |
-| read access, RDE 50% to Q 50% | 3.56 ns | 3.54 ns | none | access, extracted |
+| read access, RWL 50% to Q 50% | 2.86 ns | 2.85 ns | 5 ns | access, extracted |
+| read access, RDE 50% to Q 50% | 3.76 ns | 3.77 ns | none | access, extracted |
 
 The read access from RDE adds the address decoder and word-line driver to the access from RWL.
 Sample Q at 18.5 ns after the rising CLK edge, as in the phase table, and no earlier than the
@@ -139,13 +142,14 @@ project holds it at or below 0.25).
 |---|---|---|---|
 | active | READY = 1, the masked checkerboard pattern at 50 MHz | 102 uW at typical | pattern, extracted |
 | isolated | PD = 1 for one rising CLK edge, then CLK held low | 0.11 uA at typical, 7.3 uA at fast | model |
-| standby | PD = 1 for two rising CLK edges, then CLK held low | 0.228 uA at fast, 27 C, 4.82 uA at fast, 125 C | standby, extracted |
+| standby | PD = 1 for two rising CLK edges, then CLK held low | 0.231 uA at fast, 27 C, 5.20 uA at fast, 125 C | standby, extracted |
 
 The active power is the average from the VDD source over whole cycles of the pattern, which
 writes a checkerboard, rewrites its inverse with alternate columns masked, and reads all 16
-words. The same pattern draws 80.7 uW at slow, 81.0 uW at sf, 86.3 uW at fs and 146 uW at
-fast (pattern, extracted). While active, VDDP stays within 0.045 x VDD of VDD at every corner
-(pattern, extracted).
+words. The same pattern draws 81.2 uW at slow, 81.7 uW at sf, 87.0 uW at fs and 148 uW at
+fast (pattern, extracted). While active, VDDP at the farthest column's write driver stays
+within 0.035 x VDD of VDD at every corner (pattern, extracted; the strap's and rail's 13.53 ohm
+applied to that column's simulated current).
 
 The standby figures are taken with a 1 in every cell, the data of highest leakage, and
 averaged from 40 ns after VDDP has fallen below 10% of VDD to the end of the run. The specification's limits are 1.5 uA at fast, 1.32 V, 27 C, and 20 uA at 125 C. At 27 C
@@ -176,10 +180,10 @@ the one in which READY rose.
 
 | figure | value | limit | run and source |
 |---|---|---|---|
-| PD falling to READY rising, worst clock alignment, slow | 80.5 ns | 100 ns | wake, extracted |
+| PD falling to READY rising, worst clock alignment, slow | 80.8 ns | 100 ns | wake, extracted |
 | bits changed by power-down and wake-up, every corner | 0 | 0 | wake, extracted |
 | first read after READY, bit errors, every corner | 0 | 0 | wake, extracted |
-| largest word-line excursion through power-down and wake-up | 0.0054 x VDD | 0.1 x VDD | wake, extracted |
+| largest word-line excursion through power-down and wake-up | 0.0087 x VDD | 0.1 x VDD | wake, extracted |
 
 A reset (RST_N low) puts the sequencer straight into standby, whatever its state.
 

@@ -61,30 +61,98 @@ at 70.42 ns and READY rose at 70.60 ns, on the third edge after it. The run took
 ### VDDP rail resistance out of every run
 Cause: extraction is capacitance only, so the 160 nm Metal1 VDDP rail inside each column and
 the strap from the header never reached a simulation, and pattern_vddp_droop read the header's
-output. Fix: `spice/generate_top.py` puts, between the header's output and each column's VDDP
-port, the resistance of that column's whole path: a Metal2 strap 2.0 um wide as planned (30 um
-to column 0, 1.545 ohm, then 4.525 um a column, 0.233 ohm) and the column's rail as drawn (0.16
-um by 10.06 um from its port to its top end, 62.9 squares at 0.135 ohm, 8.49 ohm), the kit's
-tech LEF giving the sheet resistances: 10.03 ohm at column 0 to 13.53 ohm at column 15. The
-whole rail is in series with all of the column's VDDP load, which puts the write driver at the
-rail's far end. The droop row now reads column 15's VDDP behind its path.
+output. The path from the header's output to each column's write driver is a Metal2 strap 2.0
+um wide as planned (30 um to column 0, 1.545 ohm, then 4.525 um a column, 0.233 ohm) and the
+column's rail as drawn (0.16 um by 10.06 um from its port to its top end, 62.9 squares at 0.135
+ohm, 8.49 ohm), the kit's tech LEF giving the sheet resistances: 10.03 ohm at column 0 to 13.53
+ohm at column 15 (`sitcrl_sim/vddp_path.py`). The whole rail is counted in series with all of
+the column's VDDP load, which puts the write driver at the rail's far end.
 
-The first version chained the strap: one 1.545 ohm feed, then fifteen 0.233 ohm segments with
-each column's rail hanging off its own node, so the columns share the strap's current. Pattern
-at fast on that chain (`signoff sim signoff/sitcrl.toml pattern --corner fast`, extracted
-column, schematic header and row slice): 0.0475 x VDD at column 15 against 0.0447 x VDD at the
-header's output, limit 0.05, 0 errors, 25.5 CPU minutes; at typical and at slow, -40 C, with the
+First fix, chained resistors: one 1.545 ohm feed, then fifteen 0.233 ohm segments with each
+column's rail hanging off its own node, so the columns share the strap's current. Pattern at
+fast on that chain (`signoff sim signoff/sitcrl.toml pattern --corner fast`, extracted column,
+schematic header and row slice): 0.0475 x VDD at column 15 against 0.0447 x VDD at the header's
+output, limit 0.05, 0 errors, 25.5 CPU minutes; at typical and at slow, -40 C, with the
 extracted header and row slice, 0.0338 and 0.0266 x VDD. In the clean-clone CI run the chain
 stopped pattern at sf (406 ns) and decode at typical (234 ns) on a time step too small at the
 header's output. Decode at typical to 250 ns from the CI run's own deck, outside CI: the chain
 failed again, and failed with the header's schematic in place of its extraction and with 3.5
 fF and 0.5 fF of strap capacitance at its nodes; without the resistors, and with one resistor a
-column carrying its whole path, it ran through. The top level now has one resistor a column.
-It leaves out the drop that the other columns' current adds along a shared strap: by hand,
-with the header bench's 0.26 mA edge from each column at fast (Header drawn), 16 x 0.26 mA
-through the feed and the shared segments would add about 12 mV, 0.009 x VDD at 1.32 V, at
+column carrying its whole path, it ran through.
+
+Second fix, one resistor a column carrying its whole path. The next clean-clone CI run stopped
+pattern at slow, -40 C at 406.771 ns and at sf at 406.61 ns, again on a time step too small at
+the header's output (1471 and 1407 CPU seconds into the runs); that CI run was stopped there.
+Both stops come as RSEL_N0 falls and RWL0 starts to rise, in the first read of the masked pass,
+the cycle in which the address goes from row 15 to row 0 and the odd mask bits first rise.
+The pattern deck of that run at slow, -40 C, cut to 408 or 420 ns, was then run outside CI,
+one ngspice thread each, with one change each:
+
+| change to the CI deck | result | CPU seconds |
+|---|---|---|
+| none | stop at 406.771 ns | 1383 |
+| `itl4=40` (also at sf: stop at 406.61 ns) | stop at 406.771 ns | 1358 |
+| default sparse solver in place of KLU | stop at 406.771 ns | 2086 |
+| no `rshunt` | stop at 406.771 ns | 1210 |
+| 1 ohm a column | stop at 406.771 ns | 1350 |
+| 1 mohm a column | stop at 406.771 ns | 1322 |
+| resistor on column 15 only, the others straight on VDDP | stop at 406.771 ns | 1020 |
+| 10 fF added at each column's end | stop at 406.771 ns | 1067 |
+| 0 V source in series with each resistor | stop at 406.771 ns | 1238 |
+| header decoupling's merged source area given as one device's | stop at 406.771 ns | 1228 |
+| largest step 0.19 ns | stop at 334.8 ns | 1010 |
+| no resistors, columns on VDDP | through 408 ns | 1194 |
+| a 0 V source a column | through 408 ns | 982 |
+| `method=trap` | through 420 ns | 1167 |
+| gear with `maxord=1` | through 408 ns | 2238 |
+| each resistor as a 0 V source and a current-controlled voltage source | not at 408 ns after 33 CPU minutes, stopped | about 1990 |
+| `reltol=1e-4`, whole pattern | unfinished after 56 CPU minutes, stopped | about 3340 |
+
+Any resistor element between the header's output and a column stops the run at the same
+event, whatever its value, while a 0 V source there does not; the cause inside ngspice was not
+found. Decode later stopped with no resistor at all, and ran through with the row slice's
+schematic (Decode stopped with the extracted row slice), so the resistors moved a stop that
+comes with the extracted row slice rather than causing it alone. Trap moved the loop-back settle by 5.5% on the whole pattern (Word-line loads and CPU
+cuts, attempt 5), and maxord=1 and reltol=1e-4 cost far more time, so no solver setting was
+changed. These runs took about 485 CPU minutes.
+
+Fix as built: the top level holds one 0 V source between the header's output and each column's
+VDDP port, and the pattern deck records column 15's current through it. The pattern's post
+takes VDDP at column 15's far end as V(VDDP) - 13.53 ohm x I(column 15) at every time point,
+and pattern_vddp_droop reads that. This leaves out two things, written here and kept in
+`signoff/pending` under R26: the drop's feedback on the columns' own timing (the columns run on
+the header's output), and the drop that the other columns' current adds along a shared strap.
+By hand, with the header bench's 0.26 mA edge from each column at fast (Header drawn), 16 x 0.26
+mA through the feed and the shared segments would add about 12 mV, 0.009 x VDD at 1.32 V, at
 column 15, which the chained fast run above holds. The strap is not drawn yet; its drawn width
 and the spread decoupling of the next issue settle it.
+
+### Decode stopped with the extracted row slice
+Cause not yet found. The clean-clone CI run with the 0 V sources above passed pattern at all
+five corners (0 errors, droop at column 15 at most 0.0347 x VDD at fast), and every other row of
+sitcrl, but decode at typical stopped at 294.4 ns on a time step too small at the header's
+output, so decode_errors and decode_wordlines had no value and the run ended SIGNOFF FAIL. The
+decode deck of that run, cut to 300 ns, one change each, outside CI (typical, one ngspice
+thread each, six at once):
+
+| change to the CI deck | result | CPU seconds |
+|---|---|---|
+| none | stop at 294.4 ns | 838 |
+| no 0 V sources, columns straight on VDDP | stop at 294.4 ns | 912 |
+| header as its schematic | stop at 294.4 ns | 879 |
+| word-line driver and clamp as their schematics | through 300 ns | 861 |
+| `method=trap` | through 300 ns | 741 |
+
+So the stop comes with the extracted row slice, and not with the VDDP path: decode stops the
+same way with no source or resistor between the header and the columns. In pattern, where
+every resistor variant stopped at the same event and a 0 V source did not, the stop came as
+row 0's driver switched (RSEL_N0 falling), also in the row slice. The extracted driver and
+clamp have the schematic's devices, with drawn junction areas and 0.1 to 0.5 fF of coupling
+between the read and write select paths, which the schematic lacks. Next step: run decode
+with the driver alone and the clamp alone as extracted, then with the extraction's coupling
+capacitors dropped, to find the element that the step fails on, and only then put resistor
+elements back into the VDDP path. These runs took about 71 CPU minutes, and a gear
+`maxord=1` run that was stopped unfinished about 14 more.
 
 ## Layout
 
@@ -275,7 +343,39 @@ machine with 2 cores finishes CI in its 120 minutes on slower hardware too. It d
 run records ngspice's analysis time (`rusage time`, CPU seconds) in its log, and
 `python3 -m sitcrl_sim.cpu_time build/signoff/sitcrl build/signoff/sitcrl_col` sums them.
 
-The last whole sign-off, made by `.ci/run` in a clean clone on 8 cores with every whole-macro
+The latest clean-clone run (`.ci/run` on 8 cores, the extracted column, row slice and header in
+every whole-macro run, each column on its 0 V source) ended SIGNOFF FAIL for sitcrl, because
+decode stopped at 294.4 ns on a time step too small (VDDP rail resistance out of every run);
+make then stopped, so the column and periphery configurations did not run in it. Every other
+row of sitcrl was met. Its sitcrl configuration took 85 minutes of wall time and spent 525.6 CPU
+minutes in ngspice, decode only to its stop:
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| pattern | 5 | 223.8 |
+| crl_mc | 22 | 183.2 |
+| wake | 6 | 55.0 |
+| standby | 2 | 13.6 |
+| decode, stopped at 294.4 ns | 1 | 12.7 |
+| access | 2 | 12.1 |
+| retention | 1 | 9.1 |
+| planted WWLB fault, crl_mc at fs, -40 C | 1 | 6.6 |
+| model_access, three corners | 3 | 6.3 |
+| planted keeper fault, model_access | 1 | 1.8 |
+| col_mask, and its planted mask-select slip | 2 | 1.1 |
+| keeper | 4 | 0.2 |
+
+Pattern at typical took 45.8 CPU minutes in this run, against 24.6 to 27.6 alone on this
+machine: eight ngspice runs at once nearly double each one's CPU time here. Scaled to a pattern
+of 21 minutes, the sum is 240.7 CPU minutes, without the rest of decode (18.8 CPU minutes for a whole run alone)
+and without the two other configurations, so the budget of 180 is missed by about a
+third, and cpu_budget stays pending. At the same scale a 2-core machine would need about 121
+minutes of wall time for this configuration's runs (240.7 / 2), over CI's 120, before decode,
+the flow, extraction and the other configurations; this is an estimate from the scaled sum, not
+a 2-core run. The extracted word-line loads and the extracted row slice and header raised
+crl_mc's share from 56 to 84 CPU minutes, each scaled to a pattern of 21.
+
+An earlier whole sign-off, made by `.ci/run` in a clean clone on 8 cores with every whole-macro
 and column run on the extracted column, ended SIGNOFF PASS for both configurations. It took 45
 minutes of wall time and spent 243 CPU minutes in ngspice:
 
@@ -730,10 +830,11 @@ spread (3.7 against 3.9 minutes at slow, -40 C; 3.4 against 3.1 at fs, 125 C).
    "Simulation cost" had moved the settle by 0.9%; on the whole pattern trap moves it by more
    than the 2% a cut may, so the deck keeps gear.
 
-So the sign-off stays at about 243 CPU minutes, 185 scaled, and the budget stays pending. The
-grouped peripheries of attempt 1 would take about 15 CPU minutes off crl_mc's 22 runs and its
-planted-fault run (77 minutes), which would bring the scaled sum near 174, if its droop figure
-can be shown to agree.
+Before the extracted row slice and header, the sign-off stood at about 243 CPU minutes, 185
+scaled. The latest clean-clone run, with them and with the extracted word-line loads, came to
+240.7 scaled for the sitcrl configuration alone (Simulation cost), so the budget stays pending.
+The grouped peripheries of attempt 1 would take about a fifth off crl_mc, about 17 of its 84
+scaled minutes, if its droop figure can be shown to agree; that alone does not reach 180.
 
 CPU spent on this work, all with one ngspice thread (`python3 -m sitcrl_sim.cpu_time` on each
 run folder): crl_mc nominal runs 51.9 minutes (before, after, fs at -40 C clean and with the
