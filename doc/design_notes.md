@@ -142,17 +142,22 @@ thread each, six at once):
 | header as its schematic | stop at 294.4 ns | 879 |
 | word-line driver and clamp as their schematics | through 300 ns | 861 |
 | `method=trap` | through 300 ns | 741 |
+| word-line driver extracted, clamp as its schematic | through 300 ns | 929 |
+| clamp extracted, word-line driver as its schematic | through 300 ns | 950 |
+| both extracted, their coupling capacitors dropped | through 300 ns | 910 |
+| both extracted, their drawn junction areas and perimeters dropped | through 300 ns | 938 |
 
-So the stop comes with the extracted row slice, and not with the VDDP path: decode stops the
-same way with no source or resistor between the header and the columns. In pattern, where
-every resistor variant stopped at the same event and a 0 V source did not, the stop came as
-row 0's driver switched (RSEL_N0 falling), also in the row slice. The extracted driver and
-clamp have the schematic's devices, with drawn junction areas and 0.1 to 0.5 fF of coupling
-between the read and write select paths, which the schematic lacks. Next step: run decode
-with the driver alone and the clamp alone as extracted, then with the extraction's coupling
-capacitors dropped, to find the element that the step fails on, and only then put resistor
-elements back into the VDDP path. These runs took about 71 CPU minutes, and a gear
-`maxord=1` run that was stopped unfinished about 14 more.
+So the stop needs the whole extracted row slice, and not the VDDP path: decode stops the same
+way with no source or resistor between the header and the columns. But each smaller change to
+the row slice (either block as its schematic, no coupling capacitors, no junction areas) also
+ran through, so no single element is singled out. The stop behaves like an event that a small
+change of the trajectory avoids or moves, as the 0.19 ns largest step moved pattern's stop from
+406.8 to 334.8 ns; in pattern it also came as row 0's driver switched (RSEL_N0 falling). Next
+step: read the Newton iterations at the stop (ngspice's interactive `step` and `iplot` from a
+few nanoseconds before it, or a build of ngspice with its convergence trace) to find the
+device whose evaluation fails, and only then put resistor elements back into the VDDP path.
+These runs took about 132 CPU minutes, and a gear `maxord=1` run that was stopped unfinished
+about 14 more.
 
 ## Layout
 
