@@ -9,11 +9,10 @@ edit this script, never it. Run from the project root: python3 spice/generate_to
 import pathlib
 import sys
 
-HERE_ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(HERE_ROOT))
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
 from sitcrl_sim import vddp_path  # noqa: E402
 
-HERE = pathlib.Path(__file__).resolve().parent
 WORDS = 16
 BITS = 16
 
@@ -21,7 +20,7 @@ BITS = 16
 # clamp) left of the array in each 3 um row, the column periphery below each 4 um column, and
 # the control block, sequencer and header in the corner between them, with the pins on its edge
 FF_PER_UM = 0.2
-COLUMN_PITCH = 4.525
+COLUMN_PITCH = vddp_path.COLUMN_PITCH
 ROW_PITCH = 2.82
 CORNER_STUB = 10.0
 ROW_BLOCK = 8.0
