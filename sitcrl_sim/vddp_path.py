@@ -12,6 +12,7 @@ drop is taken from the recorded current: V(column's far end) = V(VDDP) - R(colum
 
 M1_OHM_SQ = 0.135
 M2_OHM_SQ = 0.103
+# the drawn column's pitch, um: one strap segment a column
 COLUMN_PITCH = 4.525
 # each column's VDDP rail as drawn: Metal1 0.16 um wide, 10.06 um from the centre of its port
 # (0.20 um to 0.60 um above the rail's bottom end) to its top end over the write driver, so

@@ -27,7 +27,6 @@ ROW_BLOCK = 8.0
 PIN_STUB = 5.0
 
 
-
 def vddp_network():
     """Header output to each column's VDDP port: one 0 V source a column, for its current.
 
