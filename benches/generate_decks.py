@@ -76,8 +76,22 @@ def wrapped(head, words, per_line=8):
     return lines
 
 
+# Integration method of each deck: gear, except where a deck's figures are only bits. Decode
+# with the extracted row slice stopped on gear at 294.4 ns, on a time step too small at VDDP
+# (design notes, Decode stopped with the extracted row slice); on trap it runs through, and at
+# slow, -40 C trap and gear gave the same bits and the same word-line flags.
+METHOD = {"decode": "trap"}
+
+
 def deck(name, title, stop, saves, supply):
     supply = supply or ["vdd vdd 0 {vdd}"]
+    method = METHOD.get(name, "gear")
+    if method == "gear":
+        solver = ["* KLU with gear and rshunt, as for every whole-macro transient; reltol 1e-3 keeps a pattern run",
+                  "* near 20 minutes, where 1e-4 took over 30 at typical and moved the access time by 3%"]
+    else:
+        solver = ["* KLU with trap and rshunt: this deck judges bits only, and gear stopped it on a time",
+                  "* step too small with the extracted row slice; reltol 1e-3 as in every whole-macro deck"]
     out = [
         title,
         GENERATED,
@@ -92,9 +106,8 @@ def deck(name, title, stop, saves, supply):
         *supply,
         "vbench vbench 0 {vdd}",
         "",
-        "* KLU with gear and rshunt, as for every whole-macro transient; reltol 1e-3 keeps a pattern run",
-        "* near 20 minutes, where 1e-4 took over 30 at typical and moved the access time by 3%",
-        ".options method=gear reltol=1e-3 rshunt=1e12 klu",
+        *solver,
+        f".options method={method} reltol=1e-3 rshunt=1e12 klu",
         *wrapped(".save", saves),
         f".tran 0.2n {stop}",
         "",

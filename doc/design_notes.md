@@ -128,7 +128,7 @@ column 15, which the chained fast run above holds. The strap is not drawn yet; i
 and the spread decoupling of the next issue settle it.
 
 ### Decode stopped with the extracted row slice
-Cause not yet found. The clean-clone CI run with the 0 V sources above passed pattern at all
+Cause inside ngspice or the PSP model not found; decode now integrates with trap. The clean-clone CI run with the 0 V sources above passed pattern at all
 five corners (0 errors, droop at column 15 at most 0.0347 x VDD at fast), and every other row of
 sitcrl, but decode at typical stopped at 294.4 ns on a time step too small at the header's
 output, so decode_errors and decode_wordlines had no value and the run ended SIGNOFF FAIL. The
@@ -152,12 +152,50 @@ way with no source or resistor between the header and the columns. But each smal
 the row slice (either block as its schematic, no coupling capacitors, no junction areas) also
 ran through, so no single element is singled out. The stop behaves like an event that a small
 change of the trajectory avoids or moves, as the 0.19 ns largest step moved pattern's stop from
-406.8 to 334.8 ns; in pattern it also came as row 0's driver switched (RSEL_N0 falling). Next
-step: read the Newton iterations at the stop (ngspice's interactive `step` and `iplot` from a
-few nanoseconds before it, or a build of ngspice with its convergence trace) to find the
-device whose evaluation fails, and only then put resistor elements back into the VDDP path.
+406.8 to 334.8 ns; in pattern it also came as row 0's driver switched (RSEL_N0 falling).
 These runs took about 132 CPU minutes, and a gear `maxord=1` run that was stopped unfinished
 about 14 more.
+
+The next runs looked at the stop itself, from the same deck at typical, outside CI:
+
+- Cut to 296 ns with every node saved from 289 ns and the largest step held at 0.2 ns: stop at
+  294.435 ns, timestep 2.5e-22 s. The last accepted steps grew from 5.6 to 88 ps as row 10's
+  write select fell in the first write of row 10 (WRE rose at 294.0 ns): at the last accepted
+  point WSEL_N10 was at 0.24 V, the driver's WE10 at 0.32 V and its inner node net2 at 0.65 V.
+  No node stood more than 0.17 V outside the rails, and VDD gave 89 uA. So decode's stop, like
+  pattern's, comes as one row's driver switches. From that point ngspice cut the step by 8 about
+  thirteen times, from 88 ps to 2.5e-22 s, without converging. Newton failing at every step
+  from one accepted state points at a device's evaluation rather than at the step, yet every
+  small change of the trajectory so far avoids the stop.
+- The same cut with `tstart` at 289 ns and no largest step given, so that ngspice took 0.14 ns
+  from the shorter window: through 296 ns.
+- Interactive runs held at 294.43 ns and resumed with `itl4=100`, `itl4=1000`, `reltol=1e-4` or
+  `gmin=1e-9`: all four through 297 ns. The hold itself moved the time points (the first point
+  after it was 294.4388 ns, past the batch run's stop), so they do not tell the settings apart
+  from the moved trajectory.
+- Whole decode with `reltol=1e-4` on gear: unfinished after 60 CPU minutes, stopped.
+- Whole decode with `method=trap`: through 725 ns, 0 bit errors and 0 word-line errors, 1784
+  CPU seconds with seven runs at once.
+
+No build of ngspice with its convergence trace is on this machine, so the failing device was
+not named. These runs took about 165 CPU minutes.
+
+Cross-check at slow, -40 C: the CI run's decode deck at the slow corner, whole, gear against
+trap. Both ran through, both read 0 bit errors, and both flag the same 62 word lines (the same
+edge, line and row in each), their levels at most 0.022 V apart; gear took 1949 CPU seconds and
+trap 1692. The 62 flags are each the previous access's RWL or RWLB (31 of each), still closing
+at the next clock edge, which the word-line check counts because its window opens at the edge:
+RWL2 is at 0.87 V at 145.0 ns at slow, against 0.06 V at typical, and is at 0.00 V at 146.0 ns,
+before RWL3 reaches 0.81 V at 147.0 ns, so no two rows' read word lines are open together in
+these samples. Decode is judged at typical only (its rows' reason: no corner bears on which
+row opens), so these flags do not enter the sign-off; they are written here because the same
+check would count them at slow.
+
+Fix as built: the decode deck alone integrates with trap (`benches/generate_decks.py`, METHOD).
+Its figures are counts of wrong bits and wrong word lines, which the cross-check found the same
+on trap and gear. Every deck with a timing, power or voltage figure keeps gear, since trap moved
+the loop-back settle on pattern (Word-line loads and CPU cuts, attempt 5). The VDDP path's
+resistor elements stay out (R26 in `signoff/pending`): their stop came in pattern, on gear.
 
 ## Layout
 
@@ -810,10 +848,12 @@ spread (3.7 against 3.9 minutes at slow, -40 C; 3.4 against 3.1 at fs, 125 C).
    0.2 ns step reads the dip 4.5% shallow (0.02575), the groups 0.3% (0.02755), so most of the
    first gap was the step, but 0.65 mV (2.4%) remains, with the groups on the heavy side. The
    cut is not taken while a figure moves by more than 2%.
-2. `method=trap` (not made). The trial recorded under "Simulation cost" (12% less on a
-   shortened pattern at slow, -40 C, same bits, power 1.0% and settle 0.9% off) was on the
-   pattern deck, which this change does not touch. The decode deck, which it may touch, has no
-   cross-check of its own at slow, -40 C, and two decode runs there did not fit in this work.
+2. `method=trap` on the decode deck (made later, for decode's stop rather than for time). The
+   trial recorded under "Simulation cost" (12% less on a shortened pattern at slow, -40 C, same
+   bits, power 1.0% and settle 0.9% off) was on the pattern deck. The decode deck got its own
+   cross-check at slow, -40 C when gear stopped it (Decode stopped with the extracted row
+   slice): the same bits and word-line flags, 1692 against 1949 CPU seconds on trap (13% less,
+   seven runs at once). That is about 2.5 of decode's 18.8 minutes, far from the budget's gap.
 3. decode's 36 cycles (none cut). Four cycles wake the macro (READY rises on the fourth edge),
    16 writes put a word of its own at every address with one lone mask bit each, and 16 reads
    bring every word back through the pins; each write and each read is also one access of the
