@@ -178,18 +178,20 @@ The next runs looked at the stop itself, from the same deck at typical, outside 
   CPU seconds with seven runs at once.
 
 No build of ngspice with its convergence trace is on this machine, so the failing device was
-not named. These runs took about 165 CPU minutes.
+not named. These runs, with four earlier interactive ones whose breakpoint held at every later
+point and so never resumed, took about 244 CPU minutes.
 
-Cross-check at slow, -40 C: the CI run's decode deck at the slow corner, whole, gear against
-trap. Both ran through, both read 0 bit errors, and both flag the same 62 word lines (the same
-edge, line and row in each), their levels at most 0.022 V apart; gear took 1949 CPU seconds and
-trap 1692. The 62 flags are each the previous access's RWL or RWLB (31 of each), still closing
-at the next clock edge, which the word-line check counts because its window opens at the edge:
-RWL2 is at 0.87 V at 145.0 ns at slow, against 0.06 V at typical, and is at 0.00 V at 146.0 ns,
-before RWL3 reaches 0.81 V at 147.0 ns, so no two rows' read word lines are open together in
-these samples. Decode is judged at typical only (its rows' reason: no corner bears on which
-row opens), so these flags do not enter the sign-off; they are written here because the same
-check would count them at slow.
+Cross-check at slow, -40 C: decode's deck as `signoff sim` writes it for the slow corner, whole,
+gear against trap. Both ran through, both read 0 bit errors, and both flag the same 62 word
+lines (the same edge, line and row in each), their levels at most 0.022 V apart; gear took 1949
+CPU seconds and trap 1692 (61 CPU minutes for the two). The 62 flags are each the previous
+access's RWL or RWLB (31 of each), still closing at the next clock edge, which the word-line
+check counts because its window opens at the edge. In the one hand-off read closely, row 2 to
+row 3, RWL2 is at 0.87 V at 145.0 ns at slow (0.06 V at typical in the trap run above) and at
+0.00 V at 146.0 ns, before RWL3 reaches 0.81 V at 147.0 ns, so the two rows' read word lines
+are not open together there. Decode is judged at typical only (its rows' reason: no corner
+bears on which row opens), so these flags do not enter the sign-off; they are written here
+because the same check would count them at slow.
 
 Fix as built: the decode deck alone integrates with trap (`benches/generate_decks.py`, METHOD).
 Its figures are counts of wrong bits and wrong word lines, which the cross-check found the same
