@@ -186,10 +186,10 @@ gear against trap. Both ran through, both read 0 bit errors, and both flag the s
 lines (the same edge, line and row in each), their levels at most 0.022 V apart; gear took 1949
 CPU seconds and trap 1692 (61 CPU minutes for the two). The 62 flags are each the previous
 access's RWL or RWLB (31 of each), still closing at the next clock edge, which the word-line
-check counts because its window opens at the edge. In the one hand-off read closely, row 2 to
-row 3, RWL2 is at 0.87 V at 145.0 ns at slow (0.06 V at typical in the trap run above) and at
-0.00 V at 146.0 ns, before RWL3 reaches 0.81 V at 147.0 ns, so the two rows' read word lines
-are not open together there. Decode is judged at typical only (its rows' reason: no corner
+check counts because its window opens at the edge: RWL2 is at 0.87 V at 145.0 ns at slow (0.06
+V at typical in the trap run above). In each of the 31 hand-offs from one row to another in the
+gear run, the old row's RWL and RWLB cross half VDD 1.83 to 2.04 ns before the new row's do, so
+no two rows' read word lines are open together there. Decode is judged at typical only (its rows' reason: no corner
 bears on which row opens), so these flags do not enter the sign-off; they are written here
 because the same check would count them at slow.
 
