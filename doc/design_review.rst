@@ -224,7 +224,9 @@ yet, the item stands in ``signoff/pending``.
      - A binding row can pass untested
      - A run with a word of its own at each address and each mask bit set alone, with every
        word line checked in every access.
-     - decode bench at typical (rows decode_errors, decode_wordlines).
+     - decode bench at typical (rows decode_errors, decode_wordlines), on trap since gear
+       stopped it with the extracted row slice (design notes, Decode stopped with the
+       extracted row slice).
    * - C2
      - With every word seeded at one value, a cell too weak to drive RBL passes crl_mc, since
        the keeper already holds the right level.

@@ -34,15 +34,14 @@ in `signoff/pending`.
 
 ## Results
 
-These figures come from the latest whole `signoff run` of `signoff/sitcrl.toml`, made by
-`.ci/run` in a clean clone with an empty HOME. Every whole-macro run simulates the drawn column,
-row slice and header as extracted by Magic, with their wiring capacitance, and the decoder,
-control block and sequencer as schematics. That run ended SIGNOFF FAIL: decode stopped at
-294.4 ns on a time step too small at the header's output, so its two rows have no figure, and
-make stopped before `signoff/sitcrl_col.toml` and `signoff/sitcrl_periphery.toml`. The column
-row and the periphery rows below come from earlier runs, named beside them. The model's figures
-come from the real-number model with parameters fitted at the same corner. "Worst" is the worst
-corner or sample.
+These figures come from the latest whole `signoff run` of every configuration in `signoff/`,
+made by `.ci/run` in a clean clone with an empty HOME, which ended SIGNOFF PASS for sitcrl,
+sitcrl_col and sitcrl_periphery. Every whole-macro run simulates the drawn column, row slice and
+header as extracted by Magic, with their wiring capacitance, and the decoder, control block and
+sequencer as schematics. The decode run integrates with trap, every other whole-macro run with
+gear (design notes, Decode stopped with the extracted row slice). The model's figures come from
+the real-number model with parameters fitted at the same corner. "Worst" is the worst corner or
+sample.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
@@ -51,7 +50,7 @@ corner or sample.
 | loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 1.29 ns | slow | pattern |
 | VDDP droop while active, at column 15's write driver | 0.05 x VDD | 0.035 x VDD | fast | pattern |
 | read access, RWL 50% to Q 50% | 5 ns at slow | 2.86 ns | slow, -40 C | access |
-| column read access, column bench (earlier run, before the drawn row slice) | 5 ns at slow | 2.73 ns | slow, 125 C | col_access |
+| column read access, column bench | 5 ns at slow | 2.75 ns | slow, 125 C | col_access |
 | masked-column retention, flips in 20 mismatch samples | 0 | 0 | slow, -40 C | crl_mc |
 | masked cell's loop fully open, shortest | at least 3.0 ns | 6.17 ns | slow, sample 10 | crl_mc |
 | the same on the crossing runs | at least 3.0 ns | 6.14 ns | slow, 125 C | crl_mc |
@@ -63,8 +62,8 @@ corner or sample.
 | first read after READY, bit errors | 0 | 0 | all five corners | wake |
 | word-line excursion through power-down and wake-up | 0.1 x VDD | 0.0087 x VDD | sf | wake |
 | bits lost with VDD at 0.8 V in standby, stretch | 0 | 0 | slow, -40 C | retention |
-| unique words and lone mask bits, bit errors | 0 | no figure: the run stopped | typical | decode |
-| word lines open outside the addressed row | 0 | no figure: the run stopped | typical | decode |
+| unique words and lone mask bits, bit errors | 0 | 0 | typical | decode |
+| word lines open outside the addressed row | 0 | 0 | typical | decode |
 | model read access against the extracted column | 15% at typical | 2.0% | typical | model_access |
 | the same at slow and fast | 15% | 7.9% | slow | model_access |
 | keeper over read current in the model's fit | 0.25 | 0.054 | typical | model_access, extracted column |
@@ -78,8 +77,9 @@ output less 13.53 ohm of strap and rail times the column's recorded current (the
 give why the resistance is not an element of the runs, and `signoff/pending` holds R26 as
 partly built).
 
-The sitcrl configuration of that run took 85 minutes on 8 cores and spent 525.6 CPU minutes in
-ngspice, 240.7 scaled to a pattern at typical of 21 minutes. That is over the 180 CPU minutes
+That run took 85.5 minutes on 8 cores, the install and build included, and spent 508.2 CPU
+minutes in ngspice over the three configurations (under 0.5 of it outside sitcrl), with pattern at typical taking
+45.3: 235.8 scaled to a pattern at typical of 21 minutes. That is over the 180 CPU minutes
 within which a 2-core machine would finish CI in its 120 minutes, so the CPU budget stays open
 in `signoff/pending` as cpu_budget, with the cuts that were tried (design notes, Simulation cost).
 
@@ -154,7 +154,7 @@ The row slice is 25.0 um wide, its budget, and 16 rows of it take 1,128 um2. The
 its 250 um2 budget: its four decoupling NMOS alone hold 200 um2 of gate, and its switch was
 widened from 40 um to 60 um to meet its droop row (the design notes give the runs). The
 signoff area figure includes rails, ties and n-well that overhang the drawn edges. The figures
-come from `signoff run signoff/sitcrl_periphery.toml` on this machine.
+come from `signoff run signoff/sitcrl_periphery.toml` in the clean-clone CI run of Results.
 
 ![sitcrl_header layout](layout/sitcrl_header.png)
 

@@ -22,9 +22,9 @@ Every figure below names the sign-off run that made it and its source:
 
 - extracted: a transistor-level run of the whole macro (or of one column) in ngspice, with the
   drawn column, row slice and header extracted with their wiring capacitance and the decoder,
-  control block and sequencer as schematics. The macro's figures come from the latest
-  clean-clone sign-off run, which ended SIGNOFF FAIL on the decode run alone (README, Results);
-  the figures of the column's own benches come from an earlier run;
+  control block and sequencer as schematics. The macro's figures and those of the column's
+  own benches come from the latest clean-clone sign-off run, which ended SIGNOFF PASS for every
+  configuration (README, Results);
 - model: the real-number SystemVerilog model, with parameters fitted from block runs at the
   same corner.
 

@@ -128,12 +128,12 @@ column 15, which the chained fast run above holds. The strap is not drawn yet; i
 and the spread decoupling of the next issue settle it.
 
 ### Decode stopped with the extracted row slice
-Cause inside ngspice or the PSP model not found; decode now integrates with trap. The clean-clone CI run with the 0 V sources above passed pattern at all
-five corners (0 errors, droop at column 15 at most 0.0347 x VDD at fast), and every other row of
-sitcrl, but decode at typical stopped at 294.4 ns on a time step too small at the header's
-output, so decode_errors and decode_wordlines had no value and the run ended SIGNOFF FAIL. The
-decode deck of that run, cut to 300 ns, one change each, outside CI (typical, one ngspice
-thread each, six at once):
+Cause inside ngspice or the PSP model not found; decode now integrates with trap. The
+clean-clone CI run with the 0 V sources above passed pattern at all five corners (0 errors,
+droop at column 15 at most 0.0347 x VDD at fast), and every other row of sitcrl, but decode at
+typical stopped at 294.4 ns on a time step too small at the header's output, so decode_errors
+and decode_wordlines had no value and the run ended SIGNOFF FAIL. The decode deck of that run,
+cut to 300 ns, one change each, outside CI (typical, one ngspice thread each, six at once):
 
 | change to the CI deck | result | CPU seconds |
 |---|---|---|
@@ -186,18 +186,21 @@ gear against trap. Both ran through, both read 0 bit errors, and both flag the s
 lines (the same edge, line and row in each), their levels at most 0.022 V apart; gear took 1949
 CPU seconds and trap 1692 (61 CPU minutes for the two). The 62 flags are each the previous
 access's RWL or RWLB (31 of each), still closing at the next clock edge, which the word-line
-check counts because its window opens at the edge: RWL2 is at 0.87 V at 145.0 ns at slow (0.06
-V at typical in the trap run above). In each of the 31 hand-offs from one row to another in the
+check counts because its window opens at the edge: RWL2 is at 0.87 V at 145.0 ns at slow (0.06 V
+at typical in the trap run above). In each of the 31 hand-offs from one row to another in the
 gear run, the old row's RWL and RWLB cross half VDD 1.83 to 2.04 ns before the new row's do, so
-no two rows' read word lines are open together there. Decode is judged at typical only (its rows' reason: no corner
-bears on which row opens), so these flags do not enter the sign-off; they are written here
-because the same check would count them at slow.
+no two rows' read word lines are open together there. Decode is judged at typical only (its
+rows' reason: no corner bears on which row opens), so these flags do not enter the sign-off;
+they are written here because the same check would count them at slow.
 
 Fix as built: the decode deck alone integrates with trap (`benches/generate_decks.py`, METHOD).
 Its figures are counts of wrong bits and wrong word lines, which the cross-check found the same
 on trap and gear. Every deck with a timing, power or voltage figure keeps gear, since trap moved
 the loop-back settle on pattern (Word-line loads and CPU cuts, attempt 5). The VDDP path's
 resistor elements stay out (R26 in `signoff/pending`): their stop came in pattern, on gear.
+In the next clean-clone CI run, decode on trap ran through at typical with 0 bit errors and 0
+word lines wrong, in 21.2 CPU minutes, and the run ended SIGNOFF PASS for all three
+configurations (Simulation cost).
 
 ## Layout
 
@@ -389,36 +392,43 @@ run records ngspice's analysis time (`rusage time`, CPU seconds) in its log, and
 `python3 -m sitcrl_sim.cpu_time build/signoff/sitcrl build/signoff/sitcrl_col` sums them.
 
 The latest clean-clone run (`.ci/run` on 8 cores, the extracted column, row slice and header in
-every whole-macro run, each column on its 0 V source) ended SIGNOFF FAIL for sitcrl, because
-decode stopped at 294.4 ns on a time step too small (VDDP rail resistance out of every run);
-make then stopped, so the column and periphery configurations did not run in it. Every other
-row of sitcrl was met. Its sitcrl configuration took 85 minutes of wall time and spent 525.6 CPU
-minutes in ngspice, decode only to its stop:
+every whole-macro run, each column on its 0 V source, decode on trap) ended SIGNOFF PASS for
+sitcrl, sitcrl_col and sitcrl_periphery. It took 85.5 minutes of wall time, the install and
+build included, and spent 508.2 CPU minutes in ngspice (`python3 -m sitcrl_sim.cpu_time` on the
+three configurations' folders):
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| pattern | 5 | 223.8 |
-| crl_mc | 22 | 183.2 |
-| wake | 6 | 55.0 |
-| standby | 2 | 13.6 |
-| decode, stopped at 294.4 ns | 1 | 12.7 |
-| access | 2 | 12.1 |
-| retention | 1 | 9.1 |
-| planted WWLB fault, crl_mc at fs, -40 C | 1 | 6.6 |
-| model_access, three corners | 3 | 6.3 |
+| pattern | 5 | 214.2 |
+| crl_mc | 22 | 172.7 |
+| wake | 6 | 51.9 |
+| decode, on trap | 1 | 21.2 |
+| standby | 2 | 12.9 |
+| access | 2 | 11.2 |
+| retention | 1 | 8.6 |
+| planted WWLB fault, crl_mc at fs, -40 C | 1 | 6.3 |
+| model_access, three corners | 3 | 5.8 |
 | planted keeper fault, model_access | 1 | 1.8 |
-| col_mask, and its planted mask-select slip | 2 | 1.1 |
-| keeper | 4 | 0.2 |
+| col_mask, and its planted mask-select slip | 2 | 1.3 |
+| keeper | 4 | 0.1 |
+| col_access (column configuration) | 2 | 0.1 |
+| header and row_slice (periphery configuration) | 2 | 0.2 |
 
-Pattern at typical took 45.8 CPU minutes in this run, against 24.6 to 27.6 alone on this
+Pattern at typical took 45.3 CPU minutes in this run, against 24.6 to 27.6 alone on this
 machine: eight ngspice runs at once nearly double each one's CPU time here. Scaled to a pattern
-of 21 minutes, the sum is 240.7 CPU minutes, without the rest of decode (18.8 CPU minutes for a whole run alone)
-and without the two other configurations, so the budget of 180 is missed by about a
-third, and cpu_budget stays pending. At the same scale a 2-core machine would need about 121
-minutes of wall time for this configuration's runs (240.7 / 2), over CI's 120, before decode,
-the flow, extraction and the other configurations; this is an estimate from the scaled sum, not
-a 2-core run. The extracted word-line loads and the extracted row slice and header raised
-crl_mc's share from 56 to 84 CPU minutes, each scaled to a pattern of 21.
+of 21 minutes, the sum is 235.8 CPU minutes, so the budget of 180 is missed by about a third,
+and cpu_budget stays pending. At the same scale a 2-core machine would need about 118 minutes of
+wall time for the ngspice runs alone (235.8 / 2), with the flow, extraction, DRC, LVS and the
+install on top of that, so the whole of CI would come to about CI's 120 minutes or over; this
+is an estimate from the scaled sum, not a 2-core run. The extracted word-line loads and the
+extracted row slice and header raised crl_mc's share from 56 to 80 CPU minutes, each scaled to
+a pattern of 21.
+
+The clean-clone run before it, with decode on gear, ended SIGNOFF FAIL for sitcrl on decode's
+stop at 294.4 ns (Decode stopped with the extracted row slice), and make stopped before the
+other two configurations. Its sitcrl configuration took 85 minutes and 525.6 CPU minutes, with
+pattern at typical at 45.8, decode only to its stop (12.7): 240.7 scaled. The benches of over
+2 CPU minutes took 4 to 9% more CPU time in that run than in this one.
 
 An earlier whole sign-off, made by `.ci/run` in a clean clone on 8 cores with every whole-macro
 and column run on the extracted column, ended SIGNOFF PASS for both configurations. It took 45
@@ -879,8 +889,8 @@ spread (3.7 against 3.9 minutes at slow, -40 C; 3.4 against 3.1 at fs, 125 C).
 
 Before the extracted row slice and header, the sign-off stood at about 243 CPU minutes, 185
 scaled. The latest clean-clone run, with them and with the extracted word-line loads, came to
-240.7 scaled for the sitcrl configuration alone (Simulation cost), so the budget stays pending.
-The grouped peripheries of attempt 1 would take about a fifth off crl_mc, about 17 of its 84
+235.8 scaled for all three configurations (Simulation cost), so the budget stays pending.
+The grouped peripheries of attempt 1 would take about a fifth off crl_mc, about 16 of its 80
 scaled minutes, if its droop figure can be shown to agree; that alone does not reach 180.
 
 CPU spent on this work, all with one ngspice thread (`python3 -m sitcrl_sim.cpu_time` on each
