@@ -141,7 +141,7 @@ project holds it at or below 0.25).
 | mode | how you enter it | current or power | run and source |
 |---|---|---|---|
 | active | READY = 1, the masked checkerboard pattern at 50 MHz | 102 uW at typical | pattern, extracted |
-| isolated | PD = 1 for one rising CLK edge, then CLK held low | 0.11 uA at typical, 7.3 uA at fast | model |
+| isolated | PD = 1 for one rising CLK edge, then CLK held low | 0.11 uA at typical, 7.5 uA at fast | model |
 | standby | PD = 1 for two rising CLK edges, then CLK held low | 0.231 uA at fast, 27 C, 5.20 uA at fast, 125 C | standby, extracted |
 
 The active power is the average from the VDD source over whole cycles of the pattern, which
@@ -154,8 +154,8 @@ applied to that column's simulated current).
 The standby figures are taken with a 1 in every cell, the data of highest leakage, and
 averaged from 40 ns after VDDP has fallen below 10% of VDD to the end of the run. The specification's limits are 1.5 uA at fast, 1.32 V, 27 C, and 20 uA at 125 C. At 27 C
 the periphery's nodes are still discharging through that window, so the figure is above the
-settled leakage, which the model puts at 0.147 uA at fast, 27 C. At 125 C the two agree within
-3% (model 4.68 uA).
+settled leakage, which the model puts at 0.158 uA at fast, 27 C. At 125 C the model is 3.7%
+below the bench (model 5.01 uA; README, The model).
 
 The isolated figures are the model's static leakage with CLK held low, at each corner's own
 temperature.
@@ -226,8 +226,9 @@ drawn under ordinary logic rules, with the periphery at the right of the picture
 
 The model gives the read access and the standby current between the corners' own
 temperatures (Figure 3). Its parameters are fitted by the model_access bench at each corner
-from block runs of the extracted column and of the schematics of the other blocks, at the
-corner's supply only. Access figures are fitted at -40, 27 and 125 C and interpolated linearly,
+from block runs of the extracted column, row slice and header and of the schematics of the
+other blocks, at the corner's supply only (`make model-params`, whose parameter files are the
+same as those fitted in the clean-clone run of the README's Results). Access figures are fitted at -40, 27 and 125 C and interpolated linearly,
 and leakage is fitted every 15 C and interpolated exponentially. The sense stage is fitted on a
 run of its own, apart from the read that the model is compared with. The model's access lies
 within 7.9% of the extracted column's at each corner's own temperature (model_access, `make

@@ -352,6 +352,17 @@ curve near 0 C, where the cells' leakage flattens cold. Leakage is now fitted ev
 the corner's temperature, and the law is within 1.3 to 2.2% of the sweep at every corner
 (figure standby_law_error_pct).
 
+### Committed model parameters older than the drawn header
+Cause: `model/params/*.txt` and the README's model table came from `make model-params` before
+the header and row slice were extracted into every run; CI fits the model afresh in each run,
+so nothing failed, but the committed parameters and the figures read from them were stale.
+Fitted now on the netlist with the extracted header and row slice, the model's fast standby
+current at 125 C moved from 4.68 (X = 1 in every cell, old fit) to 5.01 uA (testbench data, new
+fit), against 5.20 uA from the standby bench; which block accounts for the change was not
+traced. Fix: `make model-params` rerun on the final netlist (its three parameter files are the
+same, byte for byte, as those of the clean-clone run), `doc/model_temperature.png` redrawn from
+them, and the README's model table and the datasheet's standby and isolated figures read again.
+
 ### CPU sum read a fault's report as a run
 The first whole run with a planted fault stopped `sitcrl_sim.cpu_time`, because it took the
 fault's own `run.log`, which is signoff's report of the patched copy, for an ngspice log with no
