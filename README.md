@@ -78,10 +78,11 @@ give why the resistance is not an element of the runs, and `signoff/pending` hol
 partly built).
 
 That run took 85.5 minutes on 8 cores, the install and build included, and spent 508.2 CPU
-minutes in ngspice over the three configurations (under 0.5 of it outside sitcrl), with pattern at typical taking
-45.3: 235.8 scaled to a pattern at typical of 21 minutes. That is over the 180 CPU minutes
-within which a 2-core machine would finish CI in its 120 minutes, so the CPU budget stays open
-in `signoff/pending` as cpu_budget, with the cuts that were tried (design notes, Simulation cost).
+minutes in ngspice over the three configurations (under 0.5 of it outside sitcrl), with pattern
+at typical taking 45.3: 235.8 scaled to a pattern at typical of 21 minutes. That is over the 180
+CPU minutes within which a 2-core machine would finish CI in its 120 minutes, so the CPU budget
+stays open in `signoff/pending` as cpu_budget, with the cuts that were tried (design notes,
+Simulation cost).
 
 ## Set-up
 

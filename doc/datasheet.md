@@ -224,15 +224,15 @@ drawn under ordinary logic rules, with the periphery at the right of the picture
 
 ## Curves over temperature
 
-The model gives the read access and the standby current between the corners' own
-temperatures (Figure 3). Its parameters are fitted by the model_access bench at each corner
-from block runs of the extracted column, row slice and header and of the schematics of the
-other blocks, at the corner's supply only (`make model-params`, whose parameter files are the
-same as those fitted in the clean-clone run of the README's Results). Access figures are fitted at -40, 27 and 125 C and interpolated linearly,
-and leakage is fitted every 15 C and interpolated exponentially. The sense stage is fitted on a
-run of its own, apart from the read that the model is compared with. The model's access lies
-within 7.9% of the extracted column's at each corner's own temperature (model_access, `make
-model-params`, extracted column), and reads fast at slow.
+The model gives the read access and the standby current between the corners' own temperatures
+(Figure 3). Its parameters are fitted by the model_access bench at each corner from block runs
+of the extracted column, row slice and header and of the schematics of the other blocks, at the
+corner's supply only (`make model-params`, whose parameter files are the same as those fitted in
+the clean-clone run of the README's Results). Access figures are fitted at -40, 27 and 125 C and
+interpolated linearly, and leakage is fitted every 15 C and interpolated exponentially. The
+sense stage is fitted on a run of its own, apart from the read that the model is compared with.
+The model's access lies within 7.9% of the extracted column's at each corner's own temperature
+(model_access, `make model-params`, extracted column), and reads fast at slow.
 
 | corner | model access, RWL to Q | extracted column | error |
 |---|---|---|---|
