@@ -2,12 +2,15 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+# the project's own gate symbols live beside the schematics
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 SIGNOFF_CONFIG := signoff/sitcrl.toml
 CORNER ?= typical
 
-SCHEMATICS := sitcrl_cell sitcrl_colper sitcrl_rowdec sitcrl_wldrv sitcrl_wlclamp sitcrl_header sitcrl_ctrl
-GENERATED_SCH := sitcrl_rowdec sitcrl_ctrl
+SCHEMATICS := sitcrl_cell sitcrl_colper sitcrl_rowdec sitcrl_wldrv sitcrl_wlclamp sitcrl_header sitcrl_ctrl \
+  sitcrl_ctrl_col
+GENERATED_SCH := sitcrl_rowdec
 BENCHES := pattern access standby wake retention decode crl_mc
 SEQUENCES := pattern access standby wake retention decode
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq))
@@ -42,6 +45,10 @@ build/netlist/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
+# the control cells hold the project's gate symbols
+CTRL_GATES := $(foreach gate,sitcrl_ctrl_inv sitcrl_ctrl_nand2,xschem/$(gate).sch xschem/$(gate).sym)
+build/netlist/sitcrl_ctrl.spice build/netlist/sitcrl_ctrl_col.spice: $(CTRL_GATES)
+
 # the drawn unit: its cells, its periphery and the column
 build/netlist/sitcrl_col.spice: build/netlist/sitcrl_cell.spice build/netlist/sitcrl_colper.spice spice/sitcrl_col.spice
 	cat $^ > $@
@@ -62,6 +69,12 @@ build/extracted/sitcrl_col.spice: build/layout/sitcrl_col.gds build/netlist/sitc
 
 build/stim/line_loads.inc: build/extracted/sitcrl_col.spice sitcrl_sim/line_loads.py
 	$(PYTHON) -m sitcrl_sim.line_loads $< $(MOS_PARAMS) $@
+
+# the column's LBE and READY_N loads on the control strip's bench
+stim: build/stim/ctrl_loads.inc
+
+build/stim/ctrl_loads.inc: build/extracted/sitcrl_col.spice sitcrl_sim/port_loads.py sitcrl_sim/line_loads.py
+	$(PYTHON) -m sitcrl_sim.port_loads $< $(MOS_PARAMS) $@
 
 # bench stimulus
 build/stim/%_expect.json: sitcrl_sim/stimulus.py sitcrl_sim/sequences.py sitcrl_sim/column.py signoff/sitcrl.toml
@@ -93,7 +106,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 all: layout
 layout: build/layout/sitcrl_col.gds build/layout/sitcrl_header.gds build/layout/sitcrl_wldrv.gds \
-  build/layout/sitcrl_wlclamp.gds
+  build/layout/sitcrl_wlclamp.gds build/layout/sitcrl_ctrl_col.gds build/layout/sitcrl_ctrl.gds
+
+# both control cells draw their gates from one script
+build/layout/sitcrl_ctrl_col.gds build/layout/sitcrl_ctrl.gds: layout/sitcrl_ctrl_gates.tcl
 
 # every drawn leaf from its own script
 build/layout/%.gds: layout/%.tcl

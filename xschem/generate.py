@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Periphery schematic writer.
 
-Types out the regular periphery blocks of sitcrl (rowdec, ctrl) as
+Types out the regular periphery blocks of sitcrl (rowdec) as
 xschem schematics built from sg13_lv devices. The .sch files it writes are generated: edit
 this script, never them. Run from the project root: python3 xschem/generate.py
 """
@@ -171,38 +171,8 @@ def rowdec():
     return s.write()
 
 
-def ctrl():
-    s = Sheet("sitcrl_ctrl", "sitcrl control and pin buffers")
-    inputs = ["RDE", "LBE", "WRE", "READY"] + [f"A{i}" for i in (3, 2, 1, 0)]
-    inputs += [f"D{i}" for i in range(15, -1, -1)] + [f"M{i}" for i in range(15, -1, -1)]
-    outputs = ["RDEG", "LBEG", "WREG"] + [f"AB{i}" for i in (3, 2, 1, 0)]
-    outputs += [f"DB{i}" for i in range(15, -1, -1)] + [f"MB{i}" for i in range(15, -1, -1)]
-    s.pins("in", inputs)
-    s.pins("out", outputs)
-    s.pins("io", ["VDD", "VDDP", "VSS"])
-    s.text("Pin buffers on VDDP; every phase is ANDed with READY")
-
-    # gated phases
-    for phase, gated, note in (("RDE", "RDEG", "RDEG drives 16 read NAND3"),
-                               ("LBE", "LBEG", "LBEG drives 16 mux selects"),
-                               ("WRE", "WREG", "WREG drives 16 write NAND3")):
-        s.nand2(phase, "READY", f"{phase}_N", "VDDP", 0.6, 0.6, note="phase AND READY")
-        s.inv(f"{phase}_N", gated, "VDDP", 1.0, 2.0, note=note)
-        s.newline()
-
-    # address, data and mask buffers
-    for src, dst, wn, wp, note in (("A", "AB", 0.6, 1.2, "address into two predecoder gates"),
-                                   ("D", "DB", 0.3, 0.6, "data into one mux TG"),
-                                   ("M", "MB", 0.3, 0.6, "mask into one select gate")):
-        for i in range(16 if src != "A" else 4):
-            s.inv(f"{src}{i}", f"{src}{i}_N", "VDDP", 0.3, 0.45, note="pin buffer, first stage" if i == 0 else None)
-            s.inv(f"{src}{i}_N", f"{dst}{i}", "VDDP", wn, wp, note=note if i == 0 else None)
-        s.newline()
-    return s.write()
-
-
 def main():
-    for build in (rowdec, ctrl):
+    for build in (rowdec,):
         path = build()
         print(f"generate: wrote {path.relative_to(HERE.parent)}")
     return 0
