@@ -119,10 +119,13 @@ build/layout/%.gds: layout/%.tcl
 
 # the pictures, committed beside their generator
 .PHONY: picture
-picture: layout/sitcrl_col.png layout/sitcrl_header.png
+picture: layout/sitcrl_col.png layout/sitcrl_header.png layout/sitcrl_ctrl_col.png
 
 layout/sitcrl_header.png: build/layout/sitcrl_header.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --width 800 --height 330
+
+layout/sitcrl_ctrl_col.png: build/layout/sitcrl_ctrl_col.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ --width 330 --height 700
 
 layout/sitcrl_col.png: build/layout/sitcrl_col.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --turn --width 1400 --height 160

@@ -23,9 +23,9 @@ xtile15 low low db15 mb15 lbeg15 ready_n15 0 vdd vddp 0 sitcrl_ctrl_col
 
 * Extraction is capacitance only, so the Metal3 tracks' resistance is added here: 0.2 um wide
 * at the tech LEF's 0.103 ohm a square, one tile pitch of 4.525 um between tiles, and the
-* end cell's 8.72 um from the LBEG riser to its right edge
+* end cell's 16.1 um from the LBEG riser to its right edge
 .param r_tile={0.103 * 4.525 / 0.2}
-rlbeg_end lbeg_end lbeg0 {0.103 * 8.72 / 0.2}
+rlbeg_end lbeg_end lbeg0 {0.103 * 16.1 / 0.2}
 rlbeg1 lbeg0 lbeg1 {r_tile}
 rlbeg2 lbeg1 lbeg2 {r_tile}
 rlbeg3 lbeg2 lbeg3 {r_tile}
@@ -92,10 +92,10 @@ cready_n14 ready_n14 0 {c_col_ready_n}
 cready_n15 ready_n15 0 {c_col_ready_n}
 
 * READY_N from the sequencer's own output gate, a kit NAND2 as in its netlist, over the
-* end cell's 43 um on Metal3 (0.2 fF/um, as the top level estimates its wires)
+* end cell's 47.6 um on Metal3 (0.2 fF/um, as the top level estimates its wires)
 xready_n_gate ready_n_src up high vbench 0 sg13g2_nand2_2
-rready_n_end ready_n_src ready_n0 {0.103 * 43.06 / 0.2}
-cready_n_end ready_n_src 0 8.6f
+rready_n_end ready_n_src ready_n0 {0.103 * 47.64 / 0.2}
+cready_n_end ready_n_src 0 9.5f
 
 * pins through kit buffers on the bench supply, 100 ps edges
 xdrv_lbe lbe s_lbe vbench 0 sg13g2_buf_1

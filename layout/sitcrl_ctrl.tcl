@@ -100,7 +100,7 @@ proc phase_group {x0 name units nands} {
   return [list [expr {$x0 + 260}] [expr {$xn + 150}] [expr {$xk + 2490}] $width]
 }
 
-# slots and groups from left to right
+# groups from left to right between three tie slots, none farther than 16 um from a tie
 set x 0
 tie_slot $x
 incr x $slot_w
@@ -108,8 +108,6 @@ set riser(AB0) [address_group $x 0]
 incr x 3330
 set riser(AB1) [address_group $x 1]
 incr x 3330
-tie_slot $x
-incr x $slot_w
 set riser(AB2) [address_group $x 2]
 incr x 3330
 set riser(AB3) [address_group $x 3]
@@ -122,8 +120,6 @@ lassign [phase_group $x WRE 4 1] riser(WREG) pin(WRE) ready_first group_w
 incr x $group_w
 lassign [phase_group $x RDE 4 1] riser(RDEG) pin(RDE) ready_rde group_w
 incr x $group_w
-tie_slot $x
-incr x $slot_w
 lassign [phase_group $x LBE 8 2] riser(LBEG) pin(LBE) ready_last group_w
 incr x $group_w
 set last_slot $x

@@ -120,10 +120,12 @@ for {set k 0} {$k < 2} {incr k} {
 r m1 [expr {$vddp_x - 80}] [expr {$gate_vddp - 110}] [expr {$vddp_x + 80}] [expr {$height + $vddp_reach}]
 lassign $strap s1 s2
 r m3 0 $s1 $width $s2
-set strap_y [expr {($s1 + $s2) / 2}]
-v1 $vddp_x $strap_y
-r m2 [expr {$vddp_x - 100}] [expr {$strap_y - 360}] [expr {$vddp_x + 100}] [expr {$strap_y + 360}]
-r via2 [expr {$vddp_x - 100}] [expr {$strap_y - 100}] [expr {$vddp_x + 100}] [expr {$strap_y + 100}]
+# From the strap to the tile's top edge the line is 0.3 um of Metal1 and Metal2 side by side,
+# joined by via arrays, so strap to column rail is about 1.8 ohm and not 3.7 ohm of 0.16 um Metal1
+r m1 [expr {$vddp_x - 150}] $s1 [expr {$vddp_x + 150}] $height
+r m2 [expr {$vddp_x - 150}] $s1 [expr {$vddp_x + 150}] [expr {$height - 150}]
+r via2 [expr {$vddp_x - 100}] [expr {$s1 + 100}] [expr {$vddp_x + 100}] [expr {$s2 - 100}]
+r via1 [expr {$vddp_x - 100}] [expr {$s1 + 100}] [expr {$vddp_x + 100}] [expr {$height - 250}]
 
 # substrate tie under the VSS rail, well tie in the N-well above the P row
 r psd 3600 50 4100 450

@@ -140,7 +140,8 @@ edges so that the pSD of two abutted columns keeps its 0.31 um space.
 
 ## The drawn periphery
 
-The row slice and the header are drawn, each by a short Magic Tcl script of its own, and judged
+The row slice, the header and the column control strip are drawn, each by a short Magic Tcl
+script of its own, and judged
 alone by `signoff/sitcrl_periphery.toml` (DRC, LVS, extraction, the project's own rules, a
 planted layout slip for each, and one row on each block alone). Every whole-macro run of
 `signoff/sitcrl.toml` simulates them as extracted, beside the extracted column.
@@ -150,12 +151,20 @@ planted layout slip for each, and one row on each block alone). Every whole-macr
 | sitcrl_wldrv, word-line driver, one a row | `layout/sitcrl_wldrv.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | |
 | sitcrl_wlclamp, clamp, one a row | `layout/sitcrl_wlclamp.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | WWL and WWLB skew at the far column, slow: 42.2 ps (limit 50 ps), row_slice |
 | sitcrl_header | `layout/sitcrl_header.tcl` | 31.64 um x 12.73 um = 402.8 um2 | 403.2 um2 | VDDP droop under 16 write edges, fast: 0.0465 x VDD (limit 0.05), header |
+| sitcrl_ctrl_col, control tile, one a column | `layout/sitcrl_ctrl_col.tcl` | 4.525 um x 9.3 um = 42.1 um2 | 53.4 um2 | |
+| sitcrl_ctrl, control end cell | `layout/sitcrl_ctrl.tcl` | 47.64 um x 9.3 um = 443.1 um2 | 445.0 um2 | LBE to LBEG at the far tile, slow: 0.326 ns at -40 C, 0.330 ns at 125 C (limit 0.4 ns), ctrl |
 
 The row slice is 25.0 um wide, its budget, and 16 rows of it take 1,128 um2. The header is over
 its 250 um2 budget: its four decoupling NMOS alone hold 200 um2 of gate, and its switch was
 widened from 40 um to 60 um to meet its droop row (the design notes give the runs). The
 signoff area figure includes rails, ties and n-well that overhang the drawn edges. The figures
-come from `signoff run signoff/sitcrl_periphery.toml` in the clean-clone CI run of Results.
+come from `signoff run signoff/sitcrl_periphery.toml` in the clean-clone CI run of Results,
+those of the control strip from a run of the same configuration made before it.
+
+The 16 control tiles and the end cell take 1,116 um2, over the 700 um2 that the plan gave the
+strip. Each tile holds 12.6 um2 of decoupling gate, and its well tie sits above the VDDP rail,
+which sets its 9.3 um height. The signoff area figure of the tile includes the n-well overhang
+and the Metal1 VDDP line that runs 1.5 um on into the column above.
 
 ![sitcrl_header layout](layout/sitcrl_header.png)
 

@@ -121,6 +121,7 @@ only after the unmasked write has flipped the cell (col_mask at slow, extracted)
 |---|---|---|---|---|
 | read access, RWL 50% to Q 50% | 2.86 ns | 2.85 ns | 5 ns | access, extracted |
 | read access, RDE 50% to Q 50% | 3.76 ns | 3.77 ns | none | access, extracted |
+| LBE 50% to LBEG 50% at the far column | 0.326 ns | 0.330 ns | 0.4 ns | ctrl, extracted control strip |
 
 The read access from RDE adds the address decoder and word-line driver to the access from RWL.
 Sample Q at 18.5 ns after the rising CLK edge, as in the phase table, and no earlier than the
@@ -215,12 +216,21 @@ clock's edges on the sequencer and the header's turn-on.
 | word-line driver, one a row | 12.5 um x 2.82 um = 35.3 um2 |
 | word-line clamp, one a row | 12.5 um x 2.82 um = 35.3 um2 |
 | header | 31.64 um x 12.73 um = 402.8 um2 |
+| column control tile, one a column | 4.525 um x 9.3 um = 42.1 um2 |
+| control end cell | 47.64 um x 9.3 um = 443.1 um2 |
 
-The figures are read off the drawn blocks (`make layout`). The decoder, the column control and
-the sequencer are not drawn yet, so the macro's own outline is not given here. The column is
+The figures are read off the drawn blocks (`make layout`). The decoder and the sequencer are
+not drawn yet, so the macro's own outline is not given here. The column is
 drawn under ordinary logic rules, with the periphery at the right of the picture.
 
 ![sitcrl_col layout](../layout/sitcrl_col.png)
+
+One control tile sits under each column, its top edge on the column's bottom edge, and holds
+that column's data and mask buffers and 190 fF of the VDDP decoupling. LBEG, READY_N and the
+VDDP strap cross the tiles on Metal3 and join by abutment. The end cell, left of the first tile,
+holds the address buffers and the three phase gates.
+
+![sitcrl_ctrl_col layout](../layout/sitcrl_ctrl_col.png)
 
 ## Curves over temperature
 

@@ -202,6 +202,15 @@ In the next clean-clone CI run, decode on trap ran through at typical with 0 bit
 word lines wrong, in 21.2 CPU minutes, and the run ended SIGNOFF PASS for all three
 configurations (Simulation cost).
 
+### LBEG late at the far column with four driver units
+The first cut gave LBEG the phase driver of RDEG and WREG, one NAND2 and four inverter units
+(N 1.2 um, P 2.4 um in all). Into 16 tiles and 16 columns' LBE (about 100 fF with the track),
+`signoff sim signoff/sitcrl_periphery.toml ctrl --corner slow` read 0.428 ns from LBE at the
+end cell to LBEG at the far tile, over the 0.4 ns budget, with 0.45 to 0.49 ns edges there. The
+NAND2 took 0.10 ns of it and the driver the rest. LBEG now has eight units behind two NAND2 in
+parallel, and the same run reads 0.326 ns at -40 C and 0.330 ns at 125 C (extracted end cell
+and tiles). RDEG and WREG keep four units.
+
 ## Layout
 
 ### Contacts and gate pads too close to the gates
@@ -233,6 +242,19 @@ Three columns abutted failed pSD.b (0.31 um) 96 times, because the P rows sat 0.
 inside the column edges. They now sit 0.335 um inside both edges, which took the cell from 4.22
 to 4.525 um wide (11.9 to 12.76 um2). The DRC of one column cannot see this; it was run on
 three abutted copies outside CI.
+
+### Control strip's first DRC
+The first tile and end cell failed the kit's deck on six rules. The well tie beside the P row
+was 0.3 um square (Act.d, 0.122 um2) and sat inside the P row's implant (pSD.e, pSD.f, pSD.g,
+Cnt.g1); it is now 0.36 um square above the VDDP rail, which raised the N-well to 4.07 um and
+the tile to 9.3 um. The N-well stopped at the tile's sides, 0.11 um from the first P row (NW.c);
+it now runs 0.21 um past both sides, as the column's does. The input pads and via landings were
+under the Metal1 minimum area (M1.d); the pads are now 0.38 um tall, with the P contacts moved
+up their row to leave the space. The substrate tie was 0.25 um from an NMOS gate (pSD.j), and
+the end cell's Metal4 straps were 0.15 um apart (M4.b), then 0.21 um where the project's own
+wide-line check asks 0.24 um. LVS matched from the first run. The tile was also run abutted to
+the end cell, two more tiles and three columns above them (signoff's drc on a scratch assembly,
+outside CI), which passed.
 
 ## Benches and simulation
 
@@ -540,6 +562,12 @@ benches ran on the schematic column, the macro's access bench on the extracted c
 | col_mask: masked flips, unmasked flips | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
 | keeper ratio | 0.0995 | 0.0338 | 0.0683 | 0.0373 | 0.0947 | 0.0488 |
 | access, whole macro: t_access_ns, errors | 2.670, 0 | 1.396, 0 | 1.756, 0 | 1.764, 0 | 2.087, 0 | 2.078, 0 |
+| ctrl: LBE to LBEG at the far tile, ns | 0.325 | 0.199 | 0.255 | 0.259 | 0.250 | 0.255 |
+
+The ctrl bench ran on the extracted end cell and 16 extracted tiles
+(`signoff sim signoff/sitcrl_periphery.toml ctrl --corner CORNER [--at ...]`), about 30 CPU
+seconds a run; at slow, 125 C it read 0.329 ns, the latest of all, and has its own row. These
+runs were made before the tile's VDDP riser was widened, which moved the slow figure by under 1 ps.
 
 Nothing failed there. The crossing at fs, -40 C and at slow, 125 C that the review asked for in
 CI are the rows crl_fs_cold_* and crl_slow_hot_* of crl_mc, and keeper_ratio holds the four
