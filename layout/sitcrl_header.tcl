@@ -40,40 +40,12 @@ set vss_top 480
 set diff_bottom 900
 
 # ---------------------------------------------------------------------------
-# VDDP decoupling: four NMOS of W 10 um, L 5 um in one active area
-# ---------------------------------------------------------------------------
-
-# One finger each, as in the schematic, so the five shared stripes are the only overhead.
-set decap_finger 5000
-set decap_w 10000
-set decap_top [expr {$diff_bottom + $decap_w}]
-set decap_right [expr {5 * $stripe + 4 * $decap_finger}]
-r ndiff 0 $diff_bottom $decap_right $decap_top
-for {set k 0} {$k < 5} {incr k} {
-  set x [expr {$k * ($stripe + $decap_finger)}]
-  r ndc [expr {$x + 150}] [expr {$diff_bottom + 100}] [expr {$x + 310}] [expr {$decap_top - 100}]
-  r m1 [expr {$x + 100}] 0 [expr {$x + 360}] [expr {$decap_top - 50}]
-}
-
-# gates joined by a poly bar above the active, contacted under the VDDP strip
-for {set k 0} {$k < 4} {incr k} {
-  set x [expr {$k * ($stripe + $decap_finger) + $stripe}]
-  r poly $x [expr {$diff_bottom - 180}] [expr {$x + $decap_finger}] 11440
-  for {set c 0} {$c < 5} {incr c} {
-    set cx [expr {$x + 500 + $c * 1000}]
-    r pc [expr {$cx - 80}] 11180 [expr {$cx + 80}] 11340
-    r via1 [expr {$cx - 100}] 11160 [expr {$cx + 100}] 11360
-  }
-}
-r poly $stripe 11080 [expr {$decap_right - $stripe}] 11440
-r m1 $stripe 11130 [expr {$decap_right - $stripe}] 11390
-
-# ---------------------------------------------------------------------------
 # gate drivers: an NMOS row on VSS and a PMOS row on VDD with shared gates
 # ---------------------------------------------------------------------------
 
-# x grid of the driver rows from its left edge, 700 right of the decoupling
-set xr 23000
+# x grid of the driver rows from its left edge; the VDDP decoupling is in the column control
+# strip, under the columns, so the header holds none
+set xr 400
 set y_n $diff_bottom
 set y_p 3950
 set track_a 2300
@@ -232,8 +204,8 @@ r m2 $edge_left 700 $edge_right $switch_top
 for {set y 1000} {$y < $switch_top - 300} {incr y 600} {
   r via1 [expr {$edge_left + 300}] $y [expr {$edge_left + 500}] [expr {$y + 200}]
 }
-# decoupling gates and switch drains join it on a Metal2 strap
-r m2 $stripe 11050 $edge_right 11470
+# the switch drains join it on a Metal2 strap
+r m2 $xr 11050 $edge_right 11470
 
 # ports
 port_at HDR_N m2 1 [expr {$hdr_x - 100}] 0 [expr {$hdr_x + 100}] 300

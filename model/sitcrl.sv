@@ -211,7 +211,7 @@ module sitcrl (
 
   // --- sequencer ------------------------------------------------------------------
 
-  typedef enum logic [2:0] {DOWN, ISO, S1, S2, S3, UP} state_t;
+  typedef enum logic [2:0] {DOWN, ISO, S1, S2, UP} state_t;
   state_t state;
 
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -223,8 +223,7 @@ module sitcrl (
     else case (state)
       DOWN, ISO: state <= S1;
       S1: state <= S2;
-      S2: state <= S3;
-      S3, UP: state <= UP;
+      S2, UP: state <= UP;
       default: state <= state_t'('x);
     endcase
   end

@@ -128,7 +128,7 @@ module tb_sitcrl;
     cycle(1, 15, 16'h0000, 16'h0000);
     expect_q(16'h0000, "Q low while down");
 
-    // Release; READY rises on the fourth edge that samples PD low
+    // Release; READY rises on the third edge that samples PD low
     @(negedge CLK) PD = 0;
     edges = 0;
     while (!READY && edges < 8) begin
@@ -136,7 +136,7 @@ module tb_sitcrl;
       edges++;
     end
     $display("model_wake_edges = %0d", edges);
-    expect_true(edges == 4, "READY on the fourth edge after PD falls");
+    expect_true(edges == 3, "READY on the third edge after PD falls");
     cycle(0, 14, 16'h5a3c, 0);
     cycle(0, 15, {8'ha5, ~8'hc3}, 0);
 

@@ -441,7 +441,7 @@ def sense_figures(waves, vdd, trip, reads):
 SEQ_PINS = {"active": {"ready": 1, "hdr_n": 0, "clamp": 0}, "isolated": {"ready": 0, "hdr_n": 0, "clamp": 1},
             "standby": {"ready": 0, "hdr_n": 1, "clamp": 1}}
 # The run that walks each sequencer into its state: reset until 1 ns, then five CLK edges from
-# 2 ns, 4 ns apart. READY rises at the fourth edge with PD low; PD rises before the fifth edge for
+# 2 ns, 4 ns apart. READY rises at the third edge with PD low; PD rises before the fifth edge for
 # ISO and is high throughout for DOWN.
 HINT_CLK = "pulse(0 {vdd} 2n 0.1n 0.1n 1.9n 4n 5)"
 HINT_RST_N = "pwl(0 0 1n 0 1.1n {vdd})"
@@ -499,6 +499,18 @@ def control_net(port, mode):
     if port in named:
         return named[port]
     return "pin_low" if PIN.match(port) else f"{port.lower()}_{mode}"
+
+
+def tile_net(port, mode, col):
+    """A column control tile's net for port in mode: on the pin buffers' supplies, inputs and
+    through lines low, its buffered data and mask its own."""
+    if port in ("VDD", "VDDP"):
+        return control_net(port, mode)
+    if port in ("DB", "MB"):
+        return f"tile{col}_{port.lower()}_{mode}"
+    if port in ("D", "M", "LBEG", "READY_N", "Q", "VSS"):
+        return "0" if port == "VSS" else "pin_low"
+    raise MeasureError(f"sitcrl_ctrl_col: port {port} is not known")
 
 
 def decoder_net(port, mode):
@@ -574,9 +586,12 @@ def logic_sweep(corner, netlist_text, hot, cold):
     """The pin buffers' and the decoder's leakage in each mode over the temperature sweep.
 
     Both are gates without state, so their operating point needs no hints. READY is high when
-    active, and every other pin low; the pin buffers' address and phases drive the decoder.
+    active, and every other pin low; the pin buffers' address and phases drive the decoder. The
+    pin buffers are the control strip's end cell and its 16 column tiles, whose VDDP
+    decoupling leaks with them.
     """
     ctrl_ports = subckt_ports(netlist_text, "sitcrl_ctrl")
+    tile_ports = subckt_ports(netlist_text, "sitcrl_ctrl_col")
     dec_ports = subckt_ports(netlist_text, "sitcrl_rowdec")
     body = [SUPPLIES]
     for mode in MODES:
@@ -586,6 +601,8 @@ vready_{mode} ready_{mode} 0 {"{vdd}" if mode == "active" else "0"}
 vvdd_ctrl_{mode} vdd_ctrl_{mode} 0 {{vdd}}
 vvddp_ctrl_{mode} vddp_ctrl_{mode} 0 {vddp}
 {instance(f"ctrl_{mode}", "sitcrl_ctrl", ctrl_ports, lambda port: control_net(port, mode))}
+{chr(10).join(instance(f"tile{col}_{mode}", "sitcrl_ctrl_col", tile_ports,
+                       lambda port, col=col: tile_net(port, mode, col)) for col in range(COLUMNS))}
 vvdd_dec_{mode} vdd_dec_{mode} 0 {{vdd}}
 vvddp_dec_{mode} vddp_dec_{mode} 0 {vddp}
 {instance(f"dec_{mode}", "sitcrl_rowdec", dec_ports, lambda port: decoder_net(port, mode))}
@@ -769,13 +786,15 @@ def write_runs(corner, c_vddp_col_ff):
     load = (COLUMNS - 1) * c_vddp_col_ff
     if not LINE_LOADS.is_file():
         raise MeasureError(f"{LINE_LOADS}: no such file (make all writes it from the extracted column)")
-    body = SUPPLIES + f"""* The header turns on at 2 ns. VDDP carries the header's own decoupling, this column, 16
-* word-line drivers and the other 15 columns' VDDP capacitance ({load:.1f} fF, from the AC run);
-* the decoder and pin buffers are left out.
+    body = SUPPLIES + f"""* The header turns on at 2 ns. VDDP carries the 16 column control tiles with their decoupling,
+* this column, 16 word-line drivers and the other 15 columns' VDDP capacitance ({load:.1f} fF,
+* from the AC run); the decoder, the end cell of the control strip and the strap's resistance
+* are left out.
 vs_hdr s_hdr 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
 xdrv_hdr hdr_n s_hdr vbench 0 sg13g2_buf_1
 xhdr hdr_n vdd vddp 0 sitcrl_header
 cvddp_columns vddp 0 {load:.4g}f
+{chr(10).join(f"xtile{col} tie_low tie_low tile_db{col} tile_mb{col} tie_low tie_low tie_low vdd vddp 0 sitcrl_ctrl_col" for col in range(COLUMNS))}
 
 * row 15 selected: read at 30 ns, write X = 0 at 44 ns and X = 1 at 60 ns
 vs_rsel s_rsel 0 pwl(0 {{vdd}} 30n {{vdd}} 30.1n 0 38n 0 38.1n {{vdd}})

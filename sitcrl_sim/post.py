@@ -120,9 +120,9 @@ def pattern():
         raise measure.MeasureError("pattern: no masked write to time the loop-back on")
     _, settle = measure.worst(settles)
 
-    # VDDP at the farthest column's write driver, behind the strap and its own rail (the path's
-    # drop applied to the column's recorded current), and at the header's output
-    far = vddp_path.far_end(waves["v(xdut.vddp)"], waves["i(v.xdut.vvddp15)"], BITS - 1)
+    # VDDP at the farthest column's write driver, behind the strap and its own rail, and at the
+    # header's output
+    far = waves["v(xdut.vddp_c15)"]
     droop = measure.droop(t, far, vdd, window["t_start"], window["t_stop"])
     droop_header = measure.droop(t, waves["v(xdut.vddp)"], vdd, window["t_start"], window["t_stop"])
 
@@ -216,14 +216,14 @@ def standby():
 
 
 def wake():
-    """Release from DOWN to READY, VDDP at E0 and E3, header in-rush, bits kept, first read."""
+    """Release from DOWN to READY, VDDP at E0 and at the release edge E2, header in-rush, bits kept, first read."""
     vdd = supply()
     expect = expectations("wake")
     waves = read_wrdata(run_dir() / "wake.txt")
     t = waves["time"]
     release = expect["power_window"]["t_start"]
 
-    # PD falls 0.3 ns after the edge that opens the window, READY rises three edges after E0
+    # PD falls 0.3 ns after the edge that opens the window, READY rises two edges after E0
     pd_fall = measure.crossings(t, waves["v(pd)"], vdd / 2, "fall")
     pd_fall = pd_fall[pd_fall > release]
     ready_rise = measure.crossings(t, waves["v(ready)"], vdd / 2, "rise")
@@ -234,11 +234,11 @@ def wake():
 
     edges = measure.crossings(t, waves["v(clk)"], vdd / 2, "rise")
     edges = edges[edges > pd_fall[0]]
-    if len(edges) < 4:
-        raise measure.MeasureError("wake: fewer than four clock edges after PD fell")
+    if len(edges) < 3:
+        raise measure.MeasureError("wake: fewer than three clock edges after PD fell")
     vddp = waves["v(xdut.vddp)"]
     vddp_e0 = float(numpy.interp(edges[0], t, vddp))
-    vddp_e3 = float(numpy.interp(edges[3], t, vddp))
+    vddp_release = float(numpy.interp(edges[2], t, vddp))
 
     inside = (t >= pd_fall[0]) & (t <= ready_rise[0])
     peak = float(numpy.max(-waves["i(vdd)"][inside]))
@@ -264,7 +264,7 @@ def wake():
 
     print(f"t_ready_ns = {t_ready * 1e9:.3f}")
     print(f"vddp_e0_frac = {vddp_e0 / vdd:.4f}")
-    print(f"vddp_e3_frac = {vddp_e3 / vdd:.4f}")
+    print(f"vddp_release_frac = {vddp_release / vdd:.4f}")
     print(f"header_peak_ma = {peak * 1e3:.4f}")
     print(f"bit_errors = {cell_errors(waves, expect['initial'], float(t[-1]), vdd)}")
     print(f"first_read_errors = {first_errors}")

@@ -26,8 +26,8 @@ def checkerboard(row):
 
 
 def wake_up():
-    """Idle from reset until READY rises on the fourth edge, E0 to E3."""
-    return [Cycle() for _ in range(4)]
+    """Idle from reset until READY rises on the third edge, E0 to E2."""
+    return [Cycle() for _ in range(3)]
 
 
 def pattern():
@@ -91,14 +91,15 @@ def wake():
     cycles += [Cycle(pd=1) for _ in range(5)]
     first = len(cycles)
 
-    # PD falls 0.3 ns after an edge, the worst alignment
-    cycles += [Cycle() for _ in range(5)]
+    # PD falls 0.3 ns after an edge, the worst alignment; READY rises on the third edge after
+    # it, and the read takes the cycle after
+    cycles += [Cycle() for _ in range(4)]
     cycles += [Cycle("read", addr=1)]
     return Sequence(tuple(cycles), tuple(initial), (first, len(cycles) - 1))
 
 
 # edges of the VDD dip in the retention run, inside DOWN and after VDDP has fallen
-RETENTION_DIP = (165e-9, 185e-9, 265e-9, 285e-9)
+RETENTION_DIP = (145e-9, 165e-9, 245e-9, 265e-9)
 
 
 def retention():
@@ -107,7 +108,7 @@ def retention():
     cycles = wake_up()
     cycles += [Cycle(pd=1) for _ in range(11)]
     first = len(cycles)
-    cycles += [Cycle() for _ in range(5)]
+    cycles += [Cycle() for _ in range(4)]
     cycles += [Cycle("read", addr=1)]
     return Sequence(tuple(cycles), initial, (first, len(cycles) - 1))
 

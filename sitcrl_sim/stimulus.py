@@ -313,7 +313,7 @@ def main(argv=None):
 def _next_state(state, pd):
     if pd:
         return "down" if state in ("down", "iso") else "iso"
-    return {"down": "s1", "iso": "s1", "s1": "s2", "s2": "s3", "s3": "up", "up": "up"}[state]
+    return {"down": "s1", "iso": "s1", "s1": "s2", "s2": "up", "up": "up"}[state]
 
 
 def _check_reset(cycles, reset_until, t0, edge):

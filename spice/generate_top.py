@@ -23,30 +23,37 @@ FF_PER_UM = 0.2
 COLUMN_PITCH = vddp_path.COLUMN_PITCH
 ROW_PITCH = 2.82
 CORNER_STUB = 10.0
-ROW_BLOCK = 8.0
 PIN_STUB = 5.0
+# the column control strip's end cell, left of column 0 (layout/sitcrl_ctrl.tcl)
+END_CELL = 47.64
 
 
 def vddp_network():
-    """Header output to each column's VDDP port: one 0 V source a column, for its current.
+    """The VDDP path as its own subcircuit: the strap along the column bottoms and each rail.
 
-    The path's resistance (strap from the header to that column and the column's own rail) is
-    computed in sitcrl_sim/vddp_path.py and applied to the recorded current afterwards: resistor
-    elements here, chained or one a column, stopped ngspice on a time step too small at the
-    header's output (design notes, VDDP rail resistance out of every run).
+    Extraction is capacitance only, so the strap's and the rails' resistances, computed from
+    their drawn widths and lengths in sitcrl_sim/vddp_path.py, stand here as resistors. VDDP is
+    the header's output; S<c> is the strap under column c, where that column's control tile and
+    its share of the decoupling sit; C<c> is the column's rail at its write driver. The header's
+    bench loads the header with the same subcircuit.
     """
     out = [
-        "* VDDP to each column: 0 V sources whose currents give the drop along the strap and rail",
-        f"* strap feed {vddp_path.STRAP_FEED:g} um / {vddp_path.STRAP_WIDTH:g} um x "
-        f"{vddp_path.M2_OHM_SQ:g} ohm = {vddp_path.feed_ohms():.4g} ohm, Metal2",
+        "* VDDP from the header along the strap under the columns and up each column's rail",
+        f".subckt sitcrl_vddp VDDP {bus('S', BITS)} {bus('C', BITS)}",
+        f"* strap along the end cell {vddp_path.STRAP_FEED:g} um / {vddp_path.STRAP_WIDTH:g} um x "
+        f"{vddp_path.M3_OHM_SQ:g} ohm = {vddp_path.feed_ohms():.4g} ohm, Metal3",
         f"* strap a column {vddp_path.COLUMN_PITCH:g} um / {vddp_path.STRAP_WIDTH:g} um x "
-        f"{vddp_path.M2_OHM_SQ:g} ohm = {vddp_path.step_ohms():.4g} ohm, Metal2",
-        f"* column rail {vddp_path.RAIL_LENGTH:g} um / {vddp_path.RAIL_WIDTH:g} um x "
-        f"{vddp_path.M1_OHM_SQ:g} ohm = {vddp_path.rail_ohms():.4g} ohm, Metal1",
+        f"{vddp_path.M3_OHM_SQ:g} ohm = {vddp_path.step_ohms():.4g} ohm, Metal3",
+        f"* tile's riser {vddp_path.riser_ohms():.4g} ohm, Metal1 and Metal2, and column rail "
+        f"{vddp_path.RAIL_LENGTH:g} um / {vddp_path.RAIL_WIDTH:g} um x {vddp_path.M1_OHM_SQ:g} ohm = "
+        f"{vddp_path.rail_ohms():.4g} ohm, Metal1",
+        f"rfeed VDDP S0 {vddp_path.feed_ohms():.4g}",
     ]
     for col in range(BITS):
-        out.append(f"vvddp{col} VDDP VDDP_C{col} 0 $ path {vddp_path.path_ohms(col):.4g} ohm, "
-                   "applied to this current afterwards")
+        if col:
+            out.append(f"rstrap{col} S{col - 1} S{col} {vddp_path.step_ohms():.4g}")
+        out.append(f"rrail{col} S{col} C{col} {vddp_path.column_ohms():.4g}")
+    out += [".ends sitcrl_vddp", ""]
     return out
 
 
@@ -60,60 +67,31 @@ def wire(name, net, length):
 
 
 def wire_loads():
-    """Estimated C on every net between blocks and on every pin net."""
-    array_width = BITS * COLUMN_PITCH
-    array_height = WORDS * ROW_PITCH
-    out = [
+    """Estimated C on the nets between blocks that no drawn block holds, and on pin nets."""
+    return [
         "* estimated wire loads at 0.2 fF/um of minimum-width metal beside its neighbour tracks,",
         "* as on the bit lines of sitcrl_col, from the drawn 4.525 um by 2.82 um cell",
-        "* word lines run across each drawn column and the drawn row slice and are extracted with",
+        "* word lines run across each drawn column and the drawn row slice, and LBEG, READY_N, DB,",
+        "* MB and the VDDP strap across the drawn column control tiles, and are extracted with",
         "* them, so none is estimated here",
-        "* CLAMP, CLAMP_N and READY_N: 16 rows or columns, about 75 um of wire with the stubs, 15 fF",
+        "* CLAMP and CLAMP_N: 16 rows with the stubs, about 75 um of wire, 15 fF",
         ".param c_control = 15f",
-        "* VDDP: the rail around the periphery and into 16 columns, about 450 um, 90 fF",
-        ".param c_vddp = 90f",
         "",
-        "* sequencer outputs",
-        "cvddp VDDP VSS {c_vddp}",
+        "* sequencer outputs; READY_N from the sequencer to the first tile along the end cell",
         "cclamp CLAMP VSS {c_control}",
         "cclamp_n CLAMP_N VSS {c_control}",
-        "cready_n READY_N VSS {c_control}",
+        wire("cready_n", "READY_N", CORNER_STUB + END_CELL),
         wire("chdr_n", "HDR_N", CORNER_STUB),
         wire("cready", "READY", 2 * CORNER_STUB),
         "",
-        "* control block to the decoder, up its 16 rows",
-        wire("crdeg", "RDEG", CORNER_STUB + array_height),
-        wire("cwreg", "WREG", CORNER_STUB + array_height),
-    ]
-    out += [wire(f"cab{bit}", f"AB{bit}", CORNER_STUB + PIN_STUB) for bit in range(4)]
-
-    # each column's data and mask from the control block in the corner
-    out += ["", "* control block to the column periphery"]
-    out.append(wire("clbeg", "LBEG", CORNER_STUB + array_width))
-    for col in range(BITS):
-        length = CORNER_STUB + COLUMN_PITCH * (col + 0.5)
-        out.append(wire(f"cdb{col}", f"DB{col}", length))
-        out.append(wire(f"cmb{col}", f"MB{col}", length))
-
-    # pins sit on the control block's edge, and each Q below its column
-    out += ["", "* pin nets"]
-    pins = ([f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
-            + [f"M{bit}" for bit in range(BITS)] + ["RDE", "LBE", "WRE", "CLK", "RST_N", "PD"]
-            + [f"Q{bit}" for bit in range(BITS)])
-    out += [wire(f"c{pin.lower()}", pin, PIN_STUB) for pin in pins]
-    return out
-
-
-def row_loads(row):
-    """Wires from the decoder, not yet drawn, to one row slice.
-
-    The row slice is drawn: RE, RE_N, WE and WE_N pass from the driver to the clamp by
-    abutment, and the clamp's word lines meet column 0 by abutment, so their wire is in the
-    extracted blocks and no estimate stands here.
-    """
-    return [
-        wire(f"crsel_n{row}", f"RSEL_N{row}", ROW_BLOCK),
-        wire(f"cwsel_n{row}", f"WSEL_N{row}", ROW_BLOCK),
+        "* the control strip's end cell to the decoder above it",
+        wire("crdeg", "RDEG", CORNER_STUB),
+        wire("cwreg", "WREG", CORNER_STUB),
+        *[wire(f"cab{bit}", f"AB{bit}", CORNER_STUB) for bit in range(4)],
+        "",
+        "* pins of the sequencer, from the bottom edge under the decoder; every other pin sits on",
+        "* the control strip's bottom edge and its wire is drawn",
+        *[wire(f"c{pin.lower()}", pin, PIN_STUB + CORNER_STUB) for pin in ("CLK", "RST_N", "PD")],
     ]
 
 
@@ -124,6 +102,7 @@ def main():
         "* sitcrl top level",
         "* Generated by spice/generate_top.py; edit that script, never this file.",
         "",
+        *vddp_network(),
         f".subckt sitcrl {ports}",
         "",
         *wire_loads(),
@@ -132,9 +111,8 @@ def main():
         "xseq CLK RST_N PD HDR_N CLAMP CLAMP_N READY READY_N VDD VSS sitcrl_seq",
         "xhdr HDR_N VDD VDDP VSS sitcrl_header",
         "",
-        "* pin buffers and gated phases",
-        f"xctrl RDE LBE WRE READY {bus('A', 4)} {bus('D', BITS)} {bus('M', BITS)}",
-        f"+ RDEG LBEG WREG {bus('AB', 4)} {bus('DB', BITS)} {bus('MB', BITS)} VDD VDDP VSS sitcrl_ctrl",
+        "* control strip: the end cell's phase gates and address buffers",
+        f"xctrl RDE LBE WRE READY {bus('A', 4)} RDEG LBEG WREG {bus('AB', 4)} VDD VDDP VSS sitcrl_ctrl",
         "",
         "* row decoder",
         f"xrowdec {bus('AB', 4)} RDEG WREG",
@@ -148,9 +126,14 @@ def main():
             f"xwldrv{row} RSEL_N{row} WSEL_N{row} RE{row} RE_N{row} WE{row} WE_N{row} VDD VDDP VSS sitcrl_wldrv",
             f"xwlclamp{row} RE{row} RE_N{row} WE{row} WE_N{row} CLAMP CLAMP_N "
             f"WWL{row} WWLB{row} RWL{row} RWLB{row} VDD VSS sitcrl_wlclamp",
-            *row_loads(row),
         ]
-    out += ["", *vddp_network(), "", "* columns, each on its own end of the VDDP rail"]
+    out += ["", "* VDDP strap and rails",
+            f"xvddp VDDP {bus('VDDP_S', BITS)}",
+            f"+ {bus('VDDP_C', BITS)} sitcrl_vddp",
+            "", "* column control tiles on the strap, each with its share of the decoupling"]
+    out += [f"xctrlcol{col} D{col} M{col} DB{col} MB{col} LBEG READY_N Q{col} VDD VDDP_S{col} VSS sitcrl_ctrl_col"
+            for col in range(BITS)]
+    out += ["", "* columns, each on its own end of the VDDP rail"]
     wordlines = [bus("WWL", WORDS), bus("WWLB", WORDS), bus("RWL", WORDS), bus("RWLB", WORDS)]
     for col in range(BITS):
         out += [

@@ -39,7 +39,7 @@ def test_access_equation_of_round_figures(binary):
     assert found["model_access_fall_ns"] == pytest.approx(30 * 0.5 / 15 + 1.5 * 0.6 / 12 + 0.6, abs=1e-5)
     assert found["model_access_rise_ns"] == pytest.approx(20 * 0.7 / 35 + 1.5 * 0.6 / 30 + 0.6, abs=1e-5)
     assert found["model_access_ns"] == pytest.approx(1.675, abs=1e-5)
-    assert found["model_wake_edges"] == 4
+    assert found["model_wake_edges"] == 3
 
 
 def test_access_takes_the_slower_polarity(binary):

@@ -177,19 +177,19 @@ def test_ic_wide_word_raises():
 
 # sequencer readiness
 
-def test_ready_on_fourth_edge_after_reset():
+def test_ready_on_third_edge_after_reset():
     cycles = [Cycle(rst_n=0)] + [Cycle() for _ in range(6)]
-    assert ready_cycles(cycles) == [False] * 5 + [True] * 2
+    assert ready_cycles(cycles) == [False] * 4 + [True] * 3
 
 
 def test_power_down_drops_ready_on_next_edge():
-    cycles = [Cycle(rst_n=0)] + [Cycle() for _ in range(4)] + [Cycle(pd=1), Cycle(), Cycle()]
-    assert ready_cycles(cycles) == [False] * 5 + [True, False, False]
+    cycles = [Cycle(rst_n=0)] + [Cycle() for _ in range(3)] + [Cycle(pd=1), Cycle(), Cycle()]
+    assert ready_cycles(cycles) == [False] * 4 + [True, False, False]
 
 
-def test_reset_before_first_edge_is_ready_on_fourth_edge():
+def test_reset_before_first_edge_is_ready_on_third_edge():
     cycles = [Cycle() for _ in range(5)]
-    assert ready_cycles(cycles, reset=True) == [False] * 3 + [True] * 2
+    assert ready_cycles(cycles, reset=True) == [False] * 2 + [True] * 3
     assert ready_cycles(cycles) == [False] * 5
 
 
@@ -211,8 +211,8 @@ def test_reset_until_outside_first_cycle_raises(time):
 
 
 def test_stopped_clock_holds_state():
-    cycles = [Cycle(rst_n=0), Cycle(), Cycle(), Cycle(clock=False), Cycle(), Cycle(), Cycle()]
-    assert ready_cycles(cycles) == [False] * 6 + [True]
+    cycles = [Cycle(rst_n=0), Cycle(), Cycle(clock=False), Cycle(), Cycle(), Cycle()]
+    assert ready_cycles(cycles) == [False] * 5 + [True]
 
 
 # pattern sequence
@@ -223,22 +223,22 @@ def test_pattern_checkerboard_words():
 
 def test_pattern_cycles_and_expected_reads():
     pattern = sequences.pattern()
-    assert len(pattern.cycles) == 52
-    assert pattern.power_cycles == (4, 51)
+    assert len(pattern.cycles) == 51
+    assert pattern.power_cycles == (3, 50)
     assert pattern.initial[:2] == (0x5555, 0xAAAA)
-    masked = pattern.cycles[20]
+    masked = pattern.cycles[19]
     assert (masked.op, masked.addr, masked.data, masked.mask) == ("write", 0, 0x5555, 0xAAAA)
     reads = expected_reads(pattern.cycles, pattern.initial)
     assert [word for _, word, _ in reads] == [0xFFFF, 0x0000] * 8
-    assert reads[0][0] == pytest.approx((5 + 36 * 20 + 18.5) * NS, abs=1e-15)
+    assert reads[0][0] == pytest.approx((5 + 35 * 20 + 18.5) * NS, abs=1e-15)
 
 
-def test_every_sequence_starts_in_reset_and_is_ready_on_fourth_edge():
+def test_every_sequence_starts_in_reset_and_is_ready_on_third_edge():
     for name, make in sequences.SEQUENCES.items():
         sequence = make()
         assert sequence.reset_until == pytest.approx(2 * NS), name
         assert all(cycle.rst_n for cycle in sequence.cycles), name
-        assert ready_cycles(sequence.cycles, reset=True)[:4] == [False, False, False, True], name
+        assert ready_cycles(sequence.cycles, reset=True)[:3] == [False, False, True], name
 
 
 def test_standby_holds_x_high_and_stops_clock_after_two_pd_edges():
@@ -265,7 +265,7 @@ def test_wake_releases_pd_just_after_an_edge_with_80_ns_in_down():
     down_edge = next(index for index in range(1, len(cycles))
                      if cycles[index - 1].pd and cycles[index - 2].pd)
     assert (first + 1 - down_edge) * 20 == 80
-    assert ready[first + 4] and not ready[first + 3]
+    assert ready[first + 3] and not ready[first + 2]
     assert cycles[-1].op == "read" and ready[len(cycles) - 2]
 
 
@@ -282,10 +282,10 @@ def test_retention_dip_lies_inside_down():
 
 def test_command_writes_bench_files(tmp_path, capsys):
     assert main(["pattern", str(tmp_path)]) == 0
-    assert "pattern: 52 cycles" in capsys.readouterr().out
+    assert "pattern: 51 cycles" in capsys.readouterr().out
     expect = json.loads((tmp_path / "pattern_expect.json").read_text())
     assert expect["power_window"] == {
-        "first_cycle": 4, "last_cycle": 51, "t_start": 85e-9, "t_stop": 1045e-9}
+        "first_cycle": 3, "last_cycle": 50, "t_start": 65e-9, "t_stop": 1025e-9}
     assert expect["reset_until"] == 2e-9
     assert len(expect["samples"]) == 16
     assert (tmp_path / "pattern_pins.inc").read_text().count("PWL(") == 42

@@ -107,31 +107,3 @@ C {lab_pin.sym} 1220 150 2 0 {name=l30 lab=VSS}
 N 1180 80 1180 150 {lab=PG}
 T {empties the rail within tens of ns} 1160 220 0 0 0.2 0.2 {}
 
-T {VDDP decoupling} 1380 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=M13 l=5.0u w=10.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 150 0 0 {name=M14 l=5.0u w=10.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=M15 l=5.0u w=10.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 150 0 0 {name=M16 l=5.0u w=10.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 80 0 0 {name=l31 lab=VDDP}
-N 1380 80 1380 150 {lab=VDDP}
-N 1380 80 1530 80 {lab=VDDP}
-N 1530 80 1530 150 {lab=VDDP}
-N 1530 80 1680 80 {lab=VDDP}
-N 1680 80 1680 150 {lab=VDDP}
-N 1680 80 1830 80 {lab=VDDP}
-N 1830 80 1830 150 {lab=VDDP}
-C {lab_pin.sym} 1420 120 2 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 1420 150 2 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 1420 180 2 0 {name=l34 lab=VSS}
-C {lab_pin.sym} 1570 120 2 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 1570 150 2 0 {name=l36 lab=VSS}
-C {lab_pin.sym} 1570 180 2 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 1720 120 2 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 1720 150 2 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1720 180 2 0 {name=l40 lab=VSS}
-C {lab_pin.sym} 1870 120 2 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 1870 150 2 0 {name=l42 lab=VSS}
-C {lab_pin.sym} 1870 180 2 0 {name=l43 lab=VSS}
-T {four NMOS of 50 um2, about 3 pF in all;
-one 10 um finger each, where two of 5 um
-would add three source and drain stripes} 1380 230 0 0 0.2 0.2 {}
