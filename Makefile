@@ -10,7 +10,8 @@ SCHEMATICS := sitcrl_cell sitcrl_colper sitcrl_rowdec sitcrl_wldrv sitcrl_wlclam
 GENERATED_SCH := sitcrl_rowdec sitcrl_ctrl
 BENCHES := pattern access standby wake retention decode crl_mc
 SEQUENCES := pattern access standby wake retention decode
-NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq)) \
+  build/seq/sitcrl_seq_routed.v
 STIMULI := $(addprefix build/stim/,$(addsuffix _expect.json,$(SEQUENCES) crl_mc))
 
 .PHONY: all setup netlists stim generated check test signoff clean $(BENCHES)
@@ -46,12 +47,30 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/sitcrl_col.spice: build/netlist/sitcrl_cell.spice build/netlist/sitcrl_colper.spice spice/sitcrl_col.spice
 	cat $^ > $@
 
-# sequencer from RTL through Yosys to kit cells
-build/netlist/sitcrl_seq.spice: rtl/sitcrl_seq.sv syn/sitcrl_seq.ys syn/verilog_to_spice.py
-	TMPDIR=/tmp yosys -q -s syn/sitcrl_seq.ys
-	$(PYTHON) syn/verilog_to_spice.py build/seq/sitcrl_seq.v $@ \
+# sequencer: the stock flow's routed block, whose final netlist every run simulates and LVS
+# compares with its GDS
+SEQ_FLOW := build/seq_flow
+SEQ_FLOW_SOURCES := rtl/sitcrl_seq.sv flow/seq_flow.sh $(wildcard flow/*.tcl flow/*.mk flow/*.sdc) \
+  sitcrl_sim/flow_figures.py
+
+# The flow calls make itself, so this make's flags are kept from it.
+build/seq_flow.stamp: $(SEQ_FLOW_SOURCES)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL SEQ_FLOW_OUT=$(abspath $(SEQ_FLOW)) flow/seq_flow.sh run
+	@touch $@
+
+build/seq/sitcrl_seq_routed.v: build/seq_flow.stamp
+	@mkdir -p build/seq
+	cp $(SEQ_FLOW)/results/6_final.v $@
+
+build/layout/sitcrl_seq.gds: build/seq_flow.stamp
+	@mkdir -p build/layout
+	cp $(SEQ_FLOW)/results/6_final.gds $@
+
+build/netlist/sitcrl_seq.spice: build/seq/sitcrl_seq_routed.v syn/verilog_to_spice.py
+	$(PYTHON) syn/verilog_to_spice.py $< $@ --tool "OpenROAD write_verilog, flow/seq_flow.sh" \
 	  --kit-spice $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-	  --liberty build/seq/sg13g2_stdcell_typ.lib --ports "CLK RST_N PD HDR_N CLAMP CLAMP_N READY READY_N"
+	  --liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  --ports "CLK RST_N PD HDR_N CLAMP CLAMP_N READY READY_N"
 
 # word-line loads of the column benches, from signoff's extraction of the drawn column
 MOS_PARAMS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib
@@ -93,7 +112,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 all: layout
 layout: build/layout/sitcrl_col.gds build/layout/sitcrl_header.gds build/layout/sitcrl_wldrv.gds \
-  build/layout/sitcrl_wlclamp.gds
+  build/layout/sitcrl_wlclamp.gds build/layout/sitcrl_seq.gds
 
 # every drawn leaf from its own script
 build/layout/%.gds: layout/%.tcl
@@ -103,7 +122,10 @@ build/layout/%.gds: layout/%.tcl
 
 # the pictures, committed beside their generator
 .PHONY: picture
-picture: layout/sitcrl_col.png layout/sitcrl_header.png
+picture: layout/sitcrl_col.png layout/sitcrl_header.png layout/sitcrl_seq.png
+
+layout/sitcrl_seq.png: build/layout/sitcrl_seq.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ --width 400 --height 300
 
 layout/sitcrl_header.png: build/layout/sitcrl_header.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --width 800 --height 330
@@ -177,7 +199,7 @@ doc/model_temperature.png: sitcrl_sim/plots.py model/params/typical.txt model/pa
 .PHONY: seq-bench
 
 # the sequencer's Icarus bench outside signoff; a failure count above 0 fails the target
-seq-bench:
+seq-bench: build/seq/sitcrl_seq_routed.v
 	tests/seq/run_seq_bench.sh build/seq_bench
 	@grep -qx 'failures = 0' build/seq_bench/seq_bench.log || { echo "seq-bench: the bench counted failures"; exit 1; }
 
@@ -186,8 +208,8 @@ seq-bench:
 # --- sequencer flow -----------------------------------------------------------
 # the sequencer through the stock OpenROAD flow, routed, timed at slow and fast
 .PHONY: seq-flow
-seq-flow:
-	flow/seq_flow.sh
+seq-flow: build/seq_flow.stamp
+	flow/seq_flow.sh report
 # --- end of sequencer flow ----------------------------------------------------
 
 # --- real-number model --------------------------------------------------------

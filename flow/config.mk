@@ -17,7 +17,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SEQ_FLOW_DIR)/sitcrl_seq.sdc
 
 # Time slow and fast kit corners together
-# Synthesis maps at typical, as syn/sitcrl_seq.ys does.
+# Synthesis maps at typical.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -29,14 +29,20 @@ export LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib
 export PRE_FLOORPLAN_TCL = $(SEQ_FLOW_DIR)/keep_cells.tcl
 export DONT_BUFFER_PORTS = 1
 
-# Size a tiny floorplan
-# About a dozen cells; the default margin holds the TopMetal power ring.
-export CORE_UTILIZATION = 40
-export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.6
+# Size the block for its place beside the header
+# Five rows of 54 sites with about 1 um of margin, the core's corner on the 0.48 um by 0.42 um
+# track grid: 27.84 um by 20.58 um, 573 um2.
+export DIE_AREA = 0 0 27.84 20.58
+export CORE_AREA = 0.96 0.84 26.88 19.74
+export POST_FLOORPLAN_TCL = $(SEQ_FLOW_DIR)/rows.tcl
+export PLACE_DENSITY = 0.85
 
-# Power the block from a ring
+# Place the pins toward what they drive
+export PRE_IO_PLACEMENT_TCL = $(SEQ_FLOW_DIR)/io_pins.tcl
+
+# Power the block from Metal4 straps, route signals on Metal2 and Metal3
 export PDN_TCL = $(SEQ_FLOW_DIR)/pdn.tcl
+export MAX_ROUTING_LAYER = Metal3
 
 # Put tracks on the cells' grid
 export MAKE_TRACKS = $(SEQ_FLOW_DIR)/make_tracks.tcl

@@ -11,13 +11,19 @@ module sitcrl_seq (
   output logic READY_N
 );
 
-  localparam logic [1:0] SETTLE_LAST = 2'd3;
+  // Settle on two edges
+  // E0 turns the header on and E2 releases the clamps and raises READY. Every state other than
+  // UP counts an edge with PD = 0 toward the settle, so release to READY is at most
+  // 20 + 2 x 20 + 1 = 61 ns for any PD waveform: up to one cycle to E0, two settle cycles and
+  // the output gates.
+  localparam logic [1:0] SETTLE_LAST = 2'd2;
 
   // State encoding
   //   DOWN    header_on = 0
   //   ISO     header_on = 1, settle = 0
-  //   S1..S3  settle = 1..3
+  //   S1..S2  settle = 1..2
   //   UP      ready_q = 1 with header_on = 1
+  // settle = 3 is never entered; from a power-up code it wraps to 0, which is ISO.
   logic       header_on, header_off;
   logic       ready_q;
   logic [1:0] settle;
@@ -49,11 +55,10 @@ module sitcrl_seq (
   // Count settle cycles
   // RST_N is released without a synchronizer. A release close to a CLK edge can leave
   // the registers in a mixed code for one edge, and every such code decodes back into
-  // the table on the next edge with READY still low.
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) settle <= 2'd0;
-    else        settle <= settle_next;
-  end
+  // the table on the next edge with READY still low. The count is held in kit flops of
+  // its own names, so the gate-level bench can reach their D pins in the flow's netlist.
+  sg13g2_dfrbpq_1 settle_reg0 (.CLK(CLK), .D(settle_next[0]), .RESET_B(RST_N), .Q(settle[0]));
+  sg13g2_dfrbpq_1 settle_reg1 (.CLK(CLK), .D(settle_next[1]), .RESET_B(RST_N), .Q(settle[1]));
 
   // Hold header and ready state in kit flops
   // The flops power up in any code when RST_N is high while VDD rises. The clamps and READY

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Sequencer bench in Icarus
 # usage: tests/seq/run_seq_bench.sh [FOLDER]   (default $SIGNOFF_DIR, else build/seq_bench)
+# The bench runs on the flow's routed netlist (build/seq/sitcrl_seq_routed.v, made by make all),
+# or on the netlist that SEQ_NETLIST names.
 # Exits non-zero when the bench can't be built or run, or prints no single failure count;
 # the count itself is judged by the caller.
 set -euo pipefail
@@ -8,6 +10,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 out=${1:-${SIGNOFF_DIR:-$root/build/seq_bench}}
 kit="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 rtl="$root/rtl/sitcrl_seq.sv"
+netlist=${SEQ_NETLIST:-$root/build/seq/sitcrl_seq_routed.v}
 bench="$root/tests/seq/sitcrl_seq_tb.sv"
 mkdir -p "$out"
 
@@ -15,15 +18,23 @@ mkdir -p "$out"
 for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "seq_bench: $tool is not installed"; exit 1; }
 done
-for file in "$kit/sg13g2_stdcell.v" "$kit/sg13g2_udp.v" "$rtl" "$bench"; do
+for file in "$kit/sg13g2_stdcell.v" "$kit/sg13g2_udp.v" "$rtl" "$netlist" "$bench"; do
   [ -s "$file" ] || { echo "seq_bench: missing $file"; exit 1; }
 done
 
-# Copy the kit cells that the RTL instantiates
-# Icarus stops on the kit file's ifnone edge paths (in cells this RTL does not use), so only
+# Refuse a netlist older than the RTL
+# A stale netlist must never be judged as this RTL's.
+if [ "$rtl" -nt "$netlist" ]; then
+  echo "seq_bench: $netlist is older than $rtl; run make all"
+  exit 1
+fi
+echo "seq_bench: gate-level netlist $netlist"
+
+# Copy the kit cells that the netlist instantiates
+# Icarus stops on the kit file's ifnone edge paths (in cells this netlist does not use), so only
 # the instantiated cells are taken, each under the kit's own timescale.
-cells=$(sed -n 's/^[[:space:]]*\(sg13g2_[a-z0-9_]*\)[[:space:]]\+[a-z_][a-z0-9_]*[[:space:]]*(.*/\1/p' "$rtl" | sort -u)
-[ -n "$cells" ] || { echo "seq_bench: no kit cell found in $rtl"; exit 1; }
+cells=$(sed -n 's/^[[:space:]]*\(sg13g2_[a-z0-9_]*\)[[:space:]]\+[^[:space:](]\+[[:space:]]*(.*/\1/p' "$netlist" | sort -u)
+[ -n "$cells" ] || { echo "seq_bench: no kit cell found in $netlist"; exit 1; }
 : > "$out/kit_cells.v"
 for cell in $cells; do
   awk -v name="$cell" '
@@ -38,7 +49,7 @@ echo "seq_bench: kit cells $(echo $cells)"
 # Compile the bench
 # -gspecify applies the kit's path delays; Icarus warns that it skips the timing checks.
 if ! iverilog -g2012 -gspecify -o "$out/seq_bench.vvp" -s sitcrl_seq_tb \
-     "$bench" "$rtl" "$out/kit_cells.v" "$kit/sg13g2_udp.v" > "$out/compile.log" 2>&1; then
+     "$bench" "$netlist" "$out/kit_cells.v" "$kit/sg13g2_udp.v" > "$out/compile.log" 2>&1; then
   cat "$out/compile.log"
   echo "seq_bench: compile failed"
   exit 1

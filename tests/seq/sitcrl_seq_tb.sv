@@ -14,15 +14,15 @@ module sitcrl_seq_tb;
   localparam realtime DRIVE = 5.0;
   localparam realtime PULSE_FALL = 0.5;
   localparam realtime NEAR = 0.05;
-  localparam realtime WAKE_NS = 81.0;
-  localparam int WAKE_EDGES = 4;
+  localparam realtime WAKE_NS = 61.0;
+  localparam int WAKE_EDGES = 3;
   localparam int RANDOM_CYCLES = 600;
   localparam int RANDOM_SEED = 20613;
   localparam int MAX_PRINTED = 25;
   localparam realtime TIME_LIMIT = 200000.0;
 
   // States of the Sequencer section's table
-  typedef enum int {DOWN = 0, ISO = 1, S1 = 2, S2 = 3, S3 = 4, UP = 5} state_t;
+  typedef enum int {DOWN = 0, ISO = 1, S1 = 2, S2 = 3, UP = 4} state_t;
 
   logic CLK, RST_N, PD;
   wire  HDR_N, CLAMP, CLAMP_N, READY, READY_N;
@@ -41,7 +41,7 @@ module sitcrl_seq_tb;
   bit     loose = 0;
   bit     watch_unknown = 0;
   bit     clock_running = 0;
-  int     covered [0:5][0:1];
+  int     covered [0:int'(UP)][0:1];
   realtime ready_rose_at = -1.0;
 
   // Reference of the state table
@@ -51,7 +51,6 @@ module sitcrl_seq_tb;
     case (state)
       DOWN, ISO: return S1;
       S1:        return S2;
-      S2:        return S3;
       default:   return UP;
     endcase
   endfunction
@@ -62,7 +61,6 @@ module sitcrl_seq_tb;
       ISO:     return "ISO";
       S1:      return "S1";
       S2:      return "S2";
-      S3:      return "S3";
       default: return "UP";
     endcase
   endfunction
@@ -190,7 +188,7 @@ module sitcrl_seq_tb;
 
   // Count edges since the header turned on
   // -1 while the header is off; a large count where it came up with VDD and no edge turned it
-  // on. READY may rise only on the third edge after the one that turned the header on.
+  // on. READY may rise only on the second edge after the one that turned the header on.
   localparam int ON_SINCE_POWER_UP = 1000;
   int  edges_since_on = -1;
   bit  count_edges = 0;
@@ -212,8 +210,8 @@ module sitcrl_seq_tb;
         edges_since_on++;
       if (ready_mid === 1'b0 && READY === 1'b1) begin
         checks++;
-        if (edges_since_on < 3)
-          fail($sformatf("READY rose %0d edges after the header turned on, not 3", edges_since_on));
+        if (edges_since_on < 2)
+          fail($sformatf("READY rose %0d edges after the header turned on, not 2", edges_since_on));
       end
     end
   end
@@ -248,11 +246,10 @@ module sitcrl_seq_tb;
   task automatic reach(input state_t state);
     restart();
     case (state)
-      ISO:     begin edges(1'b0, 4); edges(1'b1, 1); end
+      ISO:     begin edges(1'b0, 3); edges(1'b1, 1); end
       S1:      edges(1'b0, 1);
       S2:      edges(1'b0, 2);
-      S3:      edges(1'b0, 3);
-      UP:      edges(1'b0, 4);
+      UP:      edges(1'b0, 3);
       default: ;
     endcase
     if (expected != state)
@@ -317,8 +314,9 @@ module sitcrl_seq_tb;
     PD = 1'b1;
     #1 RST_N = 1'b1;
     #1 check("after release, clock stopped");
-    if (dut.settle !== 2'd0)
-      fail($sformatf("settle count %b after release, expected 0", dut.settle));
+    if ({dut.settle_reg1.Q, dut.settle_reg0.Q} !== 2'd0)
+      fail($sformatf("settle count %b after release, expected 0",
+                     {dut.settle_reg1.Q, dut.settle_reg0.Q}));
   endtask
 
   // Start the clock from low
@@ -367,14 +365,16 @@ module sitcrl_seq_tb;
     forced_header = header;
     forced_ready = ready;
     forced_count = count;
-    force dut.header_on_next = forced_header;
-    force dut.ready_next = forced_ready;
-    force dut.settle_next = forced_count;
+    force dut.header_reg.D = forced_header;
+    force dut.ready_reg.D = forced_ready;
+    force dut.settle_reg0.D = forced_count[0];
+    force dut.settle_reg1.D = forced_count[1];
     @(posedge CLK);
     #(DRIVE);
-    release dut.header_on_next;
-    release dut.ready_next;
-    release dut.settle_next;
+    release dut.header_reg.D;
+    release dut.ready_reg.D;
+    release dut.settle_reg0.D;
+    release dut.settle_reg1.D;
     PD = !PD;
     #0.1 PD = !PD;
     hdr_n_mid = HDR_N;
@@ -393,14 +393,16 @@ module sitcrl_seq_tb;
     end
     if (!header)
       return S1;
-    if (ready || count == 2'd3)
+    if (ready || count == 2'd2)
       return UP;
+    if (count == 2'd3)
+      return ISO;
     return state_t'(int'(S1) + int'(count));
   endfunction
 
   // Run the cases
   initial begin
-    for (int s = 0; s < 6; s++) begin
+    for (int s = 0; s <= int'(UP); s++) begin
       covered[s][0] = 0;
       covered[s][1] = 0;
     end
@@ -421,7 +423,7 @@ module sitcrl_seq_tb;
 
     // Every state with PD at 0 and 1
     case_name = "every state, PD = 0 and 1 at the next edge";
-    for (int s = 0; s < 6; s++) begin
+    for (int s = 0; s <= int'(UP); s++) begin
       for (int pd = 0; pd < 2; pd++) begin
         reach(state_t'(s));
         edges(pd[0], 1);
@@ -453,8 +455,8 @@ module sitcrl_seq_tb;
     progress();
 
     // PD raised again during the settle
-    case_name = "PD raised again in S1, S2, S3";
-    for (int settle = 1; settle <= 3; settle++) begin
+    case_name = "PD raised again in S1, S2";
+    for (int settle = 1; settle <= 2; settle++) begin
       realtime fell;
 
       // From reset, the header turned on by this wake-up
@@ -480,7 +482,7 @@ module sitcrl_seq_tb;
 
     // RST_N asserted in every state
     case_name = "RST_N asserted in every state";
-    for (int s = 0; s < 6; s++) begin
+    for (int s = 0; s <= int'(UP); s++) begin
       reach(state_t'(s));
       PD = 1'b0;
       RST_N = 1'b0;
@@ -514,21 +516,35 @@ module sitcrl_seq_tb;
 
     // Split release: one register took the edge and the other did not
     // Icarus has no metastability, so the code that a release inside the recovery window could
-    // leave is set by hand: settle 1 with the header off, or the header on with settle 0. The edge
-    // near the release is then a sample for some registers only, so the count to READY starts
-    // one edge later; the 81 ns bound from RST_N rising still holds.
+    // leave is made by hand: RST_N rises 50 ps ahead of the edge and one register's D pin is held
+    // at its reset value through that edge, for settle 1 with the header off or the header on with
+    // settle 0. The edge near the release is then a sample for some registers only, so the count
+    // to READY starts one edge later; the 61 ns bound from RST_N rising still holds.
     case_name = "RST_N released inside the recovery window";
     for (int split = 0; split < 2; split++) begin
       for (int pd = 0; pd < 2; pd++) begin
         string what;
         what = split ? "header took the edge, settle did not" : "settle took the edge, header did not";
         what = $sformatf("%s, PD = %0d next", what, pd);
-        release_near_edge(split[0], 1'b0);
+        RST_N = 1'b0;
+        PD = 1'b0;
+        @(posedge CLK);
+        #(PERIOD - NEAR);
         model_on = 0;
         loose = 1;
-        if (split) force dut.settle = 2'd0;
-        else force dut.settle = 2'd1;
-        release dut.settle;
+        RST_N = 1'b1;
+        if (split) begin
+          force dut.settle_reg0.D = 1'b0;
+          force dut.settle_reg1.D = 1'b0;
+        end else begin
+          force dut.header_reg.D = 1'b0;
+        end
+        @(posedge CLK);
+        #(NEAR);
+        release dut.settle_reg0.D;
+        release dut.settle_reg1.D;
+        release dut.header_reg.D;
+        #(DRIVE - NEAR);
         check_ready_low($sformatf("%s, at that edge", what));
         check(what);
         PD = pd[0];
@@ -624,7 +640,7 @@ module sitcrl_seq_tb;
     progress();
 
     // Every table transition exercised
-    for (int s = 0; s < 6; s++) begin
+    for (int s = 0; s <= int'(UP); s++) begin
       for (int pd = 0; pd < 2; pd++) begin
         checks++;
         if (covered[s][pd] == 0)
@@ -632,7 +648,7 @@ module sitcrl_seq_tb;
       end
     end
     $display("seq_bench: table transitions taken (state: PD = 0, PD = 1)");
-    for (int s = 0; s < 6; s++)
+    for (int s = 0; s <= int'(UP); s++)
       $display("seq_bench:   %-4s %5d %5d", state_name(state_t'(s)), covered[s][0], covered[s][1]);
 
     checking = 0;

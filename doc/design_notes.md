@@ -578,10 +578,12 @@ access_error_pct rose to 23.2%: with a keeper this strong the current averaged o
 no longer stands for the real RBL edge.
 
 ### Settle count one edge short
-`tests/faults/seq_settle_short.patch` sets the sequencer's last settle count to 2 in place of
-3, so READY rises and the clamps release on E2. In a copy with the patch, seq_bench counted 156
-failures in 2,137 checks (row seq_bench_failures, at most 0), the first of them 2 ns after the
-S3 edge of the reset case. The clean bench counts none, in 0.02 s of Icarus CPU time.
+`tests/faults/seq_settle_short.patch` sets the sequencer's last settle count to 1 in place of
+2, so READY rises and the clamps release on E1. The bench runs on the flow's netlist, so the
+fault's build runs the flow again on the patched RTL (about 95 s of wall time). In a copy with
+the patch, seq_bench counted 328 failures in 2,448 checks (row seq_bench_failures, at most 0),
+the first of them 2 ns after the S2 edge of the reset case. The clean bench on the routed netlist
+counts none in 2,530 checks, in 0.06 s of Icarus CPU time.
 
 ### Word-line labels of the odd rows
 `tests/faults/layout_rwl_swap.patch` brings back the slip of the first layout, the odd rows'
@@ -600,15 +602,22 @@ control rows see the slip. The clean run gives 6.58 ns.
 
 ## Sequencer flow
 
-`make seq-flow` (and the bench seq_flow) runs `flow/seq_flow.sh`: the sequencer's RTL through
-the stock OpenROAD flow on ihp-sg13g2 with 2 cores, read by Yosys through `read_slang`, then
-timed on the routed layout with its extracted wires, at the slow and fast kit Liberty corners
-with a 5% derate at 50 MHz. On this machine, beside a CI run on most of the 8 cores, `make
-seq-flow` gave a worst setup slack of 14.53 ns (slow), a worst hold slack of 0.185 ns (fast)
-and no detailed-route violation, in 57 s of CPU time (46 s user, 11 s system) and 60 s of wall
-time; `signoff sim signoff/sitcrl.toml seq_flow` gave the same figures in 62 s of CPU time and
-64 s of wall time. The flow's own final report gives the same two slacks. The layout holds 23
-cells and 109 fill cells in a core of 787 um2.
+`make all` runs `flow/seq_flow.sh run`: the sequencer's RTL through the stock OpenROAD flow on
+ihp-sg13g2 with 2 cores, read by Yosys through `read_slang`, then timed on the routed layout
+with its extracted wires at the slow and fast kit Liberty corners, with a 5% derate at 50 MHz.
+The flow's final netlist becomes `build/seq/sitcrl_seq_routed.v` and, through
+`syn/verilog_to_spice.py`, `build/netlist/sitcrl_seq.spice`; its GDS becomes
+`build/layout/sitcrl_seq.gds`. The bench seq_flow runs `flow/seq_flow.sh report`, which times
+the built block again and refuses one older than the RTL or the flow's files, so the figures
+belong to the layout that the macro places and the flow runs once a build.
+
+With the two-edge settle and the block's own floorplan, the build's flow gave a worst setup
+slack of 14.37 ns (slow), a worst hold slack of 0.171 ns (fast) and no detailed-route
+violation, in 94 s of wall time and 115 s of CPU time (92 s user, 23 s system), of which the
+detailed route took 12 s. `signoff sim signoff/sitcrl.toml seq_flow` read the same figures in
+2 s. The layout holds 27 cells (the flow's clock tree and one hold buffer included) and fill
+cells without devices. The fill cells are not in the flow's final Verilog; the converter would
+drop any cell whose kit subcircuit holds no device, and says how many it dropped.
 
 ### Platform power grid too wide for the block
 With the platform's grid, the floorplan stopped with PDN-0185: its TopMetal1 straps need 40 um
@@ -626,6 +635,62 @@ Global connection skips a dont_touch instance (ODB-0383, a warning only), and a 
 slacks while the kept buffers' VDD and VSS stayed open. `flow/keep_cells.tcl` joins the supplies
 before it protects the cells, and `flow/seq_timing.tcl` now fails on any cell with an open
 supply pin.
+
+## Sequencer drawn
+
+The sequencer is the flow's routed block, 27.84 um by 20.58 um (572.95 um2 in signoff's LVS,
+against 600 um2 in the area budget). Its core is five rows of 54 sites from (0.96, 0.84) um, so
+it keeps 0.96 um of margin at the sides and 0.84 um at the top and bottom. The Metal1 rails
+join four vertical Metal4 straps 0.8 um wide (VDD at x 4.32 and 17.28 um, VSS at x 7.20 and
+20.16 um), which are the block's VDD and VSS pins and run from the die's bottom edge to its
+top edge. Signals are routed on Metal2 and Metal3 only, and nothing is drawn on Metal5 or above.
+
+| edge | pins | toward |
+|---|---|---|
+| top | CLAMP, CLAMP_N, READY_N, HDR_N | the row slice's clamps, the column strip's Q gates and the header |
+| bottom | CLK, RST_N, PD, READY | the macro's pins under the decoder |
+
+Both groups lie between x 9.0 and 16.5 um, between the first VSS strap and the second VDD
+strap. `signoff run signoff/sitcrl_periphery.toml --only drc,lvs,pex` passed on the block
+(244 devices and 10 ports matched, 173.5 fF of wiring extracted).
+
+The bench `benches/seq.sp` drives CLK, RST_N and PD through kit buffers and loads the extracted
+block as in the macro: the 16 extracted clamps on CLAMP and CLAMP_N, 16 Q gates on READY_N,
+the three phase gates and the pin's buffer on READY, the extracted header on HDR_N, and the
+wire estimates of the top level. At slow, -40 C, CLK to READY at E2 is 1.37 ns (row
+seq_clk_to_ready, at most 16 ns), READY_N falls 1.58 ns and CLAMP 1.04 ns after the same edge,
+in 78 s of CPU time. The limit is the cycle less the 20% that the flow's constraints leave to
+the host, which samples READY on E3, so READY is up 4.3 ns before A, D and M change and 5 ns
+before RDE rises in the first access cycle.
+
+### Rows snapped a row height above the die edge
+With a core area from (0.96, 0.84) um, initialize_floorplan moved the core's lower edge to
+3.78 um (IFP-0028), one whole row height, and the core lost a row. `flow/rows.tcl` makes the
+rows again from 0.84 um, a multiple of the Metal1 track pitch, and sets the core area to them.
+
+### Pin placed under a strap's via stack
+The first run of the own floorplan placed RST_N on the bottom edge at x 4.32 um, under the VDD
+strap, whose via stack on the bottom row's rail reaches within 0.2 um of the edge. The detailed
+router ran all 64 iterations (6.5 minutes) and left one Metal2 short of RST_N to VSS. The pin
+placer does not see the stack, so `flow/io_pins.tcl` keeps both pin groups between the straps;
+the route is then clean in 12 s.
+
+### Bench names that the flow renames
+The Icarus bench forced the RTL's next-state nets and the settle register, names that the
+flow's netlist does not keep. The settle count is now held in two kit flops of its own names,
+as the header and ready flops were, and the bench forces their D pins; the split reset release
+is made by holding one register's D pin at its reset value through the edge.
+
+### Kit buffers of the sequencer bench turned round
+The first run of `benches/seq.sp` connected each kit buffer with its input and output
+exchanged (the kit's pin order is X, A, VDD, VSS), so the buffers fought the PWL sources, CLK
+never crossed half the supply and every measure found nothing. The deck now names the output
+first, as the other decks do.
+
+### Time step of the sequencer bench
+With `.tran 10p 75n` the bench took 183 s of CPU time, as ngspice holds the largest step at the
+print step. At 0.1 ns it took 39 s but gave CLK to READY 9% longer (1.474 ns against
+1.350 ns). At 25 ps, the step kept, it gives 1.369 ns in 78 s, all at slow, -40 C.
 
 ## Header drawn
 
