@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/sitcrl.toml
 CORNER ?= typical
 
 SCHEMATICS := sitcrl_cell sitcrl_colper sitcrl_rowdec sitcrl_wldrv sitcrl_wlclamp sitcrl_header sitcrl_ctrl
-GENERATED_SCH := sitcrl_rowdec sitcrl_ctrl
+GENERATED_SCH := sitcrl_ctrl
 BENCHES := pattern access standby wake retention decode crl_mc
 SEQUENCES := pattern access standby wake retention decode
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq))
@@ -36,11 +36,16 @@ generated:
 	$(PYTHON) benches/generate_decks.py
 	$(PYTHON) benches/generate_column_decks.py
 
-# xschem netlists; xschem needs its folder under HOME
+# xschem netlists; xschem needs its folder under HOME, and finds the project's own symbols
+# through XSCHEM_USER_LIBRARY_PATH
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N $*.spice $<
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# the decoder's gates, netlisted inside it
+ROWDEC_GATES := sitcrl_rowdec_nand3 sitcrl_rowdec_nand2 sitcrl_rowdec_inv
+build/netlist/sitcrl_rowdec.spice: $(foreach gate,$(ROWDEC_GATES),xschem/$(gate).sch xschem/$(gate).sym)
 
 # the drawn unit: its cells, its periphery and the column
 build/netlist/sitcrl_col.spice: build/netlist/sitcrl_cell.spice build/netlist/sitcrl_colper.spice spice/sitcrl_col.spice
@@ -93,7 +98,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 all: layout
 layout: build/layout/sitcrl_col.gds build/layout/sitcrl_header.gds build/layout/sitcrl_wldrv.gds \
-  build/layout/sitcrl_wlclamp.gds
+  build/layout/sitcrl_wlclamp.gds build/layout/sitcrl_rowdec.gds
 
 # every drawn leaf from its own script
 build/layout/%.gds: layout/%.tcl

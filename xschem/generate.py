@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Periphery schematic writer.
 
-Types out the regular periphery blocks of sitcrl (rowdec, ctrl) as
+Types out the regular periphery block of sitcrl (ctrl) as
 xschem schematics built from sg13_lv devices. The .sch files it writes are generated: edit
 this script, never them. Run from the project root: python3 xschem/generate.py
 """
@@ -134,43 +134,6 @@ class Sheet:
         return path
 
 
-def rowdec():
-    s = Sheet("sitcrl_rowdec", "sitcrl row decoder")
-    s.pins("in", [f"A{i}" for i in (3, 2, 1, 0)] + ["RDEG", "WREG"])
-    s.pins("out", [f"RSEL_N{i}" for i in range(15, -1, -1)] + [f"WSEL_N{i}" for i in range(15, -1, -1)])
-    s.pins("io", ["VDD", "VDDP", "VSS"])
-    s.text("Static 2-to-4 predecoders of A[1:0] and A[3:2], then one NAND3 for each row and phase")
-
-    # address complements
-    for i in range(4):
-        s.inv(f"A{i}", f"A{i}_N", "VDDP", 0.3, 0.45, note="complement, drives two NAND2" if i == 0 else None)
-    s.newline()
-
-    # predecoders: low pair to P0..P3, high pair to Q0..Q3
-    for prefix, hi, lo in (("P", 1, 0), ("Q", 3, 2)):
-        for k in range(4):
-            a = f"A{hi}" if k & 2 else f"A{hi}_N"
-            b = f"A{lo}" if k & 1 else f"A{lo}_N"
-            s.nand2(a, b, f"{prefix}{k}_N", "VDDP", 0.45, 0.3, note="predecode NAND2" if k == 0 else None)
-            s.inv(f"{prefix}{k}_N", f"{prefix}{k}", "VDDP", 0.6, 1.2,
-                  note="predecode line, 8 NAND3 gates and its wire" if k == 0 else None)
-        s.newline()
-
-    # predecode wires up the 16 rows of 2.82 um, 45 um at 0.2 fF/um
-    for prefix in ("P", "Q"):
-        for k in range(4):
-            s.cap(f"{prefix}{k}", "VSS", "9f", "predecode wire, 45 um")
-        s.newline()
-
-    # row NAND3 for each phase
-    for phase, enable, out in (("read", "RDEG", "RSEL_N"), ("write", "WREG", "WSEL_N")):
-        for row in range(16):
-            note = f"{phase} row select, stacked NMOS 3x wide, drives one word-line driver" if row == 0 else None
-            s.nand3(f"P{row % 4}", f"Q{row // 4}", enable, f"{out}{row}", "VDDP", 0.6, 0.3, note=note)
-        s.newline()
-    return s.write()
-
-
 def ctrl():
     s = Sheet("sitcrl_ctrl", "sitcrl control and pin buffers")
     inputs = ["RDE", "LBE", "WRE", "READY"] + [f"A{i}" for i in (3, 2, 1, 0)]
@@ -202,7 +165,7 @@ def ctrl():
 
 
 def main():
-    for build in (rowdec, ctrl):
+    for build in (ctrl,):
         path = build()
         print(f"generate: wrote {path.relative_to(HERE.parent)}")
     return 0
