@@ -108,10 +108,13 @@ build/layout/%.gds: layout/%.tcl
 
 # the pictures, committed beside their generator
 .PHONY: picture
-picture: layout/sitcrl_col.png layout/sitcrl_header.png
+picture: layout/sitcrl_col.png layout/sitcrl_header.png layout/sitcrl_rowdec.png
 
 layout/sitcrl_header.png: build/layout/sitcrl_header.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --width 800 --height 330
+
+layout/sitcrl_rowdec.png: build/layout/sitcrl_rowdec.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ --cell sitcrl_rowdec --turn --width 1200 --height 360
 
 layout/sitcrl_col.png: build/layout/sitcrl_col.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --turn --width 1400 --height 160

@@ -62,7 +62,8 @@ xbuf_wre wreg vbench vbench 0 sg13g2_buf_1
 + v(wsel_n0) v(wsel_n1) v(wsel_n2) v(wsel_n3) v(wsel_n4) v(wsel_n5) v(wsel_n6) v(wsel_n7)
 + v(wsel_n8) v(wsel_n9) v(wsel_n10) v(wsel_n11) v(wsel_n12) v(wsel_n13) v(wsel_n14) v(wsel_n15)
 + v(xdec.p0) v(xdec.p1) v(xdec.p2) v(xdec.p3) v(xdec.q0) v(xdec.q1) v(xdec.q2) v(xdec.q3)
-.tran 5p 34n
+* 20 ps steps: at slow, -40 C the worst select moved by 2 ps against 5 ps steps
+.tran 20p 34n
 
 .control
 set num_threads=1

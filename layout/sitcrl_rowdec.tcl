@@ -124,8 +124,8 @@ proc draw_nand2 {} {
   global n_row p_bottom band_y bar
   start_cell sitcrl_rowdec_nand2
   lassign $n_row n1 n2
-  # 0.6 um N in a stack of two and 0.3 um P: one inverter input is its whole load
-  set p_top [expr {$p_bottom + 300}]
+  # 0.6 um N in a stack of two and 0.7 um P: the two-finger inverter is its whole load
+  set p_top [expr {$p_bottom + 700}]
   r ndiff [expr {[col 0] - 150}] $n1 [expr {[col 4] + 150}] $n2
   r pdiff [expr {[col 0] - 150}] $p_bottom [expr {[col 4] + 150}] $p_top
   n_contact [col 0]
@@ -147,36 +147,38 @@ proc draw_nand2 {} {
   save sitcrl_rowdec_nand2
 }
 
-# inverter: one size for the address complements and the predecode lines
-#   N: VSS A Y        P: VDDP A Y
+# inverter: one size for the address complements and the predecode lines, three fingers
+#   N: VSS A Y A VSS A Y        P: VDDP A Y A VDDP A Y
 proc draw_inv {} {
-  global n_row p_bottom band_y
+  global n_row p_bottom band_y bar
   start_cell sitcrl_rowdec_inv
   lassign $n_row n1 n2
-  # 0.6 um N and 0.7 um P: a predecode line carries eight NAND3 inputs and 45 um of Metal2;
-  # a wider P would bring the gate end within 0.18 um of the mirrored row's across VDDP
+  # 1.8 um N and 2.1 um P in three fingers: a predecode line carries eight NAND3 inputs and
+  # 50 um of Metal2; a finger wider than 0.7 um would bring the gate end within 0.18 um of
+  # the mirrored row's across VDDP
   set p_top [expr {$p_bottom + 700}]
-  r ndiff [expr {[col 0] - 150}] $n1 [expr {[col 2] + 150}] $n2
-  r pdiff [expr {[col 0] - 150}] $p_bottom [expr {[col 2] + 150}] $p_top
-  n_contact [col 0]
-  n_contact [col 2]
-  foreach k {0 2} { p_contacts [col $k] $p_top }
-  to_vss [col 0]
-  to_vddp [col 0]
-  gate [col 1] [expr {$n1 - 180}] [expr {$p_top + 180}]
+  r ndiff [expr {[col 0] - 150}] $n1 [expr {[col 6] + 150}] $n2
+  r pdiff [expr {[col 0] - 150}] $p_bottom [expr {[col 6] + 150}] $p_top
+  foreach k {0 2 4 6} { n_contact [col $k]; p_contacts [col $k] $p_top }
+  foreach k {0 4} { to_vss [col $k]; to_vddp [col $k] }
+  foreach k {1 3 5} { gate [col $k] [expr {$n1 - 180}] [expr {$p_top + 180}] }
+  # the fingers joined by a poly bar across the band, under the output risers
+  r poly [expr {[col 1] - 65}] [expr {$band_y - 65}] [expr {[col 5] + 65}] [expr {$band_y + 65}]
   input [col 1] [expr {[col 1] - 140}]
-  r m1 [expr {[col 2] - 80}] 470 [expr {[col 2] + 80}] [expr {$p_top - 20}]
-  v1 [col 2] $band_y
+  # output risers through the band, joined by the bar under the P row
+  foreach k {2 6} { r m1 [expr {[col $k] - 80}] 470 [expr {[col $k] + 80}] [expr {$p_top - 20}] }
+  r m1 [expr {[col 2] - 80}] [lindex $bar 0] [expr {[col 6] + 80}] [lindex $bar 1]
+  v1 [col 6] $band_y
   save sitcrl_rowdec_inv
 }
 
 # cell widths and pin offsets from the cell's origin
 set nand3_w 2520
 set nand2_w 1860
-set inv_w 1260
+set inv_w 2480
 set pin(nand3) [dict create A [expr {[col 5] - 130}] B [col 3] C [col 1] Y [col 6]]
 set pin(nand2) [dict create A [expr {[col 3] - 140}] B [expr {[col 1] - 140}] Y [col 4]]
-set pin(inv) [dict create A [expr {[col 1] - 140}] Y [col 2]]
+set pin(inv) [dict create A [expr {[col 1] - 140}] Y [col 6]]
 
 draw_nand3
 draw_nand2
@@ -187,8 +189,8 @@ draw_inv
 # ---------------------------------------------------------------------------
 
 set row_h 2820
-set rows_w 11040
-set pre_w 14040
+set rows_w 11960
+set pre_w 17900
 
 # a local y of row r in the block; odd rows are mirrored
 proc gy {row ly} {
@@ -198,10 +200,11 @@ proc gy {row ly} {
   return [expr {$base + $ly}]
 }
 
-# Metal2 lines up the block, 0.42 um apart
+# Metal2 lines up the block; the predecode lines 0.63 um apart, which takes a third off
+# their coupling to each other
 set line_x [dict create VDD 405 VSS 825 VDDP 1245 RDEG 1665 WREG 2085 \
-    P0 2505 P1 2925 P2 3345 P3 3765 Q0 4185 Q1 4605 Q2 5025 Q3 5445 \
-    A2 2505 A2_N 2925 A3 3345 A3_N 3765 A0 5865 A0_N 6285 A1 6705 A1_N 7125]
+    P0 2505 P1 3135 P2 3765 P3 4395 Q0 5025 Q1 5655 Q2 6285 Q3 6915 \
+    A2 2505 A2_N 3135 A3 3765 A3_N 4395 A0 7335 A0_N 7755 A1 8175 A1_N 8595]
 
 # each line's via heights, collected while the rows are drawn
 array set line_vias {}
@@ -290,7 +293,7 @@ start_cell sitcrl_rowdec
 # word rows: the read NAND3, then the write NAND3; outputs leave on Metal3 at the heights
 # where the word-line driver takes RSEL_N and WSEL_N
 array set word_track {RSEL 440 WSEL 1050 P 1750 Q 2380}
-set read_x 5840
+set read_x 6760
 set write_x [expr {$read_x + $nand3_w}]
 for {set row 0} {$row < 16} {incr row} {
   row_frame $row $rows_w
@@ -321,7 +324,7 @@ for {set row 0} {$row < 16} {incr row} {
 # predecoder rows: a NAND2 and an inverter for each line, two lines a row, and the address
 # complements in the two bottom rows; each net has its own track in its row
 set pre_track {270 780 1290 1800 2310}
-set gate_x 7540
+set gate_x 9010
 
 # one line driver: NAND2 of a and b, inverted onto line
 proc driver {row x a b line tracks} {

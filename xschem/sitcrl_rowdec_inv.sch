@@ -10,15 +10,15 @@ C {opin.sym} -280 -120 0 0 {name=p2 lab=Y}
 C {iopin.sym} -280 -90 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -280 -60 0 0 {name=p4 lab=VDDP}
 C {iopin.sym} -280 -30 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=Y}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {0.7 um P, the widest that fits the row} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.1 um P in three fingers of 0.7 um, the widest that fit the row} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=Y}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
-T {0.6 um N, eight NAND3 inputs and 45 um of line} 40 180 0 0 0.2 0.2 {}
+T {1.8 um N in three fingers, eight NAND3 inputs and 50 um of line} 40 180 0 0 0.2 0.2 {}

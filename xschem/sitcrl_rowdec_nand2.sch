@@ -11,13 +11,13 @@ C {opin.sym} -280 -90 0 0 {name=p3 lab=Y}
 C {iopin.sym} -280 -60 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -280 -30 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} -280 0 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=Y}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {0.3 um P, one inverter input to drive} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.7 um P, the three-finger inverter to drive} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=VDDP}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=Y}
