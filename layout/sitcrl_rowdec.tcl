@@ -200,8 +200,8 @@ proc gy {row ly} {
   return [expr {$base + $ly}]
 }
 
-# Metal2 lines up the block; the predecode lines 0.63 um apart, which takes a third off
-# their coupling to each other
+# Metal2 lines up the block; the predecode lines 0.63 um apart to cut their coupling to
+# each other
 set line_x [dict create VDD 405 VSS 825 VDDP 1245 RDEG 1665 WREG 2085 \
     P0 2505 P1 3135 P2 3765 P3 4395 Q0 5025 Q1 5655 Q2 6285 Q3 6915 \
     A2 2505 A2_N 3135 A3 3765 A3_N 4395 A0 7335 A0_N 7755 A1 8175 A1_N 8595]
