@@ -10,7 +10,6 @@ CORNER ?= typical
 
 SCHEMATICS := sitcrl_cell sitcrl_colper sitcrl_rowdec sitcrl_wldrv sitcrl_wlclamp sitcrl_header sitcrl_ctrl \
   sitcrl_ctrl_col
-GENERATED_SCH := sitcrl_rowdec
 BENCHES := pattern access standby wake retention decode crl_mc
 SEQUENCES := pattern access standby wake retention decode
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(SCHEMATICS) sitcrl_col sitcrl_seq)) \
@@ -35,20 +34,24 @@ stim: $(STIMULI)
 
 # schematics typed out by their writers
 generated:
-	$(PYTHON) xschem/generate.py
 	$(PYTHON) spice/generate_top.py
 	$(PYTHON) benches/generate_decks.py
 	$(PYTHON) benches/generate_column_decks.py
 
-# xschem netlists; xschem needs its folder under HOME
+# xschem netlists; xschem needs its folder under HOME, and finds the project's own symbols
+# through XSCHEM_USER_LIBRARY_PATH
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N $*.spice $<
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
 # the control cells hold the project's gate symbols
 CTRL_GATES := $(foreach gate,sitcrl_ctrl_inv sitcrl_ctrl_nand2,xschem/$(gate).sch xschem/$(gate).sym)
 build/netlist/sitcrl_ctrl.spice build/netlist/sitcrl_ctrl_col.spice: $(CTRL_GATES)
+
+# the decoder's gates, netlisted inside it
+ROWDEC_GATES := sitcrl_rowdec_nand3 sitcrl_rowdec_nand2 sitcrl_rowdec_inv
+build/netlist/sitcrl_rowdec.spice: $(foreach gate,$(ROWDEC_GATES),xschem/$(gate).sch xschem/$(gate).sym)
 
 # the drawn unit: its cells, its periphery and the column
 build/netlist/sitcrl_col.spice: build/netlist/sitcrl_cell.spice build/netlist/sitcrl_colper.spice spice/sitcrl_col.spice
@@ -126,7 +129,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 all: layout
 layout: build/layout/sitcrl_col.gds build/layout/sitcrl_header.gds build/layout/sitcrl_wldrv.gds \
   build/layout/sitcrl_wlclamp.gds build/layout/sitcrl_ctrl_col.gds build/layout/sitcrl_ctrl.gds \
-  build/layout/sitcrl_seq.gds
+  build/layout/sitcrl_seq.gds build/layout/sitcrl_rowdec.gds
 
 # both control cells draw their gates from one script
 build/layout/sitcrl_ctrl_col.gds build/layout/sitcrl_ctrl.gds: layout/sitcrl_ctrl_gates.tcl
@@ -139,7 +142,8 @@ build/layout/%.gds: layout/%.tcl
 
 # the pictures, committed beside their generator
 .PHONY: picture
-picture: layout/sitcrl_col.png layout/sitcrl_header.png layout/sitcrl_ctrl_col.png layout/sitcrl_seq.png
+picture: layout/sitcrl_col.png layout/sitcrl_header.png layout/sitcrl_ctrl_col.png layout/sitcrl_seq.png \
+  layout/sitcrl_rowdec.png
 
 layout/sitcrl_seq.png: build/layout/sitcrl_seq.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --width 400 --height 300
@@ -149,6 +153,9 @@ layout/sitcrl_header.png: build/layout/sitcrl_header.gds layout/plot_layout.py
 
 layout/sitcrl_ctrl_col.png: build/layout/sitcrl_ctrl_col.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --width 330 --height 700
+
+layout/sitcrl_rowdec.png: build/layout/sitcrl_rowdec.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ --cell sitcrl_rowdec --turn --width 1200 --height 360
 
 layout/sitcrl_col.png: build/layout/sitcrl_col.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --turn --width 1400 --height 160

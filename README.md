@@ -238,7 +238,7 @@ write access and the leakage of the three power modes over temperature for the d
 
 | folder | contents |
 |---|---|
-| `xschem/` | schematics of the blocks; `generate.py` types out the regular periphery schematics |
+| `xschem/` | schematics of the blocks, and the gate symbols of the decoder and the control strip |
 | `spice/` | `sitcrl_col.spice` (the column, hand-written) and `sitcrl.spice` (the top level, typed out by `generate_top.py`) |
 | `layout/` | the column's Magic script, the own check of two kit rules, and the layout picture with its generator |
 | `rtl/`, `syn/` | the sequencer in SystemVerilog, its Yosys script and the converter to a kit-cell SPICE netlist |
