@@ -143,10 +143,14 @@ build/layout/%.gds: layout/%.tcl
 # the pictures, committed beside their generator
 .PHONY: picture
 picture: layout/sitcrl_col.png layout/sitcrl_header.png layout/sitcrl_ctrl_col.png layout/sitcrl_seq.png \
-  layout/sitcrl_rowdec.png
+  layout/sitcrl_rowdec.png layout/sitcrl_floorplan.png
 
 layout/sitcrl_seq.png: build/layout/sitcrl_seq.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --width 400 --height 300
+
+# the drawn leaves as the floorplan places them, with their areas
+layout/sitcrl_floorplan.png: layout/plot_floorplan.py | layout
+	$(PYTHON) layout/plot_floorplan.py build/layout $@ --width 900 --height 460
 
 layout/sitcrl_header.png: build/layout/sitcrl_header.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@ --width 800 --height 330
