@@ -55,8 +55,9 @@ yet, the item stands in ``signoff/pending``.
        runs judge a periphery that never lost power, and a VDD dip forward-biases VDDP sources.
      - Breaks wake, standby and retention rows
      - Break-before-make VDDP pull-down in sitcrl_header; slow header turn-on.
-     - ``wake.vddp_e0_frac``, ``wake.vddp_e3_frac``, ``wake.header_peak_ma``,
-       ``standby.vddp_200ns_frac`` (rows wake_vddp_e0, wake_vddp_e3, standby_vddp_200ns).
+     - ``wake.vddp_e0_frac``, ``wake.vddp_release_frac`` (VDDP at E2, the release edge since
+       the settle takes two edges), ``wake.header_peak_ma``, ``standby.vddp_200ns_frac`` (rows
+       wake_vddp_e0, wake_vddp_release, standby_vddp_200ns).
    * - R7
      - The CI budget counted 5 whole-macro runs where the rows need 16, plus 20 column samples
        and the fault reruns.
@@ -184,7 +185,11 @@ yet, the item stands in ``signoff/pending``.
      - The sequencer's flow draws a TopMetal ring on a die 6.6 times its area budget.
      - Breaks the area budget and the abstract
      - Its own floorplan with a small core, no ring, routing no higher than Metal3.
-     - Not yet built: a later issue draws the sequencer as a leaf (``signoff/pending``, R24).
+     - ``flow/config.mk``, ``flow/pdn.tcl``, ``flow/rows.tcl`` and ``flow/io_pins.tcl``: a
+       27.84 um by 20.58 um block (572.95 um2) with about 1 um of margin, Metal1 followpins
+       joined to four vertical Metal4 straps, routing on Metal2 and Metal3, fill cells without
+       devices. Its DRC, LVS and extraction, and the row seq_clk_to_ready on the extracted
+       block, in the periphery configuration; its area in the README.
    * - R25
      - Signal pins under a whole-box obstruction and power on horizontal Metal5 would leave a
        chip flow no access to the macro.
@@ -195,22 +200,22 @@ yet, the item stands in ``signoff/pending``.
      - Each column's 160 nm Metal1 VDDP rail (about 8.4 ohm) and the strap from the header never
        reached a simulation, because extraction is capacitance only.
      - Costs droop and loop-back margin in silicon while CI passes
-     - The rail and strap resistances, computed from the drawn and planned widths and lengths
-       (``sitcrl_sim/vddp_path.py``); the droop row reads the farthest column's VDDP; the header
-       has its own droop row at fast. Resistor elements at the header's output stopped ngspice,
-       so each column hangs on a 0 V source and the path's drop is applied to its recorded
-       current.
-     - ``spice/generate_top.py`` (vvddp, one 0 V source a column, the path's resistance beside
-       it); row pattern_vddp_droop at every corner, read at column 15's far end as V(VDDP) minus
-       13.53 ohm times column 15's current; row header_vddp_droop in the periphery configuration.
-       Partly built (``signoff/pending``, R26): the drop's feedback on the columns' timing and
-       the shared strap's extra drop, estimated in the design notes, are not simulated. The
-       spread decoupling is for a later issue.
+     - The strap, each tile's riser and each column's rail as resistors, computed from their
+       drawn widths and lengths (``sitcrl_sim/vddp_path.py``); the decoupling spread under the
+       columns, about 190 fF in each column control tile on the strap; the droop rows read the
+       farthest column's write driver.
+     - ``spice/generate_top.py`` (subcircuit sitcrl_vddp, the resistors beside their
+       computation) in every whole-macro run; row pattern_vddp_droop at every corner, read at
+       column 15's rail end; rows header_vddp_droop and header_far_droop on the header's bench,
+       which loads the header with the same resistors and the 16 extracted tiles.
    * - R27
      - The flow's routed sequencer differs from the Yosys netlist that the runs simulate.
      - Breaks the macro's LVS
      - One sequencer netlist, the flow's final one, simulated and compared.
-     - Not yet built: a later issue draws the sequencer as a leaf (``signoff/pending``, R27).
+     - ``make all`` runs the flow once; its final netlist, converted to SPICE over the kit's
+       cells by ``syn/verilog_to_spice.py``, is what seq_bench, every whole-macro run and the
+       sequencer's LVS in the periphery configuration use, and its routed GDS is the drawn
+       leaf.
    * - R28
      - A 180 CPU-minute target lies under a sign-off that spent 243.
      - The budget as written cannot be met

@@ -148,8 +148,9 @@ r m2 [expr {$hdr_x - 100}] 0 [expr {$hdr_x + 100}] $track_a
 set switch_bottom 7420
 set switch_top 12420
 set pitch [expr {$stripe + 130}]
-# 12 fingers (60 um) where the schematic once had 8: with 40 um the droop row read 5.7% at fast
-set fingers 12
+# 16 fingers (80 um): with 40 um the droop row read 5.7% at fast, and with 60 um and the
+# decoupling spread under the columns the far column read 5.2%
+set fingers 16
 set switch_right [expr {$xr + $fingers * $pitch + $stripe}]
 r pdiff $xr $switch_bottom $switch_right $switch_top
 for {set k 0} {$k <= $fingers} {incr k} {

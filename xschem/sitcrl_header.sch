@@ -46,7 +46,7 @@ T {weak long-L pull-down, the switch gate
 falls over about 10 ns against in-rush} 340 150 0 0 0.2 0.2 {}
 
 T {switch} 580 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M5 l=0.13u w=60.0u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M5 l=0.13u w=80.0u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 620 -200 2 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 620 -170 2 0 {name=l11 lab=VDDP}
@@ -54,8 +54,8 @@ N 500 -200 500 0 {lab=HG}
 N 500 -200 580 -200 {lab=HG}
 N 500 0 500 200 {lab=HG}
 N 500 200 580 200 {lab=HG}
-T {12 fingers of 5 um, 27 ohm on at fast;
-40 um left 5.7% VDDP droop at fast} 640 -250 0 0 0.2 0.2 {}
+T {16 fingers of 5 um; 40 um left 5.7% VDDP droop
+at fast, 60 um 5.2% at the far column} 640 -250 0 0 0.2 0.2 {}
 
 T {switch gate sense} 580 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

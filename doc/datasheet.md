@@ -176,8 +176,9 @@ To enter standby:
    or the macro stays in its isolated mode with the periphery powered.
 
 To wake up, drop PD and run CLK. The first rising edge that samples PD low turns the header on.
-The fourth such edge releases the clamps and raises READY. Start accesses in the cycle after
-the one in which READY rose.
+The third such edge releases the clamps and raises READY. Start accesses in the cycle after
+the one in which READY rose. With a 20 ns clock, PD falling to READY rising is at most
+20 + 2 x 20 + 1 = 61 ns for any clock alignment.
 
 | figure | value | limit | run and source |
 |---|---|---|---|
@@ -207,35 +208,39 @@ clock's edges on the sequencer and the header's turn-on.
 
 ## Area
 
-| item | size |
-|---|---|
-| cell, drawn boundary | 4.525 um x 2.82 um = 12.76 um2 |
-| column, 16 cells and the periphery | 4.525 um x 60.29 um = 272.8 um2 |
-| column, bounding box with the n-well overhang | 299.9 um2 |
+| leaf | drawn size | placed | area |
+|---|---|---|---|
+| column, 16 cells and the periphery | 4.525 um x 60.65 um | 16 | 4,391 um2 |
+| column control tile | 4.525 um x 9.3 um | 16 | 673 um2 |
+| control end cell | 47.85 um x 9.3 um | 1 | 445 um2 |
+| word-line driver | 12.5 um x 2.82 um | 16 | 564 um2 |
+| word-line clamp | 12.5 um x 2.82 um | 16 | 564 um2 |
+| row decoder: word rows 11.96 um x 45.12 um, predecoder rows 17.9 um x 17.2 um | 17.9 um x 62.32 um | 1 | 848 um2 |
+| header | 9.07 um x 12.73 um | 1 | 115 um2 |
+| sequencer, routed by the flow | 27.84 um x 20.58 um | 1 | 573 um2 |
+| all leaves | | | 8,173 um2 |
 
-| word-line driver, one a row | 12.5 um x 2.82 um = 35.3 um2 |
-| word-line clamp, one a row | 12.5 um x 2.82 um = 35.3 um2 |
-| header | 31.64 um x 12.73 um = 402.8 um2 |
-| column control tile, one a column | 4.525 um x 9.3 um = 42.1 um2 |
-| control end cell | 47.64 um x 9.3 um = 443.1 um2 |
+The sizes are the drawn pitch boxes of the leaves (`make layout`; `layout/plot_floorplan.py`
+prints them); wells and rails that a leaf shares with its neighbour are counted once. The bit
+cell's drawn boundary is 4.525 um x 2.82 um = 12.76 um2. The leaves add up to 8,173 um2 against
+the plan's 8,500 um2 for the macro. Placed side by side as the floorplan sets them (Figure 3,
+no wiring between them drawn), their bounding box is 137.4 um x 70.0 um = 9,612 um2, so the
+macro's outline will be larger than the plan until the decoder, the sequencer and the pins are
+packed tighter. In that picture the decoder's predecoder rows overlap the control strip's end
+cell by 2.03 um; the assembly of the macro, a later step, must move one of them. The macro's
+own outline and its abstract are not given yet.
 
-The figures are read off the drawn blocks (`make layout`). The decoder and the sequencer are
-not drawn yet, so the macro's own outline is not given here. The column is
-drawn under ordinary logic rules, with the periphery at the right of the picture.
-
-![sitcrl_col layout](../layout/sitcrl_col.png)
+![the drawn leaves as the floorplan places them](../layout/sitcrl_floorplan.png)
 
 One control tile sits under each column, its top edge on the column's bottom edge, and holds
 that column's data and mask buffers and 190 fF of the VDDP decoupling. LBEG, READY_N and the
 VDDP strap cross the tiles on Metal3 and join by abutment. The end cell, left of the first tile,
 holds the address buffers and the three phase gates.
 
-![sitcrl_ctrl_col layout](../layout/sitcrl_ctrl_col.png)
-
 ## Curves over temperature
 
 The model gives the read access and the standby current between the corners' own temperatures
-(Figure 3). Its parameters are fitted by the model_access bench at each corner from block runs
+(Figure 4). Its parameters are fitted by the model_access bench at each corner from block runs
 of the extracted column, row slice and header and of the schematics of the other blocks, at the
 corner's supply only (`make model-params`, whose parameter files are the same as those fitted in
 the clean-clone run of the README's Results). Access figures are fitted at -40, 27 and 125 C and

@@ -888,6 +888,84 @@ and Magic reading the GDS took them as one via array. The WE via now stands 0.26
 KLayout's deck refused the substrate ties (pSD.k, 0.25 um2 minimum area). The ties are now
 0.5 um by 0.5 um.
 
+## Row decoder drawn
+
+`layout/sitcrl_rowdec.tcl` draws the decoder from three Magic subcells, each drawn once and
+placed: a NAND3, a NAND2 and a three-finger inverter. Each of the 16 word rows holds a read and
+a write NAND3 at the 2.82 um row pitch, mirrored on odd rows as the row slice is; RSEL_N leaves
+on Metal3 at y 0.44 um and WSEL_N at y 1.05 um, the heights at which `sitcrl_wldrv` takes
+them. Six rows below row 0 hold the two 2-to-4 predecoders and the address complements. P0 to
+P3, Q0 to Q3, RDEG, WREG, VDD, VSS and VDDP run up the block on vertical Metal2 lines. The word
+rows are 11.96 um wide; the predecoder rows are 17.9 um wide and 17.2 um tall, so the block's
+bounding box is 17.9 um by 62.6 um (1,120.5 um2) and its two parts take 847.5 um2.
+
+The schematic `xschem/sitcrl_rowdec.sch` is drawn at gate level by hand: one NAND3, one NAND2
+and one inverter symbol of the decoder's own (`sitcrl_rowdec_nand3`, `_nand2`, `_inv`), placed
+as bus instances. The transistor-level grid that `xschem/generate.py` typed out, with its
+estimated 9 fF a predecode line, is gone with its writer; the lines are drawn now. Sizes: NAND3
+0.6 um NMOS in a stack of three with the enable at the top of the stack and 0.3 um PMOS; NAND2
+0.6 um NMOS and 0.7 um PMOS; inverter 1.8 um NMOS and 2.1 um PMOS in three fingers.
+
+The bench `benches/rowdec.sp` drives the extracted decoder into 16 extracted word-line drivers
+with both enables high, and steps the address through 0, 5, 10, ... 11, 0, so that both
+predecoders change at every step and every word is selected and released once. Row
+rowdec_select_ns holds AB 50% to the slowest select 50% to the architecture's 0.6 ns, its budget
+for the address pins to the predecoded lines, which the select is stricter than; row
+rowdec_wrong_selects counts selects that move when they should not, at every corner.
+
+| corner (extracted) | address to select | predecoded lines settled | wrong selects | CPU |
+|---|---|---|---|---|
+| slow (ss, 1.08 V, -40 C) | 0.577 ns | 0.395 ns | 0 | 53.0 s |
+| typical | 0.349 ns | 0.241 ns | 0 | 56.6 s |
+| fast | 0.255 ns | 0.176 ns | 0 | 63.2 s |
+| sf | 0.463 ns | 0.310 ns | 0 | 58.7 s |
+| fs | 0.447 ns | 0.316 ns | 0 | 53.8 s |
+
+Outside CI, at the crossings of the ranges (`signoff sim ... rowdec --at`): 0.569 ns at slow,
+125 C, 0.359 ns at ff, 1.08 V, 0.458 ns at sf, 125 C and 0.449 ns at fs, -40 C, 43.6 to 52.2 CPU
+seconds each. The bench steps at 20 ps: at slow, -40 C, 5 ps gave 0.575 ns in 154.8 CPU
+seconds against 0.577 ns in 51.9. The 23 ps of margin at slow is small; the enable-to-select
+delay was not run on the decoder alone, and the whole-macro access row holds it.
+
+### Decoder's VDDP rails not joined
+The first LVS found VDDP short of 112 PMOS sources: each mirrored pair of rows had its own
+Metal1 VDDP rail, and nothing joined the pairs. Metal2 VSS and VDDP lines now run up the block
+with a via on every rail.
+
+### Decoder's first DRC
+A WSEL_N stub of 0.122 um2 broke the Metal3 minimum area (M3.d); it is now 0.38 um tall, as the
+driver's WE stub is. The vias on the first and last rails lacked Metal2 end enclosure (M2.c1);
+the Metal2 lines now run 0.15 um past both end rails.
+
+### Decoder's first sizing missed its budget
+With a single-finger inverter of 0.6 um and 0.7 um, a 0.3 um NAND2 PMOS and the lines 0.42 um
+apart, the decoder took 1.007 ns from address to select at slow, the predecoded lines 0.69 ns of
+it: four stages through the complement, and 18 to 31 fF of wire on each line. A three-finger
+inverter, a 0.7 um NAND2 PMOS and lines 0.63 um apart (15 to 26 fF) brought it to 0.575 ns.
+
+## Column control strip drawn
+
+The strip is two leaves, so that the strap's resistance can stand between the columns in the
+top level while extraction is capacitance only: `sitcrl_ctrl_col`, one column's tile, 4.525 um
+by 9.3 um, placed 16 times under the columns by abutment, and `sitcrl_ctrl`, the end cell, 47.64
+um by 9.3 um, left of tile 0 under the decoder. Each tile holds the column's D and M buffers, its
+share of the VDDP decoupling (two NMOS of W 3.7 um and L 1.7 um, 12.6 um2 of gate, about 190
+fF), the VDDP strap on Metal3 2 um wide, LBEG and READY_N on Metal3, VDD and VSS on Metal4, and
+Q passing down on Metal2; DB, MB, LBEG, READY_N and Q meet the column's bottom ports, and a
+VDDP riser (0.3 um of Metal1 and Metal2 side by side, then 0.16 um of Metal1 into the column's
+empty lane) meets the column's rail at its lower end. The end cell holds the three phase gates
+(LBEG with eight inverter units behind two NAND2 in parallel) and the four address buffers. Both
+are drawn from one inverter and one NAND2 subcell (`layout/sitcrl_ctrl_gates.tcl`), and their
+schematics at gate level from the matching symbols.
+
+The header's four decoupling NMOS (3 pF) moved into the tiles (16 x 190 fF, 3.0 pF), and the
+header shrank from 403 um2 to 115 um2. The bench ctrl (extracted end cell and 16 extracted
+tiles, each tile's LBEG and READY_N loaded with one column's input load read from the extracted
+column by `sitcrl_sim/port_loads.py`) gives LBE to LBEG at the far tile of 0.326 ns at slow,
+-40 C and 0.330 ns at slow, 125 C (rows ctrl_lbeg_ns and ctrl_lbeg_hot_ns, limit 0.4 ns), about
+30 CPU seconds a run. The strip takes 1,116 um2 (16 x 42.1 um2 and 443.1 um2), over the 700 um2
+that the plan gave it.
+
 ## Word-line loads and CPU cuts
 
 ### Column benches loaded their word lines a third too lightly
