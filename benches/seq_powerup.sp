@@ -1,8 +1,8 @@
 * Sequencer power-up without reset, transistor level (outside CI)
-* The sequencer's kit-cell netlist starts from the register code ready_q = 1, header_on = 0,
+* The sequencer's netlist (the flow's final one, over kit cells) starts from the register code ready_q = 1, header_on = 0,
 * settle = 0 that power-up with RST_N high can leave, set by .ic on each flop's latch nodes.
 * RST_N stays high and PD low; CLK runs at the 20 ns cycle. Pass: CLAMP stays high and READY
-* low while HDR_N is high, and READY rises only on the third edge after the edge that turned
+* low while HDR_N is high, and READY rises only on the second edge after the edge that turned
 * the header on.
 * run: make seq-powerup (typical, 1.20 V, 27 C)
 
@@ -31,8 +31,8 @@ cready_n ready_n 0 40f
 * follows it while CLK is low
 .ic v(xseq.xready_reg.net5)={vdd} v(xseq.xready_reg.net2)=0 v(xseq.xready_reg.net4)={vdd} v(xseq.xready_reg.net6)=0
 .ic v(xseq.xheader_reg.net5)=0 v(xseq.xheader_reg.net2)={vdd} v(xseq.xheader_reg.net4)=0 v(xseq.xheader_reg.net6)={vdd}
-.ic v(xseq.x_16_.net5)=0 v(xseq.x_16_.net2)={vdd} v(xseq.x_16_.net4)=0 v(xseq.x_16_.net6)={vdd}
-.ic v(xseq.x_17_.net5)=0 v(xseq.x_17_.net2)={vdd} v(xseq.x_17_.net4)=0 v(xseq.x_17_.net6)={vdd}
+.ic v(xseq.xsettle_reg0.net5)=0 v(xseq.xsettle_reg0.net2)={vdd} v(xseq.xsettle_reg0.net4)=0 v(xseq.xsettle_reg0.net6)={vdd}
+.ic v(xseq.xsettle_reg1.net5)=0 v(xseq.xsettle_reg1.net2)={vdd} v(xseq.xsettle_reg1.net4)=0 v(xseq.xsettle_reg1.net6)={vdd}
 
 .control
 set num_threads = 1

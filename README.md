@@ -23,12 +23,12 @@ in `signoff/pending`.
   CLK RST_N PD ──► sitcrl_seq ── HDR_N ──► sitcrl_header ── VDDP  │          │
                     │  CLAMP, CLAMP_N, READY_N, READY            │          │
                     ▼                                             ▼          ▼
-  A D M RDE LBE WRE ──► sitcrl_ctrl ──► sitcrl_rowdec ──► 16 x sitcrl_wldrv (VDDP)
-        (VDDP)            │ DB MB LBEG                         │ RE WE (and complements)
-                          │                                     ▼
-                          │                           16 x sitcrl_wlclamp (VDD)
-                          │                                     │ WWL WWLB RWL RWLB
-                          ▼                                     ▼
+  A RDE LBE WRE ──► sitcrl_ctrl ──► sitcrl_rowdec ──► 16 x sitcrl_wldrv (VDDP)
+        (VDDP)        │ LBEG                               │ RE WE (and complements)
+                      │                                     ▼
+  D M ──► 16 x sitcrl_ctrl_col (VDDP strap, decoupling)   16 x sitcrl_wlclamp (VDD)
+                      │ DB MB LBEG READY_N                  │ WWL WWLB RWL RWLB
+                      ▼                                     ▼
                  16 x sitcrl_col: 16 x sitcrl_cell on WBL, RBL + sitcrl_colper ──► Q[15:0]
 ```
 
@@ -140,33 +140,42 @@ edges so that the pSD of two abutted columns keeps its 0.31 um space.
 
 ## The drawn periphery
 
-The row slice, the header and the column control strip are drawn, each by a short Magic Tcl
-script of its own, and judged
-alone by `signoff/sitcrl_periphery.toml` (DRC, LVS, extraction, the project's own rules, a
-planted layout slip for each, and one row on each block alone). Every whole-macro run of
-`signoff/sitcrl.toml` simulates them as extracted, beside the extracted column.
+Every leaf of the macro is drawn now: the row slice, the row decoder, the header and the column
+control strip each by a short Magic Tcl script of its own, and the sequencer by the stock
+OpenROAD flow on a floorplan of its own. Each is judged alone by `signoff/sitcrl_periphery.toml`
+(DRC, LVS, extraction, the project's own rules, and one row on each block alone), and every
+whole-macro run of `signoff/sitcrl.toml` simulates each as extracted, beside the extracted
+column. The leaves are not yet assembled into one drawn macro with its abstract.
 
-| block | script | drawn size | signoff area figure | row on the block alone, extracted |
+| block | drawn by | drawn size | signoff area figure | row on the block alone, extracted |
 |---|---|---|---|---|
 | sitcrl_wldrv, word-line driver, one a row | `layout/sitcrl_wldrv.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | |
-| sitcrl_wlclamp, clamp, one a row | `layout/sitcrl_wlclamp.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | WWL and WWLB skew at the far column, slow: 42.2 ps (limit 50 ps), row_slice |
-| sitcrl_header | `layout/sitcrl_header.tcl` | 31.64 um x 12.73 um = 402.8 um2 | 403.2 um2 | VDDP droop under 16 write edges, fast: 0.0465 x VDD (limit 0.05), header |
+| sitcrl_wlclamp, clamp, one a row | `layout/sitcrl_wlclamp.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | WWL and WWLB skew at the far column, slow: @SKEW@ ps (limit 50 ps), row_slice |
+| sitcrl_rowdec, row decoder | `layout/sitcrl_rowdec.tcl` | word rows 11.96 um x 45.12 um, predecoders 17.9 um x 17.2 um | 1,120.5 um2 | address to the slowest select, slow: @ROWDEC@ ns (limit 0.6 ns), rowdec |
+| sitcrl_header | `layout/sitcrl_header.tcl` | 11.43 um x 12.73 um = 145.5 um2 | 145.5 um2 | VDDP droop under 16 write edges, fast: @HDR@ x VDD at the header, @FAR@ x VDD at column 15 (limit 0.05 each), header |
 | sitcrl_ctrl_col, control tile, one a column | `layout/sitcrl_ctrl_col.tcl` | 4.525 um x 9.3 um = 42.1 um2 | 53.4 um2 | |
-| sitcrl_ctrl, control end cell | `layout/sitcrl_ctrl.tcl` | 47.64 um x 9.3 um = 443.1 um2 | 445.0 um2 | LBE to LBEG at the far tile, slow: 0.326 ns at -40 C, 0.330 ns at 125 C (limit 0.4 ns), ctrl |
+| sitcrl_ctrl, control end cell | `layout/sitcrl_ctrl.tcl` | 47.64 um x 9.3 um = 443.1 um2 | 445.0 um2 | LBE to LBEG at the far tile, slow: @LBEG@ ns at -40 C, @LBEGHOT@ ns at 125 C (limit 0.4 ns), ctrl |
+| sitcrl_seq, sequencer | `flow/seq_flow.sh` (stock flow) | 27.84 um x 20.58 um = 572.95 um2 | 572.95 um2 | CLK to READY at the release edge, slow: @SEQ@ ns (limit 16 ns), seq |
 
-The row slice is 25.0 um wide, its budget, and 16 rows of it take 1,128 um2. The header is over
-its 250 um2 budget: its four decoupling NMOS alone hold 200 um2 of gate, and its switch was
-widened from 40 um to 60 um to meet its droop row (the design notes give the runs). The
-signoff area figure includes rails, ties and n-well that overhang the drawn edges. The figures
-come from `signoff run signoff/sitcrl_periphery.toml` in the clean-clone CI run of Results,
-those of the control strip from a run of the same configuration made before it.
+The row slice is 25.0 um wide, its budget, and 16 rows of it take 1,128 um2. The column control
+tiles carry the VDDP decoupling, about 190 fF each under its column, so the write drivers'
+edges are fed nearby; the header keeps none and is 146 um2 against its 250 um2 budget, with an
+80 um switch for the droop at the farthest column. The strip (16 tiles and the end cell) takes
+1,116 um2 against the 700 um2 that the plan gave it, and the decoder 848 um2 in its two parts.
+The sequencer is the flow's routed block: its own core with about 1 um of margin, no ring,
+Metal1 followpins joined to vertical Metal4 straps that are its VDD and VSS pins, signal
+routing on Metal2 and Metal3, and fill cells without devices. Its final netlist, converted to
+SPICE over the kit's cells, is the one netlist that seq_bench, every whole-macro run and its
+LVS use. The signoff area figure includes rails, ties and n-well that overhang the drawn edges.
 
-The 16 control tiles and the end cell take 1,116 um2, over the 700 um2 that the plan gave the
-strip. Each tile holds 12.6 um2 of decoupling gate, and its well tie sits above the VDDP rail,
-which sets its 9.3 um height. The signoff area figure of the tile includes the n-well overhang
-and the Metal1 VDDP line that runs 1.5 um on into the column above.
+The leaves' pitch boxes add up to 8,203 um2 against the plan's 8,500 um2 for the macro.
+`layout/plot_floorplan.py` places them side by side as the floorplan sets them, with nothing
+drawn between them, and draws the picture below: their bounding box is 137.4 um by 70.0 um
+(9,612 um2), and the decoder's predecoder rows overlap the control strip's end cell by 2.03 um,
+which the macro's assembly must resolve. The figures in the table come from `signoff run
+signoff/sitcrl_periphery.toml` in the clean-clone CI run of Results.
 
-![sitcrl_header layout](layout/sitcrl_header.png)
+![the drawn leaves as the floorplan places them](layout/sitcrl_floorplan.png)
 
 ## Real-number model
 
@@ -214,9 +223,9 @@ header; the same figures as the clean-clone run of Results), are:
 | error, faster polarity | 1.3% | 6.5% | 0.5% |
 | keeper current over read current (limit 0.25) | 0.054 | 0.100 | 0.030 |
 | model against column at 76 C, between fitted points | 1.8% | 5.2% | 0.8% |
-| model active leakage, testbench data, corner temperature, uA | 0.111 | 0.0124 | 8.13 |
-| model isolated leakage, testbench data, corner temperature, uA | 0.109 | 0.0124 | 7.46 |
-| model standby leakage, testbench data, corner temperature, uA | 0.0175 | 0.0034 | 5.01 |
+| model active leakage, testbench data, corner temperature, uA | 0.122 | 0.0134 | 8.67 |
+| model isolated leakage, testbench data, corner temperature, uA | 0.120 | 0.0134 | 7.92 |
+| model standby leakage, testbench data, corner temperature, uA | 0.0188 | 0.0035 | 5.37 |
 | leakage law against the swept standby total, worst | 1.5% | 2.2% | 1.1% |
 
 The corner temperatures are 27 C at typical, -40 C at slow and 125 C at fast. With the
@@ -240,9 +249,9 @@ write access and the leakage of the three power modes over temperature for the d
 |---|---|
 | `xschem/` | schematics of the blocks, and the gate symbols of the decoder and the control strip |
 | `spice/` | `sitcrl_col.spice` (the column, hand-written) and `sitcrl.spice` (the top level, typed out by `generate_top.py`) |
-| `layout/` | the column's Magic script, the own check of two kit rules, and the layout picture with its generator |
-| `rtl/`, `syn/` | the sequencer in SystemVerilog, its Yosys script and the converter to a kit-cell SPICE netlist |
-| `flow/` | the sequencer's script through the stock OpenROAD flow, its configuration, constraints and timing script |
+| `layout/` | the Magic script of each drawn leaf, the own check of two kit rules, and the layout pictures with their generators |
+| `rtl/`, `syn/` | the sequencer in SystemVerilog, and the converter of the flow's final netlist to SPICE over the kit's cells |
+| `flow/` | the sequencer's script through the stock OpenROAD flow, its configuration, floorplan, power grid, pin places, constraints and timing script |
 | `benches/` | plain ngspice decks of every bench; `generate_decks.py` and `generate_column_decks.py` type out the whole-macro and column ones |
 | `sitcrl_sim/` | stimulus writer, waveform reader, measurements, each bench's figures, the model's fit and comparison bench, the sequencer flow's figures, and the CPU-time sum of a sign-off run |
 | `model/` | the real-number model, its testbench and its generated parameter files |

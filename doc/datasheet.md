@@ -194,13 +194,13 @@ If RST_N is high while VDD rises, the sequencer's two registers and its settle c
 in any code. No code releases the clamps or raises READY while the header is off (CLAMP, CLAMP_N,
 READY and READY_N decode ready_q and header_on together), so the word lines stay clamped and Q
 stays low. The first edge with PD low then turns the header on and starts the settle afresh, and
-READY rises on the third edge after it, as in a wake-up from standby. If a code comes up with the
+READY rises on the second edge after it, as in a wake-up from standby. If a code comes up with the
 header on, VDDP ramps from that moment and the macro may raise READY before VDDP has settled, and
 the stored bits are undefined as after any power-up; a reset, or a power-down with PD, followed by
-a wake-up, brings it into the sequence above. The transistor run of the sequencer netlist from
+a wake-up, brings it into the sequence above. The transistor run of the sequencer netlist (the flow's final one) from
 the code ready_q = 1, header_on = 0 (`make seq-powerup`, typical, outside CI) turned the header on
-at the first edge (HDR_N falling at 10.4 ns) and raised READY at 70.6 ns, the third edge after it,
-with CLAMP at VDD and READY below 0.5 mV before. Figure 2
+at the first edge (HDR_N falling at 10.5 ns) and raised READY at 50.7 ns, the second edge after it,
+with CLAMP no lower than 1.06 V and READY below 0.6 mV before. Figure 2
 shows a power-down and a wake-up at typical (wake, extracted). The current spikes are the
 clock's edges on the sequencer and the header's turn-on.
 
@@ -216,13 +216,13 @@ clock's edges on the sequencer and the header's turn-on.
 | word-line driver | 12.5 um x 2.82 um | 16 | 564 um2 |
 | word-line clamp | 12.5 um x 2.82 um | 16 | 564 um2 |
 | row decoder: word rows 11.96 um x 45.12 um, predecoder rows 17.9 um x 17.2 um | 17.9 um x 62.32 um | 1 | 848 um2 |
-| header | 9.07 um x 12.73 um | 1 | 115 um2 |
+| header | 11.43 um x 12.73 um | 1 | 146 um2 |
 | sequencer, routed by the flow | 27.84 um x 20.58 um | 1 | 573 um2 |
-| all leaves | | | 8,173 um2 |
+| all leaves | | | 8,203 um2 |
 
 The sizes are the drawn pitch boxes of the leaves (`make layout`; `layout/plot_floorplan.py`
 prints them); wells and rails that a leaf shares with its neighbour are counted once. The bit
-cell's drawn boundary is 4.525 um x 2.82 um = 12.76 um2. The leaves add up to 8,173 um2 against
+cell's drawn boundary is 4.525 um x 2.82 um = 12.76 um2. The leaves add up to 8,203 um2 against
 the plan's 8,500 um2 for the macro. Placed side by side as the floorplan sets them (Figure 3,
 no wiring between them drawn), their bounding box is 137.4 um x 70.0 um = 9,612 um2, so the
 macro's outline will be larger than the plan until the decoder, the sequencer and the pins are

@@ -57,6 +57,10 @@ typical, 1.20 V, 27 C, outside CI): .ic on the flops' latch nodes set ready_q = 
 9 ns) and header_on = 0 with RST_N high and PD low. CLAMP stayed at VDD and READY under 0.5 mV
 until the first edge; HDR_N fell at 10.36 ns (the edge at 10 ns turned the header on), CLAMP fell
 at 70.42 ns and READY rose at 70.60 ns, on the third edge after it. The run took 26 s of CPU.
+With the two-edge settle, on the flow's final netlist (the settle flops renamed settle_reg0 and
+settle_reg1 in the bench's .ic lines), the same run turned the header on at 10.50 ns and raised
+READY at 50.74 ns, on the second edge after it; CLAMP fell at 50.57 ns and stayed above 1.06 V
+before, and READY stayed under 0.6 mV until then.
 
 ### VDDP rail resistance out of every run
 Cause: extraction is capacitance only, so the 160 nm Metal1 VDDP rail inside each column and
@@ -722,8 +726,10 @@ print step. At 0.1 ns it took 39 s but gave CLK to READY 9% longer (1.474 ns aga
 
 ## Header drawn
 
-`layout/sitcrl_header.tcl` draws sitcrl_header in 31.64 um by 12.73 um (403 um2, against the
-250 um2 of the area budget). The four decoupling NMOS take 22.3 um by 11.4 um of it, and their
+`layout/sitcrl_header.tcl` first drew sitcrl_header in 31.64 um by 12.73 um (403 um2, against the
+250 um2 of the area budget); with its decoupling moved into the column control strip and its
+switch widened to 80 um it is 11.43 um by 12.73 um (146 um2), and this section describes the
+first cut. The four decoupling NMOS take 22.3 um by 11.4 um of it, and their
 200 um2 of gate alone is most of the budget. The switch is twelve PMOS fingers of 5 um above the
 gate drivers, in one n-well with the drivers' PMOS row. VDDP leaves on an edge 0.8 um wide on
 Metal1 and Metal2 at x 30.84 to 31.64 um, from y 0.70 to 12.42 um above the cell's bottom edge,
@@ -786,6 +792,20 @@ header bench (three corners, six crossings, the 40 um run, the sign-off run, thr
 widths and two corner loads on the schematic header), and 0.3 minutes for col_mask at fast,
 2.8 minutes in all. Magic,
 KLayout and netgen are not in that sum.
+
+### Header's far-column droop with the decoupling spread
+With the decoupling moved into the control tiles, the header bench (`benches/header.sp`) loads
+the extracted header with the top level's own VDDP path (subcircuit sitcrl_vddp: 2.45 ohm along
+the end cell, 0.233 ohm a column along the strap, and 12.16 ohm of riser and rail up each
+column), the 16 extracted tiles on the strap, 38 fF at each column's rail end and each column's
+0.26 mA write edge there. A new row, header_far_droop, reads column 15's rail end. With the 60
+um switch, `signoff sim signoff/sitcrl_periphery.toml header --corner fast` read 0.0439 x VDD at
+the header's output and 0.0520 x VDD at column 15, over the row's 0.05; in the periphery
+sign-off of the merged tree that row failed alone. The switch is now 16 fingers, 80 um: 0.0370 at
+the header's output and 0.0461 at column 15 (20.4 ohm on), extracted, 58.5 s of ngspice. With
+the same fast load, typical read 0.0472 and 0.0565, and slow, -40 C 0.0602 and 0.0695; those
+overstate the droop as before and are not rows. The wider switch costs 30 um2 and a third more
+off-current in standby. The resistor elements ran through in this bench at every corner run.
 
 ### Header droop row missed with the 40 um switch
 The extracted header with the 40 um switch read 0.0568 of VDD at fast (41.7 ohm on). The
@@ -959,7 +979,8 @@ are drawn from one inverter and one NAND2 subcell (`layout/sitcrl_ctrl_gates.tcl
 schematics at gate level from the matching symbols.
 
 The header's four decoupling NMOS (3 pF) moved into the tiles (16 x 190 fF, 3.0 pF), and the
-header shrank from 403 um2 to 115 um2. The bench ctrl (extracted end cell and 16 extracted
+header shrank from 403 um2 to 115 um2, and then grew to 146 um2 with a wider switch (Header's
+far-column droop with the decoupling spread). The bench ctrl (extracted end cell and 16 extracted
 tiles, each tile's LBEG and READY_N loaded with one column's input load read from the extracted
 column by `sitcrl_sim/port_loads.py`) gives LBE to LBEG at the far tile of 0.326 ns at slow,
 -40 C and 0.330 ns at slow, 125 C (rows ctrl_lbeg_ns and ctrl_lbeg_hot_ns, limit 0.4 ns), about
