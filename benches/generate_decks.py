@@ -30,7 +30,7 @@ DIP = [f"{time * 1e9:g}n" for time in sequences.RETENTION_DIP]
 DECKS = {
     "pattern": ("sitcrl pattern: masked checkerboard at 50 MHz",
                 Q + ["v(ready)", "v(lbe)", "v(xdut.xcol1.wbl)", "v(xdut.xcol15.wbl)", "v(xdut.vddp)",
-                     "v(xdut.vddp_c15)", "i(vdd)"], None),
+                     "i(v.xdut.vvddp15)", "i(vdd)"], None),
     "access": ("sitcrl access: read word line to data out, both polarities",
                Q + ["v(ready)", "v(rde)", "v(xdut.rwl0)", "v(xdut.rwl1)", "i(vdd)"], None),
     "standby": ("sitcrl standby: periphery gated, clock stopped low",

@@ -9,11 +9,11 @@ chdr_n hdr_n 0 2f
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* VDDP load of the macro: the strap and rails as the top level has them (spice/sitcrl.spice,
-* resistances from the drawn widths and lengths), 16 column control tiles with their share of
+* VDDP load of the macro: the strap, the tiles' risers and the columns' rails as resistors
+* (spice/sitcrl_vddp.spice, from the drawn widths and lengths), 16 column control tiles with their share of
 * the decoupling on the strap, and each column's own VDDP at its rail's end, 38 fF (the
 * extracted column's VDDP with its devices, charge of a 0.1 V step at ff, 1.32 V, 125 C)
-.include $ROOT/spice/sitcrl.spice
+.include $ROOT/spice/sitcrl_vddp.spice
 xpath vddp s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
 + c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 sitcrl_vddp
 xtile0 0 0 db0 mb0 0 vdd q0 vdd s0 0 sitcrl_ctrl_col

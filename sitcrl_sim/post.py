@@ -120,9 +120,9 @@ def pattern():
         raise measure.MeasureError("pattern: no masked write to time the loop-back on")
     _, settle = measure.worst(settles)
 
-    # VDDP at the farthest column's write driver, behind the strap and its own rail, and at the
-    # header's output
-    far = waves["v(xdut.vddp_c15)"]
+    # VDDP at the farthest column's write driver, behind the strap, its tile's riser and its own
+    # rail (the path's drop applied to the column's recorded current), and at the header's output
+    far = vddp_path.far_end(waves["v(xdut.vddp)"], waves["i(v.xdut.vvddp15)"], BITS - 1)
     droop = measure.droop(t, far, vdd, window["t_start"], window["t_stop"])
     droop_header = measure.droop(t, waves["v(xdut.vddp)"], vdd, window["t_start"], window["t_stop"])
 

@@ -1,7 +1,11 @@
 """Resistance of the VDDP path from the header's output to each column's write driver.
 
 Extraction is capacitance only, so this resistance is computed from the drawn widths and
-lengths, and the top level (spice/generate_top.py) and the header's bench hold it as resistors.
+lengths. The header's bench holds it as resistors (spice/sitcrl_vddp.spice). The whole-macro
+runs hold one 0 V source between the header's output and each column's VDDP port and record
+its current: resistor elements there stopped ngspice on a time step too small (design notes,
+VDDP rail resistance out of every run), so the drop is taken from the recorded current:
+V(column's far end) = V(VDDP) - R(column) x I(column).
 Sheet resistances come from the kit's tech LEF (RPERSQ): Metal1 0.135 ohm, Metal2 and Metal3
 0.103 ohm a square.
 """
@@ -62,3 +66,8 @@ def path_ohms(col):
     if not 0 <= col < 16:
         raise ValueError(f"no column {col}")
     return feed_ohms() + col * step_ohms() + column_ohms()
+
+
+def far_end(v_vddp, i_column, col):
+    """VDDP at column col's far end from the header's output and the column's current."""
+    return v_vddp - path_ohms(col) * i_column

@@ -1,5 +1,6 @@
-"""VDDP path resistance from the drawn widths and lengths."""
+"""VDDP path resistance from the drawn widths and lengths, and the far-end voltage from it."""
 
+import numpy
 import pytest
 
 from sitcrl_sim import vddp_path
@@ -18,3 +19,11 @@ def test_path_ends():
 def test_no_column_16():
     with pytest.raises(ValueError):
         vddp_path.path_ohms(16)
+
+
+def test_far_end_drops_with_the_column_current():
+    v = numpy.array([1.08, 1.07, 1.08])
+    i = numpy.array([0.0, 1e-3, -1e-4])
+    far = vddp_path.far_end(v, i, 15)
+    r = vddp_path.path_ohms(15)
+    assert far == pytest.approx([1.08, 1.07 - r * 1e-3, 1.08 + r * 1e-4])
