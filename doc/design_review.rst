@@ -200,14 +200,17 @@ yet, the item stands in ``signoff/pending``.
      - Each column's 160 nm Metal1 VDDP rail (about 8.4 ohm) and the strap from the header never
        reached a simulation, because extraction is capacitance only.
      - Costs droop and loop-back margin in silicon while CI passes
-     - The strap, each tile's riser and each column's rail as resistors, computed from their
-       drawn widths and lengths (``sitcrl_sim/vddp_path.py``); the decoupling spread under the
-       columns, about 190 fF in each column control tile on the strap; the droop rows read the
-       farthest column's write driver.
-     - ``spice/generate_top.py`` (subcircuit sitcrl_vddp, the resistors beside their
-       computation) in every whole-macro run; row pattern_vddp_droop at every corner, read at
-       column 15's rail end; rows header_vddp_droop and header_far_droop on the header's bench,
-       which loads the header with the same resistors and the 16 extracted tiles.
+     - The strap, each tile's riser and each column's rail, computed from their drawn widths and
+       lengths (``sitcrl_sim/vddp_path.py``); the decoupling spread under the columns, about 190
+       fF in each column control tile on the strap; the droop rows read the farthest column's
+       write driver. Resistor elements in the whole-macro runs stopped ngspice, so there each
+       column hangs on a 0 V source and the path's drop is applied to its recorded current.
+     - The header's bench (``spice/sitcrl_vddp.spice``: the path as resistors, with the 16
+       extracted tiles on the strap) and its rows header_vddp_droop and header_far_droop at
+       fast in the periphery configuration; row pattern_vddp_droop at every corner, read at
+       column 15's far end as V(VDDP) minus 18.11 ohm times column 15's current. Partly built
+       (``signoff/pending``, R26): in the whole-macro runs the drop's feedback on the columns'
+       timing and the strap current that the tiles share are not simulated.
    * - R27
      - The flow's routed sequencer differs from the Yosys netlist that the runs simulate.
      - Breaks the macro's LVS

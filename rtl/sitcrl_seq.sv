@@ -14,8 +14,8 @@ module sitcrl_seq (
   // Settle on two edges
   // E0 turns the header on and E2 releases the clamps and raises READY. Every state other than
   // UP counts an edge with PD = 0 toward the settle, so release to READY is at most
-  // 20 + 2 x 20 + 1 = 61 ns for any PD waveform: up to one cycle to E0, two settle cycles and
-  // the output gates.
+  // 20 + 2 x 20 ns for any PD waveform, up to one cycle to E0 and two settle cycles, plus the
+  // output gates' delay from CLK to READY.
   localparam logic [1:0] SETTLE_LAST = 2'd2;
 
   // State encoding

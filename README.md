@@ -36,9 +36,9 @@ in `signoff/pending`.
 
 These figures come from the latest whole `signoff run` of every configuration in `signoff/`,
 made by `.ci/run` in a clean clone with an empty HOME, which ended SIGNOFF PASS for sitcrl,
-sitcrl_col and sitcrl_periphery. Every whole-macro run simulates the drawn column, row slice and
-header as extracted by Magic, with their wiring capacitance, and the decoder, control block and
-sequencer as schematics. The decode run integrates with trap, every other whole-macro run with
+sitcrl_col and sitcrl_periphery. Every whole-macro run simulates every drawn leaf as extracted
+(the column, row slice, decoder, header and column control strip by Magic, and the sequencer's
+routed block), with their wiring capacitance, and estimates the wires between the leaves. The decode run integrates with trap, every other whole-macro run with
 gear (design notes, Decode stopped with the extracted row slice). The model's figures come from
 the real-number model with parameters fitted at the same corner. "Worst" is the worst corner or
 sample.
@@ -46,21 +46,21 @@ sample.
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
 | masked checkerboard, bit errors | 0 | 0 | all five corners | pattern |
-| active power in the 50 MHz pattern | 300 uW at typical | 102.6 uW | typical | pattern |
-| loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 1.29 ns | slow | pattern |
-| VDDP droop while active, at column 15's write driver | 0.05 x VDD | 0.035 x VDD | fast | pattern |
-| read access, RWL 50% to Q 50% | 5 ns at slow | 2.86 ns | slow, -40 C | access |
+| active power in the 50 MHz pattern | 300 uW at typical | 117.2 uW | typical | pattern |
+| loop-back settle, LBE 50% to WBL 90% | 2.0 ns | 1.23 ns | slow | pattern |
+| VDDP droop while active, at column 15's write driver | 0.05 x VDD | 0.036 x VDD | fast | pattern |
+| read access, RWL 50% to Q 50% | 5 ns at slow | 2.91 ns | slow, -40 C | access |
 | column read access, column bench | 5 ns at slow | 2.75 ns | slow, 125 C | col_access |
 | masked-column retention, flips in 20 mismatch samples | 0 | 0 | slow, -40 C | crl_mc |
-| masked cell's loop fully open, shortest | at least 3.0 ns | 6.17 ns | slow, sample 10 | crl_mc |
-| the same on the crossing runs | at least 3.0 ns | 6.14 ns | slow, 125 C | crl_mc |
+| masked cell's loop fully open, shortest | at least 3.0 ns | 6.12 ns | slow, sample 11 | crl_mc |
+| the same on the crossing runs | at least 3.0 ns | 6.15 ns | slow, 125 C | crl_mc |
 | keeper current over the cell's read current | 0.25 | 0.095 | fs, -40 C | keeper, schematic |
-| standby current, all bits held at X = 1 | 1.5 uA at fast, 27 C | 0.231 uA | fast, 27 C | standby |
-| standby current, stretch | 20 uA at fast, 125 C | 5.20 uA | fast, 125 C | standby |
-| power-down release to READY | 100 ns at slow | 80.8 ns | slow, -40 C | wake |
+| standby current, all bits held at X = 1 | 1.5 uA at fast, 27 C | 0.245 uA | fast, 27 C | standby |
+| standby current, stretch | 20 uA at fast, 125 C | 5.58 uA | fast, 125 C | standby |
+| power-down release to READY | 100 ns at slow | 61.2 ns | slow, -40 C | wake |
 | bits changed by power-down and wake-up | 0 | 0 | all five corners | wake |
 | first read after READY, bit errors | 0 | 0 | all five corners | wake |
-| word-line excursion through power-down and wake-up | 0.1 x VDD | 0.0087 x VDD | sf | wake |
+| word-line excursion through power-down and wake-up | 0.1 x VDD | 0.0076 x VDD | sf | wake |
 | bits lost with VDD at 0.8 V in standby, stretch | 0 | 0 | slow, -40 C | retention |
 | unique words and lone mask bits, bit errors | 0 | 0 | typical | decode |
 | word lines open outside the addressed row | 0 | 0 | typical | decode |
@@ -68,21 +68,23 @@ sample.
 | the same at slow and fast | 15% | 7.9% | slow | model_access |
 | keeper over read current in the model's fit | 0.25 | 0.054 | typical | model_access, extracted column |
 | sequencer bench and reset test, failed checks | 0 | 0 | Icarus | seq_bench |
-| sequencer setup slack, routed, 5% derate, 50 MHz | at least 0 | 14.36 ns | slow | seq_flow |
-| sequencer hold slack, routed, 5% derate | at least 0 | 0.174 ns | fast | seq_flow |
+| sequencer setup slack, routed, 5% derate, 50 MHz | at least 0 | 14.37 ns | slow | seq_flow |
+| sequencer hold slack, routed, 5% derate | at least 0 | 0.171 ns | fast | seq_flow |
 | sequencer detailed-route violations | 0 | 0 | | seq_flow |
 
 The VDDP droop row reads column 15's write driver, the farthest from the header: the header's
-output less 13.53 ohm of strap and rail times the column's recorded current (the design notes
-give why the resistance is not an element of the runs, and `signoff/pending` holds R26 as
-partly built).
+output less 18.11 ohm of strap, tile riser and rail times the column's recorded current. The
+header's own bench holds that path as resistors with the decoupling spread in the 16 control
+tiles, and reads 0.046 x VDD at column 15 at fast; in the whole-macro runs resistor elements
+stopped ngspice (design notes, VDDP rail resistance out of every run), and `signoff/pending`
+holds R26 as partly built.
 
-That run took 85.5 minutes on 8 cores, the install and build included, and spent 508.2 CPU
-minutes in ngspice over the three configurations (under 0.5 of it outside sitcrl), with pattern
-at typical taking 45.3: 235.8 scaled to a pattern at typical of 21 minutes. That is over the 180
-CPU minutes within which a 2-core machine would finish CI in its 120 minutes, so the CPU budget
-stays open in `signoff/pending` as cpu_budget, with the cuts that were tried (design notes,
-Simulation cost).
+That run took 85.4 minutes on 8 cores, the install, the sequencer's flow and the build
+included, and spent 507.4 CPU minutes in ngspice over the three configurations (7 of them
+outside sitcrl), with pattern at typical taking 41.7: 255.5 scaled to a pattern at typical of
+21 minutes. That is over the 180 CPU minutes within which a 2-core machine would finish CI in
+its 120 minutes, so the CPU budget stays open in `signoff/pending` as cpu_budget, with the cuts
+that were tried (design notes, Simulation cost).
 
 ## Set-up
 
@@ -99,7 +101,8 @@ installs the Python packages of `requirements.txt` (numpy, pytest, matplotlib an
 module) with pip. They also need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic,
 netgen, Yosys with `read_slang`, OpenROAD with the stock flow under `$FLOW_HOME`, and `signoff`.
 `.ci/run` installs make and pip with apt, checks that the other tools are present, and runs
-`make check` from a clean build. `make seq-flow` takes the sequencer through the stock flow alone.
+`make check` from a clean build. `make all` takes the sequencer through the stock flow once (about
+95 s), and `make seq-flow` prints the timing of the routed block.
 
 ## Power-up
 
@@ -150,12 +153,12 @@ column. The leaves are not yet assembled into one drawn macro with its abstract.
 | block | drawn by | drawn size | signoff area figure | row on the block alone, extracted |
 |---|---|---|---|---|
 | sitcrl_wldrv, word-line driver, one a row | `layout/sitcrl_wldrv.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | |
-| sitcrl_wlclamp, clamp, one a row | `layout/sitcrl_wlclamp.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | WWL and WWLB skew at the far column, slow: @SKEW@ ps (limit 50 ps), row_slice |
-| sitcrl_rowdec, row decoder | `layout/sitcrl_rowdec.tcl` | word rows 11.96 um x 45.12 um, predecoders 17.9 um x 17.2 um | 1,120.5 um2 | address to the slowest select, slow: @ROWDEC@ ns (limit 0.6 ns), rowdec |
-| sitcrl_header | `layout/sitcrl_header.tcl` | 11.43 um x 12.73 um = 145.5 um2 | 145.5 um2 | VDDP droop under 16 write edges, fast: @HDR@ x VDD at the header, @FAR@ x VDD at column 15 (limit 0.05 each), header |
+| sitcrl_wlclamp, clamp, one a row | `layout/sitcrl_wlclamp.tcl` | 12.5 um x 2.82 um = 35.3 um2 | 44.25 um2 | WWL and WWLB skew at the far column, slow: 42.2 ps (limit 50 ps), row_slice |
+| sitcrl_rowdec, row decoder | `layout/sitcrl_rowdec.tcl` | word rows 11.96 um x 45.12 um, predecoders 17.9 um x 17.2 um | 1,120.5 um2 | address to the slowest select, slow: 0.577 ns (limit 0.6 ns), rowdec |
+| sitcrl_header | `layout/sitcrl_header.tcl` | 11.43 um x 12.73 um = 145.5 um2 | 145.5 um2 | VDDP droop under 16 write edges, fast: 0.037 x VDD at the header, 0.046 x VDD at column 15 (limit 0.05 each), header |
 | sitcrl_ctrl_col, control tile, one a column | `layout/sitcrl_ctrl_col.tcl` | 4.525 um x 9.3 um = 42.1 um2 | 53.4 um2 | |
-| sitcrl_ctrl, control end cell | `layout/sitcrl_ctrl.tcl` | 47.64 um x 9.3 um = 443.1 um2 | 445.0 um2 | LBE to LBEG at the far tile, slow: @LBEG@ ns at -40 C, @LBEGHOT@ ns at 125 C (limit 0.4 ns), ctrl |
-| sitcrl_seq, sequencer | `flow/seq_flow.sh` (stock flow) | 27.84 um x 20.58 um = 572.95 um2 | 572.95 um2 | CLK to READY at the release edge, slow: @SEQ@ ns (limit 16 ns), seq |
+| sitcrl_ctrl, control end cell | `layout/sitcrl_ctrl.tcl` | 47.64 um x 9.3 um = 443.1 um2 | 445.0 um2 | LBE to LBEG at the far tile, slow: 0.326 ns at -40 C, 0.330 ns at 125 C (limit 0.4 ns), ctrl |
+| sitcrl_seq, sequencer | `flow/seq_flow.sh` (stock flow) | 27.84 um x 20.58 um = 572.95 um2 | 572.95 um2 | CLK to READY at the release edge, slow: 1.37 ns (limit 16 ns), seq |
 
 The row slice is 25.0 um wide, its budget, and 16 rows of it take 1,128 um2. The column control
 tiles carry the VDDP decoupling, about 190 fF each under its column, so the write drivers'
@@ -212,8 +215,9 @@ The bench `model_access` fits these figures at its corner, at -40, 27 and 125 C 
 15 C), writes the parameter file, runs the model's testbench in Icarus and reads the extracted
 column. Between fitted temperatures a current follows I(T) = I(T0) x (I(T1) / I(T0)) ^ ((T -
 T0) / (T1 - T0)) and the other figures run linearly. Its figures, from `make model-params` on
-this machine (signoff sim of model_access at each corner, extracted column, row slice and
-header; the same figures as the clean-clone run of Results), are:
+this machine (signoff sim of model_access at each corner on the extracted leaves; its three
+parameter files are the same, byte for byte, as those fitted in the clean-clone run of
+Results), are:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -229,10 +233,10 @@ header; the same figures as the clean-clone run of Results), are:
 | leakage law against the swept standby total, worst | 1.5% | 2.2% | 1.1% |
 
 The corner temperatures are 27 C at typical, -40 C at slow and 125 C at fast. With the
-testbench's data, the model's fast standby current is 0.158 uA at 27 C and 5.01 uA at 125 C
-(`make model-sim CORNER=fast` and the testbench at 27 C), 31% and 3.7% below the standby bench
-with X = 1 in every cell (0.2305 and 5.20 uA in the clean-clone run of Results, extracted
-column, row slice and header). At 27 C the bench's window still holds the slow discharge of the
+testbench's data, the model's fast standby current is 0.170 uA at 27 C and 5.37 uA at 125 C
+(`make model-sim CORNER=fast` and the testbench at 27 C), 31% and 3.6% below the standby bench
+with X = 1 in every cell (0.2455 and 5.58 uA in the clean-clone run of Results, every leaf
+extracted). At 27 C the bench's window still holds the slow discharge of the
 gated periphery; the design notes (Model's standby current left out the sequencer and half the
 macro) give the run that settles to 0.152 uA, made before the header and row slice were drawn.
 

@@ -20,9 +20,10 @@ its data while the periphery's rail is discharged.
 
 Every figure below names the sign-off run that made it and its source:
 
-- extracted: a transistor-level run of the whole macro (or of one column) in ngspice, with the
-  drawn column, row slice and header extracted with their wiring capacitance and the decoder,
-  control block and sequencer as schematics. The macro's figures and those of the column's
+- extracted: a transistor-level run of the whole macro (or of one column) in ngspice, with
+  every drawn leaf (column, row slice, decoder, header, column control strip and the
+  sequencer's routed block) extracted with its wiring capacitance, and the wires between the
+  leaves estimated. The macro's figures and those of the column's
   own benches come from the latest clean-clone sign-off run, which ended SIGNOFF PASS for every
   configuration (README, Results);
 - model: the real-number SystemVerilog model, with parameters fitted from block runs at the
@@ -104,9 +105,9 @@ masked column must settle within it.
 
 | figure | value | limit | run and source |
 |---|---|---|---|
-| loop-back settle, LBE 50% to WBL 90%, worst of five corners | 1.29 ns at slow | 2.0 ns | pattern, extracted |
+| loop-back settle, LBE 50% to WBL 90%, worst of five corners | 1.23 ns at slow | 2.0 ns | pattern, extracted |
 | masked cells flipped, 20 mismatch samples, slow, -40 C | 0 | 0 | crl_mc, extracted |
-| shortest time a masked cell's loop is fully open, 20 samples | 6.17 ns | at least 3.0 ns | crl_mc, extracted |
+| shortest time a masked cell's loop is fully open, 20 samples | 6.12 ns | at least 3.0 ns | crl_mc, extracted |
 
 Figure 1 shows two write cycles of row 0 in one column at slow, each with the same D. The
 first is masked: WBL swings to the cell's own value when LBE rises, and X0 is kept. The second
@@ -119,8 +120,8 @@ only after the unmasked write has flipped the cell (col_mask at slow, extracted)
 
 | figure | slow, -40 C | slow, 125 C | limit | run and source |
 |---|---|---|---|---|
-| read access, RWL 50% to Q 50% | 2.86 ns | 2.85 ns | 5 ns | access, extracted |
-| read access, RDE 50% to Q 50% | 3.76 ns | 3.77 ns | none | access, extracted |
+| read access, RWL 50% to Q 50% | 2.91 ns | 2.89 ns | 5 ns | access, extracted |
+| read access, RDE 50% to Q 50% | 3.96 ns | 3.93 ns | none | access, extracted |
 | LBE 50% to LBEG 50% at the far column | 0.326 ns | 0.330 ns | 0.4 ns | ctrl, extracted control strip |
 
 The read access from RDE adds the address decoder and word-line driver to the access from RWL.
@@ -141,22 +142,24 @@ project holds it at or below 0.25).
 
 | mode | how you enter it | current or power | run and source |
 |---|---|---|---|
-| active | READY = 1, the masked checkerboard pattern at 50 MHz | 102 uW at typical | pattern, extracted |
-| isolated | PD = 1 for one rising CLK edge, then CLK held low | 0.11 uA at typical, 7.5 uA at fast | model |
-| standby | PD = 1 for two rising CLK edges, then CLK held low | 0.231 uA at fast, 27 C, 5.20 uA at fast, 125 C | standby, extracted |
+| active | READY = 1, the masked checkerboard pattern at 50 MHz | 117 uW at typical | pattern, extracted |
+| isolated | PD = 1 for one rising CLK edge, then CLK held low | 0.12 uA at typical, 7.9 uA at fast | model |
+| standby | PD = 1 for two rising CLK edges, then CLK held low | 0.245 uA at fast, 27 C, 5.58 uA at fast, 125 C | standby, extracted |
 
 The active power is the average from the VDD source over whole cycles of the pattern, which
 writes a checkerboard, rewrites its inverse with alternate columns masked, and reads all 16
-words. The same pattern draws 81.2 uW at slow, 81.7 uW at sf, 87.0 uW at fs and 148 uW at
+words. The same pattern draws 93.4 uW at slow, 93.7 uW at sf, 98.9 uW at fs and 166 uW at
 fast (pattern, extracted). While active, VDDP at the farthest column's write driver stays
-within 0.035 x VDD of VDD at every corner (pattern, extracted; the strap's and rail's 13.53 ohm
-applied to that column's simulated current).
+within 0.036 x VDD of VDD at every corner (pattern, extracted; the 18.11 ohm of strap, tile
+riser and rail applied to that column's simulated current). With the path as resistors and all
+16 columns' write edges at once, the header's own bench reads 0.046 x VDD there at fast
+(header, extracted header and control tiles).
 
 The standby figures are taken with a 1 in every cell, the data of highest leakage, and
 averaged from 40 ns after VDDP has fallen below 10% of VDD to the end of the run. The specification's limits are 1.5 uA at fast, 1.32 V, 27 C, and 20 uA at 125 C. At 27 C
 the periphery's nodes are still discharging through that window, so the figure is above the
-settled leakage, which the model puts at 0.158 uA at fast, 27 C. At 125 C the model is 3.7%
-below the bench (model 5.01 uA; README, The model).
+settled leakage, which the model puts at 0.170 uA at fast, 27 C. At 125 C the model is 3.6%
+below the bench (model 5.37 uA; README, The model).
 
 The isolated figures are the model's static leakage with CLK held low, at each corner's own
 temperature.
@@ -178,14 +181,14 @@ To enter standby:
 To wake up, drop PD and run CLK. The first rising edge that samples PD low turns the header on.
 The third such edge releases the clamps and raises READY. Start accesses in the cycle after
 the one in which READY rose. With a 20 ns clock, PD falling to READY rising is at most
-20 + 2 x 20 + 1 = 61 ns for any clock alignment.
+20 + 2 x 20 = 60 ns for any clock alignment, plus the sequencer's delay from CLK to READY.
 
 | figure | value | limit | run and source |
 |---|---|---|---|
-| PD falling to READY rising, worst clock alignment, slow | 80.8 ns | 100 ns | wake, extracted |
+| PD falling to READY rising, worst clock alignment, slow | 61.2 ns | 100 ns | wake, extracted |
 | bits changed by power-down and wake-up, every corner | 0 | 0 | wake, extracted |
 | first read after READY, bit errors, every corner | 0 | 0 | wake, extracted |
-| largest word-line excursion through power-down and wake-up | 0.0087 x VDD | 0.1 x VDD | wake, extracted |
+| largest word-line excursion through power-down and wake-up | 0.0076 x VDD | 0.1 x VDD | wake, extracted |
 
 A reset (RST_N low) puts the sequencer straight into standby, whatever its state.
 

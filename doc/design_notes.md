@@ -131,6 +131,34 @@ mA through the feed and the shared segments would add about 12 mV, 0.009 x VDD a
 column 15, which the chained fast run above holds. The strap is not drawn yet; its drawn width
 and the spread decoupling of the next issue settle it.
 
+Third attempt, with the strap drawn. The column control strip puts the strap on Metal3 2 um
+wide under the columns, each tile's riser into its column, and about 190 fF of decoupling in
+each tile. The top level then held the path as a subcircuit of resistors (2.45 ohm along the end
+cell, 0.233 ohm a column, 12.16 ohm of riser and rail up each column, `sitcrl_sim/vddp_path.py`)
+with each tile on its own strap node, so that the decoupling fed its column locally. In the
+clean-clone CI run of that tree, pattern at typical stopped at 406.5 ns on a time step too small
+at CLAMP after 36.5 CPU minutes (2190 s), at the start of the second masked write, and the four
+other corners had not finished after 60 minutes of wall time with 44 to 45 CPU minutes each, on
+a machine shared with three more pattern runs of the same tree, which also ran out of time at
+typical, slow and sf. Wake at typical on that tree took 757 and 813 CPU seconds for its two
+runs, where the same bench took 536 and 539 s at slow on the tree before, with the column,
+row slice and header the only extracted leaves and no resistors. The strap segments make
+nodes whose time constants are tens of femtoseconds (0.233 ohm against the tiles' 190 fF) and
+the rails about half a picosecond (12.16 ohm against each column's 38 fF); that may be what
+holds the step down, but it was not shown. That CI run was stopped, and these runs took about
+410 CPU minutes in CI and about 250 outside it.
+
+Fix as built now: the whole-macro top level again holds one 0 V source between the header's
+output and each column's VDDP port, with the 16 tiles on the header's output, and pattern's post
+applies the path's resistance (now 14.62 ohm at column 0 to 18.11 ohm at column 15) to column
+15's recorded current. The header's bench keeps the resistors: it loads the extracted header
+with `spice/sitcrl_vddp.spice` (the same path, generated beside the top level), the 16 extracted
+tiles on their strap nodes, each column's 38 fF and each column's write edge at its rail's end,
+and its rows header_vddp_droop and header_far_droop read the header's output and column 15
+(Header's far-column droop with the decoupling spread). That bench ran through at every corner
+that was run, in about a minute each. R26 stays partly built in `signoff/pending` for the
+whole-macro runs.
+
 ### Decode stopped with the extracted row slice
 Cause inside ngspice or the PSP model not found; decode now integrates with trap. The
 clean-clone CI run with the 0 V sources above passed pattern at all five corners (0 errors,
@@ -428,9 +456,42 @@ machine with 2 cores finishes CI in its 120 minutes on slower hardware too. It d
 run records ngspice's analysis time (`rusage time`, CPU seconds) in its log, and
 `python3 -m sitcrl_sim.cpu_time build/signoff/sitcrl build/signoff/sitcrl_col` sums them.
 
-The latest clean-clone run (`.ci/run` on 8 cores, the extracted column, row slice and header in
-every whole-macro run, each column on its 0 V source, decode on trap) ended SIGNOFF PASS for
-sitcrl, sitcrl_col and sitcrl_periphery. It took 85.5 minutes of wall time, the install and
+The latest clean-clone run (`.ci/run` on 8 cores, every drawn leaf extracted in every
+whole-macro run: column, row slice, decoder, header, control tiles and end cell, and the
+sequencer's routed block; each column on its 0 V source; decode on trap; the two-edge wake
+settle) ended SIGNOFF PASS for sitcrl, sitcrl_col and sitcrl_periphery. It took 85.4 minutes of
+wall time, the install, the sequencer's flow (about 95 s) and the build included, and spent
+507.4 CPU minutes in ngspice (`python3 -m sitcrl_sim.cpu_time` on the three configurations'
+folders):
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| pattern | 5 | 212.7 |
+| crl_mc | 22 | 169.2 |
+| wake | 6 | 49.4 |
+| decode, on trap | 1 | 21.1 |
+| standby | 2 | 14.4 |
+| access | 2 | 9.8 |
+| retention | 1 | 9.1 |
+| planted WWLB fault, crl_mc at fs, -40 C | 1 | 6.2 |
+| model_access, three corners | 3 | 5.9 |
+| rowdec (periphery configuration, five corners) | 5 | 3.8 |
+| planted keeper fault, model_access | 1 | 1.8 |
+| seq, ctrl, header and row_slice (periphery configuration) | 5 | 2.7 |
+| col_mask, and its planted mask-select slip | 2 | 1.0 |
+| keeper, col_access | 6 | 0.2 |
+
+Pattern at typical took 41.7 CPU minutes, so the scaled sum is 255.5 against the 180 of the
+budget, and cpu_budget stays pending. The pattern runs took 2383 to 2652 CPU seconds each; with
+three wake cycles in place of four every whole-macro deck is one cycle shorter, and the new
+extracted leaves add their nodes. The pattern bench's time-out is now 90 minutes of wall time
+(it was 60): the clean-clone run before this one, with the strap's resistors in the top level,
+ran out of the 60 minutes at four corners on a loaded machine (VDDP rail resistance out of every
+run), and a 2-core machine about 30% slower than this one would need about 55 minutes for one
+pattern. The time-out bounds a run; no row reads it.
+
+The clean-clone run before the decoder, control strip and sequencer were drawn ended SIGNOFF
+PASS for sitcrl, sitcrl_col and sitcrl_periphery. It took 85.5 minutes of wall time, the install and
 build included, and spent 508.2 CPU minutes in ngspice (`python3 -m sitcrl_sim.cpu_time` on the
 three configurations' folders):
 
@@ -549,6 +610,15 @@ one-pass deck (same bits, open time and margin; lowest VDDP 1.0517 V against 1.0
 signoff runs a row's `at` temperatures apart from the corner's own, so wake at slow runs three
 times (slow, slow at -40 C and slow at 125 C) where two would do, and access twice. That costs
 about 5 CPU minutes of each sign-off.
+
+Runs outside CI while the decoder, control strip and sequencer were drawn, by their ngspice
+analysis times where the run finished and by their CPU time when stopped: the decoder's bench
+about 15 CPU minutes (sizing, five corners, four crossings, the 5 ps check), the control strip's
+about 10, the sequencer's bench about 6 and its flow about 8; wake at slow with two edges 18;
+access and wake at typical on the tree with resistors 46; pattern on that tree, four runs
+stopped or out of time, about 180; the header bench at 60 and 80 um and three corners about 5;
+`make model-params` about 6 and the power-up run under 1. The clean-clone run with the
+resistors, stopped, spent about 410 CPU minutes. About 700 CPU minutes in all.
 
 signoff writes `schematic` in the netlist column of `spec/values.csv` for every row of
 `sitcrl`, and calls the stretch rows "met on the schematic", although each run's `cells.spice`
@@ -694,6 +764,27 @@ seq_clk_to_ready, at most 16 ns), READY_N falls 1.58 ns and CLAMP 1.04 ns after 
 in 78 s of CPU time. The limit is the cycle less the 20% that the flow's constraints leave to
 the host, which samples READY on E3, so READY is up 4.3 ns before A, D and M change and 5 ns
 before RDE rises in the first access cycle.
+
+### Wake-up settled on two edges
+The sequencer now releases the clamps and raises READY on E2, the third edge that samples PD
+low, where it used E3 (rtl/sitcrl_seq.sv, SETTLE_LAST = 2). The bench sequences wake the macro
+in three idle cycles in place of four, the wake sequence has four idle cycles after PD falls
+in place of five, and the retention run's VDD dip moved 20 ns earlier so that it keeps its place
+inside DOWN; the row that read VDDP at E3 reads it at the release edge E2 and is now
+wake_vddp_release, with the same limit of 0.95 x VDD. The real-number model's state table
+lost S3, and its testbench expects READY on the third edge.
+
+Before the change, on the tree with only the column, row slice and header extracted, wake at
+slow (`signoff sim signoff/sitcrl.toml wake --corner slow`, with the RTL at two edges) read
+VDDP at 1.0 x VDD at E2 and release to READY of 60.79 ns at -40 C and 60.76 ns at 125 C, in 536
+and 539 CPU seconds, so the two-edge settle was taken. In the clean-clone run of Simulation
+cost, with every leaf extracted, VDDP at E2 reads 0.9999 x VDD at fast and 1.0 x VDD at the
+other four corners, and release to READY is 61.16 ns at slow, -40 C and 61.12 ns at 125 C
+(80.8 ns with three edges), 0 bits changed and 0 errors in the first read at every corner. Of
+the 61.16 ns, 59.7 ns are the edges (PD falls 0.3 ns after an edge) and the rest is the routed
+sequencer's CLK to READY, 1.37 ns at slow, -40 C on the block alone (row seq_clk_to_ready), over
+the 1 ns that the plan gave the output gates; release to READY is at most 60 ns plus that
+delay, and the datasheet says so.
 
 ### Rows snapped a row height above the die edge
 With a core area from (0.96, 0.84) um, initialize_floorplan moved the core's lower edge to
@@ -986,6 +1077,30 @@ column by `sitcrl_sim/port_loads.py`) gives LBE to LBEG at the far tile of 0.326
 -40 C and 0.330 ns at slow, 125 C (rows ctrl_lbeg_ns and ctrl_lbeg_hot_ns, limit 0.4 ns), about
 30 CPU seconds a run. The strip takes 1,116 um2 (16 x 42.1 um2 and 443.1 um2), over the 700 um2
 that the plan gave it.
+
+## Stage-two budgets with every leaf drawn
+
+From the clean-clone run of Simulation cost and `layout/plot_floorplan.py`:
+
+| budget | target | now |
+|---|---|---|
+| macro area | 8,500 um2 | the leaves' pitch boxes add up to 8,203 um2; side by side as the floorplan places them, their bounding box is 137.4 um by 70.0 um, 9,612 um2, and the decoder's predecoder rows overlap the control end cell by 2.03 um |
+| row slice width | 25 um | 25.0 um |
+| decoder and row slice | about 1,400 um2 | 1,976 um2 (decoder 848, row slice 1,128) |
+| control strip with the spread decoupling | 700 um2 | 1,116 um2 |
+| header | 250 um2 | 146 um2 |
+| sequencer | 600 um2 | 573 um2 |
+| VDDP droop at the farthest column, fast | 5% of VDD | 3.6% in pattern (the path applied to column 15's current); 4.6% on the header's bench with the path as resistors |
+| WWL and WWLB skew at the far column, slow | 50 ps | 42.2 ps (row_slice) |
+| address to the predecoded lines, slow | 0.6 ns | 0.395 ns to the lines, 0.577 ns to the select, on the decoder alone |
+| LBE pin to LBEG at the far column, slow | 0.4 ns | 0.326 ns at -40 C, 0.330 ns at 125 C |
+| read access RDE 50% to Q 50%, whole macro, slow | 3.5 ns | 3.96 ns at -40 C, 3.93 ns at 125 C (3.76 and 3.77 ns before the decoder, control strip and sequencer were extracted) |
+| CPU time of the whole sign-off | 180 min scaled | 255.5 |
+
+The read access from RDE misses its 3.5 ns target by 0.46 ns; no row holds it (the locked row
+is RWL to Q, 2.91 ns against 5 ns), and it was not worked on in this issue. The area misses are
+the decoder's wide predecoder rows, the control tiles' 9.3 um height, set by the well tie above
+the VDDP rail, and the end cell; the packing of the whole macro comes with its assembly.
 
 ## Word-line loads and CPU cuts
 
