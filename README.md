@@ -146,7 +146,8 @@ edges so that the pSD of two abutted columns keeps its 0.31 um space.
 Every leaf of the macro is drawn now: the row slice, the row decoder, the header and the column
 control strip each by a short Magic Tcl script of its own, and the sequencer by the stock
 OpenROAD flow on a floorplan of its own. Each is judged alone by `signoff/sitcrl_periphery.toml`
-(DRC, LVS, extraction, the project's own rules, and one row on each block alone), and every
+(DRC, LVS, extraction, the project's own check of two kit rules on each Magic-drawn leaf, and
+one row on each block alone), and every
 whole-macro run of `signoff/sitcrl.toml` simulates each as extracted, beside the extracted
 column. The leaves are not yet assembled into one drawn macro with its abstract.
 

@@ -685,7 +685,12 @@ no longer stands for the real RBL edge.
 fault's build runs the flow again on the patched RTL (about 95 s of wall time). In a copy with
 the patch, seq_bench counted 328 failures in 2,448 checks (row seq_bench_failures, at most 0),
 the first of them 2 ns after the S2 edge of the reset case. The clean bench on the routed netlist
-counts none in 2,530 checks, in 0.06 s of Icarus CPU time.
+counts none in 2,530 checks, in 0.06 s of Icarus CPU time. After the clean-clone run of
+Simulation cost the comment above SETTLE_LAST was reworded (the bound now names the output
+gates' delay in place of 1 ns), which moved the patch's context, so the patch was cut again; a
+copy of the tree with it, its flow rerun and `tests/seq/run_seq_bench.sh` (outside signoff)
+counted 328 failures in 2,448 checks again, and the clean tree's rebuilt sequencer netlist is
+the same as that run's, with the same seq_bench and seq_flow figures.
 
 ### Word-line labels of the odd rows
 `tests/faults/layout_rwl_swap.patch` brings back the slip of the first layout, the odd rows'
