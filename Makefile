@@ -39,10 +39,10 @@ generated:
 	$(PYTHON) benches/generate_column_decks.py
 
 # xschem netlists; xschem needs its folder under HOME, and finds the project's own symbols
-# through XSCHEM_USER_LIBRARY_PATH
+# through the library path that XSCHEM appends
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) -o build/netlist -N $*.spice $<
+	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
 # the control cells hold the project's gate symbols
