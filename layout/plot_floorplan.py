@@ -14,7 +14,8 @@ import os
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
+
+from plot_layout import save_picture
 
 LEAVES = ("sitcrl_col", "sitcrl_ctrl_col", "sitcrl_ctrl", "sitcrl_header", "sitcrl_wldrv", "sitcrl_wlclamp",
           "sitcrl_rowdec", "sitcrl_seq")
@@ -119,17 +120,7 @@ def main(argv=None):
 
     if args.gds:
         layout.write(args.gds)
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    cellview = view.create_layout(True)
-    view.cellview(cellview).layout().assign(layout)
-    view.cellview(cellview).set_cell_name("sitcrl_floorplan")
-    view.load_layer_props(properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(args.png, args.width, args.height)
+    save_picture(layout, "sitcrl_floorplan", properties, args.png, args.width, args.height)
     print(f"plot_floorplan: wrote {args.png}")
     return 0
 

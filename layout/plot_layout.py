@@ -44,20 +44,27 @@ def main(argv=None):
     if args.turn:
         args.gds, args.cell = turned(args.gds, args.cell, folder)
 
-    # draw every level of the hierarchy on a white ground
+    save_picture(args.gds, args.cell, properties, args.png, args.width, args.height)
+    print(f"plot_layout: wrote {args.png}")
+    return 0
+
+
+def save_picture(source, cell, properties, png, width, height):
+    """Every level of the hierarchy on a white ground; source is a GDS path or a klayout Layout."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(args.gds, True)
+    if isinstance(source, str):
+        view.load_layout(source, True)
+    else:
+        view.cellview(view.create_layout(True)).layout().assign(source)
     view.load_layer_props(properties)
-    if args.cell:
-        view.active_cellview().set_cell_name(args.cell)
+    if cell:
+        view.active_cellview().set_cell_name(cell)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(args.png, args.width, args.height)
-    print(f"plot_layout: wrote {args.png}")
-    return 0
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
