@@ -153,21 +153,28 @@ def include_text(loads, netlist, rows=ROWS):
     return "\n".join(out) + "\n"
 
 
-def main(argv=None):
+def write_include(argv, prog, make_text):
+    """Command line of a load reader: EXTRACTED.spice MODEL_PARM.lib OUT.inc, with
+    make_text(netlist, model_lib) giving the include file's text; returns the exit status."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
-        print("usage: python3 -m sitcrl_sim.line_loads EXTRACTED.spice MODEL_PARM.lib OUT.inc", file=sys.stderr)
+        print(f"usage: python3 -m sitcrl_sim.{prog} EXTRACTED.spice MODEL_PARM.lib OUT.inc", file=sys.stderr)
         return 2
     netlist, model_lib, out = argv
     try:
-        text = include_text(column_loads(netlist, model_lib), netlist)
+        text = make_text(netlist, model_lib)
     except (LineLoadError, OSError) as error:
-        print(f"line_loads: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
-    print(f"line_loads: wrote {out}")
+    print(f"{prog}: wrote {out}")
     return 0
+
+
+def main(argv=None):
+    return write_include(argv, "line_loads",
+                         lambda netlist, model_lib: include_text(column_loads(netlist, model_lib), netlist))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sitcrl_sim/line_loads.py from the kit's typical sg13_lv cards.
 import sys
 from pathlib import Path
 
-from sitcrl_sim.line_loads import LineLoadError, gate_cap, oxide_params, parse_netlist
+from sitcrl_sim.line_loads import LineLoadError, gate_cap, oxide_params, parse_netlist, write_include
 
 # column port, and the name of its parameter in the bench
 PORTS = (("lbe", "c_col_lbe"), ("ready_n", "c_col_ready_n"))
@@ -49,21 +49,8 @@ def include_text(loads, netlist, ports=PORTS):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python3 -m sitcrl_sim.port_loads EXTRACTED.spice MODEL_PARM.lib OUT.inc", file=sys.stderr)
-        return 2
-    netlist, model_lib, out = argv
-    try:
-        text = include_text(port_loads(netlist, model_lib), netlist)
-    except (LineLoadError, OSError) as error:
-        print(f"port_loads: {error}", file=sys.stderr)
-        return 1
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(text)
-    print(f"port_loads: wrote {out}")
-    return 0
-
+    return write_include(argv, "port_loads",
+                         lambda netlist, model_lib: include_text(port_loads(netlist, model_lib), netlist))
 
 if __name__ == "__main__":
     sys.exit(main())
