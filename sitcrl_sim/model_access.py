@@ -781,9 +781,15 @@ def macro_leak_na(figures, mode):
             + figures[f"leak_rowdec_{mode}_na"])
 
 
-def write_runs(corner, c_vddp_col_ff):
+def write_runs(corner, c_vddp_col_ff, netlist_text):
     """VDDP ramp as the header turns on, word-line delay, and write time, on the column."""
     load = (COLUMNS - 1) * c_vddp_col_ff
+    tile_ports = subckt_ports(netlist_text, "sitcrl_ctrl_col")
+    tile_nets = {"VDD": "vdd", "VDDP": "vddp", "VSS": "0"}
+    tiles = "\n".join(instance(f"tile{col}", "sitcrl_ctrl_col", tile_ports,
+                               lambda port, col=col: tile_nets.get(port, f"tile_{port.lower()}{col}"
+                                                                   if port in ("DB", "MB") else "tie_low"))
+                      for col in range(COLUMNS))
     if not LINE_LOADS.is_file():
         raise MeasureError(f"{LINE_LOADS}: no such file (make all writes it from the extracted column)")
     body = SUPPLIES + f"""* The header turns on at 2 ns. VDDP carries the 16 column control tiles with their decoupling,
@@ -794,7 +800,7 @@ vs_hdr s_hdr 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
 xdrv_hdr hdr_n s_hdr vbench 0 sg13g2_buf_1
 xhdr hdr_n vdd vddp 0 sitcrl_header
 cvddp_columns vddp 0 {load:.4g}f
-{chr(10).join(f"xtile{col} tie_low tie_low tile_db{col} tile_mb{col} tie_low tie_low tie_low vdd vddp 0 sitcrl_ctrl_col" for col in range(COLUMNS))}
+{tiles}
 
 * row 15 selected: read at 30 ns, write X = 0 at 44 ns and X = 1 at 60 ns
 vs_rsel s_rsel 0 pwl(0 {{vdd}} 30n {{vdd}} 30.1n 0 38n 0 38.1n {{vdd}})
@@ -964,7 +970,7 @@ def fit(corner):
         params[f"temp_c_{tag}"] = temp
         params.update({f"{name}_{tag}": value for name, value in leakage[temp].items()})
     own = by_temp[corner.temp]
-    params.update(write_runs(corner, own["c_vddp_col_ff"]))
+    params.update(write_runs(corner, own["c_vddp_col_ff"], netlist))
     return params, own, {"standby_law_error_pct": law_error}
 
 
